@@ -1,0 +1,216 @@
+# ----------------------------------------------------------------------------
+# lef.py    LEF abstracts written from the drawn geometry
+# ----------------------------------------------------------------------------
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from apsel import template as tpl
+from apsel.layers import LAYERS
+
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+HEADER = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
+
+
+class LefError(Exception):
+    """The layout or schematic can't give a true abstract."""
+
+
+# ----------------------------------------------------------------------------
+# Schematic ports
+# ----------------------------------------------------------------------------
+
+def cdl_ports(path, cell):
+    """Ports of cell in order, with PININFO directions."""
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"the schematic {path} is missing")
+    lines = _joined(path.read_text())
+    ports, directions = None, {}
+    for at, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].upper() == ".SUBCKT" and words[1] == cell:
+            ports = [w for w in words[2:] if "=" not in w]
+            for info in lines[at + 1:]:
+                if not info.upper().startswith("*.PININFO"):
+                    break
+                for item in info.split()[1:]:
+                    name, _, kind = item.partition(":")
+                    if kind not in DIRECTIONS:
+                        raise LefError(f"{path}: PININFO {item!r} has no direction I, O or B")
+                    directions[name] = DIRECTIONS[kind]
+            break
+    if ports is None:
+        raise LefError(f"{path} has no subcircuit {cell}")
+    missing = [p for p in ports if p not in directions]
+    if missing:
+        raise LefError(f"{path}: PININFO lacks {', '.join(missing)}")
+    return ports, directions
+
+
+def _joined(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Geometry
+# ----------------------------------------------------------------------------
+
+def _region(cell, name):
+    layout = cell.layout()
+    number, datatype = LAYERS[name]
+    found = layout.find_layer(number, datatype)
+    if found is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(found)).merged()
+
+
+def _labels(cell, name):
+    layout = cell.layout()
+    number, datatype = LAYERS[name]
+    found = layout.find_layer(number, datatype)
+    labels = []
+    if found is None:
+        return labels
+    shapes = cell.begin_shapes_rec(found)
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if shape.is_text():
+            point = shapes.trans() * shape.text.trans * db.Point(0, 0)
+            labels.append((shape.text.string, point))
+        shapes.next()
+    return labels
+
+
+def rectangles(region, dbu):
+    boxes = []
+    for polygon in region.each():
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = piece.bbox()
+            if piece.num_points() != 4 or db.Polygon(box) != db.Polygon(piece):
+                raise LefError(f"Metal1 is not rectilinear near {box.to_dtype(dbu)}")
+            boxes.append(box.to_dtype(dbu))
+    return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
+
+
+def abstract(gds, cell_name, cdl, site=tpl.SITE_NAME, tap=False):
+    """The LEF MACRO text of one cell."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise LefError(f"the layout {gds} is missing")
+    layout = db.Layout()
+    layout.read(str(gds))
+    if not layout.has_cell(cell_name):
+        raise LefError(f"{gds} has no cell {cell_name}")
+    cell = layout.cell(cell_name)
+    dbu = layout.dbu
+    ports, directions = cdl_ports(cdl, cell_name)
+
+    outline = _region(cell, "prBoundary")
+    if outline.count() != 1 or not outline[0].is_box():
+        raise LefError(f"{cell_name} needs exactly one prBoundary box")
+    size = outline[0].bbox().to_dtype(dbu)
+    if size.left != 0 or size.bottom != 0:
+        raise LefError(f"{cell_name}'s prBoundary must start at the origin, not {size.left}, {size.bottom}")
+
+    metal = _region(cell, "Metal1")
+    pin_shapes = _region(cell, "Metal1.pin")
+    labels = _labels(cell, "Metal1.text")
+    nets = {}
+    for name, point in labels:
+        touched = pin_shapes.interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
+        if touched.is_empty():
+            continue
+        if name not in ports:
+            raise LefError(f"{cell_name}: pin label {name} is not a port of the schematic")
+        nets[name] = nets.get(name, db.Region()) + metal.interacting(touched)
+    missing = [p for p in ports if p not in nets]
+    if missing:
+        raise LefError(f"{cell_name}: no Metal1 pin for {', '.join(missing)}")
+    for a in ports:
+        for b in ports:
+            if a < b and not (nets[a] & nets[b]).is_empty():
+                raise LefError(f"{cell_name}: pins {a} and {b} share Metal1")
+    covered = db.Region()
+    for region in nets.values():
+        covered += region
+    obstruction = metal - covered
+
+    out = [f"MACRO {cell_name}", f"  CLASS {'CORE WELLTAP' if tap else 'CORE'} ;", "  ORIGIN 0 0 ;",
+           f"  FOREIGN {cell_name} 0 0 ;", f"  SIZE {_um(size.width())} BY {_um(size.height())} ;",
+           "  SYMMETRY X Y ;", f"  SITE {site} ;"]
+    for port in ports:
+        out += [f"  PIN {port}", f"    DIRECTION {directions[port]} ;", f"    USE {SUPPLIES.get(port, 'SIGNAL')} ;"]
+        if port in SUPPLIES:
+            out.append("    SHAPE ABUTMENT ;")
+        out += ["    PORT", "      LAYER Metal1 ;"]
+        out += [f"        RECT {_rect(box)} ;" for box in rectangles(nets[port].merged(), dbu)]
+        out += ["    END", f"  END {port}"]
+    if not obstruction.is_empty():
+        out += ["  OBS", "    LAYER Metal1 ;"]
+        out += [f"      RECT {_rect(box)} ;" for box in rectangles(obstruction.merged(), dbu)]
+        out.append("  END")
+    out.append(f"END {cell_name}")
+    return "\n".join(out) + "\n"
+
+
+def site_lef(template):
+    return (f"SITE {tpl.SITE_NAME}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
+            f"  SIZE {_um(template.site)} BY {_um(template.height)} ;\nEND {tpl.SITE_NAME}\n")
+
+
+def _um(value):
+    text = f"{value:.3f}".rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
+def _rect(box):
+    return " ".join(_um(v) for v in (box.left, box.bottom, box.right, box.top))
+
+
+def document(body, source):
+    return f"# Generated by apsel.lef from {source}; edit the generator, not this file.\n\n{HEADER}\n{body}\nEND LIBRARY\n"
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write LEF abstracts from the drawn layouts")
+    parser.add_argument("--cell", help="cell name; with --gds, --cdl and -o")
+    parser.add_argument("--gds")
+    parser.add_argument("--cdl")
+    parser.add_argument("--tap", action="store_true", help="the cell is the well tap")
+    parser.add_argument("--site", action="store_true", help="write the site LEF instead")
+    parser.add_argument("-o", "--output", required=True)
+    args = parser.parse_args(argv)
+    try:
+        if args.site:
+            text = document(site_lef(tpl.load()), "apsel.template")
+        else:
+            if not (args.cell and args.gds and args.cdl):
+                parser.error("--cell, --gds and --cdl are needed")
+            text = document(abstract(args.gds, args.cell, args.cdl, tap=args.tap), f"{args.gds} and {args.cdl}")
+    except (LefError, tpl.TemplateError, OSError) as problem:
+        print(f"apsel.lef: {problem}", file=sys.stderr)
+        return 1
+    out = Path(args.output)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,7 @@
+* ----------------------------------------------------------------------------
+* aplv_tap.cdl    Well and substrate tap schematic
+* ----------------------------------------------------------------------------
+
+.SUBCKT aplv_tap VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS
