@@ -92,3 +92,17 @@ def main(build, name):
         return 1
     print(f"{name}: wrote {path}")
     return 0
+
+
+def generator(name, root=None):
+    """The layout generator module of one cell, cells/CELL/CELL.py."""
+    import importlib.util
+
+    root = Path(root) if root else Path(__file__).resolve().parents[1]
+    path = root / "cells" / name / f"{name}.py"
+    if not path.is_file():
+        raise FileNotFoundError(f"no layout generator for {name} at {path}")
+    spec = importlib.util.spec_from_file_location(f"apsel_cells_{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

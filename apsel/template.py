@@ -188,15 +188,10 @@ def derive(rules):
     if round(p_band[0] - nwell_y, 3) < r["NW_c"]:
         raise TemplateError(f"NWell edge at {nwell_y} leaves less than NW.c {r['NW_c']} below the pMOS at {p_band[0]}")
     nwell_top = round(h + max(r["NW_e"] - well_gap, 0), 3)
-    if well_tie[0] - nwell_y < r["NW_e"]:
+    if round(well_tie[0] - nwell_y, 3) < r["NW_e"]:
         raise TemplateError(f"NWell edge at {nwell_y} is closer than NW.e to the well tie at {well_tie[0]}")
 
-    # pSD edge: the one nearest the NWell edge in the legal range
-    lowest = up(n_band[1] + max(r["pSD_j"], r["pSD_d"]))
-    highest = down(p_band[0] - max(r["pSD_i"], r["pSD_c"]))
-    if lowest > highest:
-        raise TemplateError(f"no pSD edge between {lowest} (pSD.j from the nMOS) and {highest} (pSD.i to the pMOS)")
-    psd_y = min(max(nwell_y, lowest), highest)
+    psd_y = psd_edge(r, n_band[1], p_band[0], nwell_y)
 
     # Side margins, each half of its spacing rule
     edge_activ = up(r["Act_b"] / 2)
@@ -224,6 +219,16 @@ def derive(rules):
         tie_psd_gap=r["pSD_d1"], edge_activ=edge_activ, edge_poly=edge_poly, edge_metal=edge_metal,
         tap_pitch=tap_pitch, tap_sites=tap_sites, well_tie_width=well_tie_width, sub_tie_inset=sub_tie_inset,
     )
+
+
+def psd_edge(rules, n_top, p_bottom, nwell_y):
+    """The pSD edge nearest the NWell edge in its legal range."""
+    r = rules
+    lowest = up(n_top + max(r["pSD_j"], r["pSD_d"]))
+    highest = down(p_bottom - max(r["pSD_i"], r["pSD_c"]))
+    if lowest > highest:
+        raise TemplateError(f"no pSD edge between {lowest} (pSD.j and pSD.d from the nMOS) and {highest} (pSD.i and pSD.c to the pMOS)")
+    return min(max(nwell_y, lowest), highest)
 
 
 def load(kit=KIT, pdk_root=None):

@@ -1,0 +1,83 @@
+# ----------------------------------------------------------------------------
+# test_cells.py    Generated layouts keep to the template
+# ----------------------------------------------------------------------------
+
+import klayout.db as db
+import pytest
+
+from apsel import cdl
+from apsel.cell import generator
+from apsel.layers import LAYERS
+from conftest import ROOT
+
+CELLS = ["aplv_inv_s1", "aplv_tap"]
+
+
+@pytest.fixture(scope="module", params=CELLS)
+def built(request, kit_template):
+    builder = generator(request.param).build(kit_template)
+    builder.finish()
+    return request.param, builder
+
+
+def region(cell, name):
+    number, datatype = LAYERS[name]
+    return db.Region(cell.begin_shapes_rec(cell.layout().layer(number, datatype))).merged()
+
+
+def test_one_flat_cell(built):
+    name, builder = built
+    assert [c.name for c in builder.layout.each_cell()] == [name]
+
+
+def test_only_library_layers(built):
+    _, builder = built
+    known = set(LAYERS.values())
+    for layer in builder.layout.layer_indexes():
+        info = builder.layout.get_info(layer)
+        if not builder.top.shapes(layer).is_empty():
+            assert (info.layer, info.datatype) in known
+
+
+def test_nothing_past_the_outline_but_rails_and_nwell(built, kit_template):
+    name, builder = built
+    t = kit_template
+    outline = db.DBox(0, 0, builder.width, t.height).to_itype(builder.layout.dbu)
+    for layer in LAYERS:
+        if layer.endswith(".text"):
+            continue
+        outside = region(builder.top, layer) - db.Region(outline)
+        if layer == "NWell":
+            assert outside.bbox().to_dtype(0.001) == db.DBox(0, t.height, builder.width, t.nwell_top)
+        elif layer in ("Metal1", "Metal1.pin"):
+            half = t.rail_width / 2
+            rails = db.Region(db.DBox(0, -half, builder.width, 0).to_itype(0.001))
+            rails += db.Region(db.DBox(0, t.height, builder.width, t.height + half).to_itype(0.001))
+            assert (outside - rails).is_empty()
+        else:
+            assert outside.is_empty(), f"{name}: {layer} past the outline"
+
+
+def test_width_in_whole_sites(built, kit_template):
+    _, builder = built
+    sites = builder.width / kit_template.site
+    assert abs(sites - round(sites)) < 1e-9
+
+
+def test_every_port_is_labelled(built):
+    name, builder = built
+    ports = cdl.subcircuits(ROOT / "cells" / name / f"{name}.cdl")[name]["ports"]
+    number, datatype = LAYERS["Metal1.text"]
+    labels = {s.text.string for s in builder.top.shapes(builder.layout.layer(number, datatype)).each() if s.is_text()}
+    assert set(ports) <= labels
+
+
+def test_gates_of_the_inverter_line_up(kit_template):
+    builder = generator("aplv_inv_s1").build(kit_template)
+    builder.finish()
+    gates = region(builder.top, "GatPoly") & region(builder.top, "Activ")
+    # Two gates in each network, 0.13 long, as wide as the bands
+    assert gates.count() == 4
+    widths = sorted(round(p.bbox().height() * 0.001, 3) for p in gates.each())
+    assert widths == [0.68, 0.68, 1.04, 1.04]
+    assert {round(p.bbox().width() * 0.001, 3) for p in gates.each()} == {0.13}
