@@ -84,11 +84,32 @@ def test_nmos_edge_from_psd_j(kit_rules, space, bottom):
     assert tpl.derive(changed(kit_rules, pSD_j=space, pSD_i=0.30)).n_band[0] == bottom
 
 
-def test_gap_takes_the_greatest_rule(kit_rules):
-    # NWell rules grow past pSD.i + pSD.j, then pSD rules grow past them
-    assert tpl.derive(changed(kit_rules, NW_d=0.32)).p_band[0] - tpl.derive(changed(kit_rules, NW_d=0.32)).n_band[1] >= 0.63
-    wide = tpl.derive(changed(kit_rules, pSD_i=0.34, pSD_j=0.30))
-    assert round(wide.p_band[0] - wide.n_band[1], 3) >= 0.64
+@pytest.mark.parametrize("space, bottom", [(0.18, 0.30), (0.20, 0.32)])
+def test_nmos_edge_from_the_drain_strap(kit_rules, space, bottom):
+    # 0.14 + M1.b + 0.05 - 0.07 passes pSD.j once M1.b passes 0.18
+    assert tpl.derive(changed(kit_rules, M1_b=space)).n_band[0] == bottom
+
+
+@pytest.mark.parametrize("values, gap", [
+    ({}, 0.62),
+    ({"NW_d": 0.32}, 0.63),
+    ({"pSD_i": 0.34}, 0.64),
+    ({"Cnt_e": 0.24}, 0.64),
+])
+def test_gap_takes_the_greatest_rule(kit_rules, values, gap):
+    t = tpl.derive(changed(kit_rules, **values))
+    assert round(t.p_band[0] - t.n_band[1], 3) == gap
+
+
+@pytest.mark.parametrize("values, edge, below", [
+    ({"NW_d": 0.31}, 1.29, 0.31),
+    ({"NW_d": 0.32}, 1.30, 0.31),
+    ({"NW_c": 0.32}, 1.29, 0.32),
+])
+def test_nwell_edge(kit_rules, values, edge, below):
+    t = tpl.derive(changed(kit_rules, **values))
+    assert t.nwell_y == edge
+    assert round(t.p_band[0] - t.nwell_y, 3) == below
 
 
 @pytest.mark.parametrize("enclosure, problem", [(2.5, "no room"), (1.5, "can't hold a contact")])
