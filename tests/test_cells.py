@@ -81,3 +81,19 @@ def test_gates_of_the_inverter_line_up(kit_template):
     widths = sorted(round(p.bbox().height() * 0.001, 3) for p in gates.each())
     assert widths == [0.68, 0.68, 1.04, 1.04]
     assert {round(p.bbox().width() * 0.001, 3) for p in gates.each()} == {0.13}
+
+
+def test_signal_pins_reach_both_track_grids(built, kit_template):
+    name, builder = built
+    t = kit_template
+    pins = region(builder.top, "Metal1.pin")
+    number, datatype = LAYERS["Metal1.text"]
+    for shape in builder.top.shapes(builder.layout.layer(number, datatype)).each():
+        if shape.text.string in ("VDD", "VSS"):
+            continue
+        at = shape.text.trans * db.Point(0, 0)
+        box = [p for p in pins.each() if p.inside(at)][0].bbox().to_dtype(0.001)
+        xs = [t.m2_track(k) for k in range(int(builder.width / t.site))]
+        ys = t.m1_tracks()
+        assert any(box.left <= x <= box.right for x in xs), f"{name}/{shape.text.string} misses every Metal2 track"
+        assert any(box.bottom <= y <= box.top for y in ys), f"{name}/{shape.text.string} misses every Metal1 track"
