@@ -112,6 +112,7 @@ class Template:
     tap_pitch: float
     tap_sites: int
     well_tie_width: float
+    sub_tie_width: float
     sub_tie_inset: float
 
     @property
@@ -125,10 +126,6 @@ class Template:
     @property
     def tap_width(self):
         return round(self.tap_sites * self.site, 3)
-
-    @property
-    def sub_tie_width(self):
-        return round(self.tap_width - 2 * (self.sub_tie_inset + self.rules["pSD_c1"]), 3)
 
     def m1_tracks(self):
         return [round(k * M1_PITCH, 3) for k in range(ROW_TRACKS + 1)]
@@ -209,7 +206,7 @@ def derive(rules):
     sub_tie_inset = up(max(r["pSD_d"] - edge_activ, r["pSD_b"] / 2))
 
     # Tap pitch: every diffusion within LU.a or LU.b of a tie
-    sub_tie_width = tap_sites * SITE_WIDTH - 2 * (sub_tie_inset + r["pSD_c1"])
+    sub_tie_width = round(tap_sites * SITE_WIDTH - 2 * (sub_tie_inset + r["pSD_c1"]), 3)
     tap_pitch = down(min(2 * r["LU_a"] - well_tie_width, 2 * r["LU_b"] - sub_tie_width))
 
     return Template(
@@ -217,7 +214,8 @@ def derive(rules):
         n_band=n_band, p_band=p_band, nwell_y=nwell_y, nwell_top=nwell_top,
         psd_y=psd_y, psd_top=h, sub_tie=sub_tie, sub_tie_psd=sub_tie_psd, well_tie=well_tie,
         tie_psd_gap=r["pSD_d1"], edge_activ=edge_activ, edge_poly=edge_poly, edge_metal=edge_metal,
-        tap_pitch=tap_pitch, tap_sites=tap_sites, well_tie_width=well_tie_width, sub_tie_inset=sub_tie_inset,
+        tap_pitch=tap_pitch, tap_sites=tap_sites, well_tie_width=well_tie_width, sub_tie_width=sub_tie_width,
+        sub_tie_inset=sub_tie_inset,
     )
 
 

@@ -97,3 +97,16 @@ def test_signal_pins_reach_both_track_grids(built, kit_template):
         ys = t.m1_tracks()
         assert any(box.left <= x <= box.right for x in xs), f"{name}/{shape.text.string} misses every Metal2 track"
         assert any(box.bottom <= y <= box.top for y in ys), f"{name}/{shape.text.string} misses every Metal1 track"
+
+
+def test_side_margins(built, kit_template):
+    # Half of each spacing rule on either side, so any two cells abut
+    name, builder = built
+    t = kit_template
+    half = t.rail_width / 2
+    rails = db.Region(db.DBox(0, -half, builder.width, half).to_itype(0.001))
+    rails += db.Region(db.DBox(0, t.height - half, builder.width, t.height + half).to_itype(0.001))
+    for layer, margin in (("Activ", t.edge_activ), ("GatPoly", t.edge_poly), ("Metal1", t.edge_metal)):
+        shapes = region(builder.top, layer) - rails
+        box = shapes.bbox().to_dtype(0.001)
+        assert box.left >= margin - 1e-9 and box.right <= builder.width - margin + 1e-9, f"{name}: {layer} too near a side"
