@@ -185,3 +185,8 @@ The rules of section 2, in their first form, were given with the plan alone to a
      - The pad is taken at a named load (case 5).
 
 No fault was found in rule 6. The reviewer noted that its DC check had no opposing source, unlike the retention criterion, so a keeper that is only just bistable would pass. The source was added (case 6).
+
+4. Cases found while drawing
+============================
+
+One case was found while the template was drawn, by reasoning, and shown with the kit's DRC deck (``run_drc.py``) on a probe layout of aplv_tap pairs in flipped rows at offsets of 0 to 3 sites. Every offset was clean but two sites. There the substrate-tie implants of the two taps meet along 0.16 um only, and the deck reports one pSD.a error. No inset of the implant serves every offset, so the rule goes to placement: taps in neighbouring rows are aligned, as the tiler's tap columns are, or lie three sites apart or more, as OpenROAD's checkerboard of half the tap pitch gives. The case is listed as ``todo:case:tap_row_offset`` until the platform and the tiler hold it.
