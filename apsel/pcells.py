@@ -248,7 +248,8 @@ def tap_ties(t):
     # Substrate tie under VSS
     inset = t.sub_tie_inset
     implant = Box(inset, t.sub_tie_psd[0], round(width - inset, 4), t.sub_tie_psd[1])
-    activ = Box(round(inset + r["pSD_c1"], 4), t.sub_tie[0], round(width - inset - r["pSD_c1"], 4), t.sub_tie[1])
+    left = round((width - t.sub_tie_width) / 2, 4)
+    activ = Box(left, t.sub_tie[0], round(left + t.sub_tie_width, 4), t.sub_tie[1])
     shapes += [("pSD", implant), ("Activ", activ)]
     row = contact_row(r, activ.left, activ.right, round(activ.bottom + r["Cnt_c"], 4))
     shapes += [("Cont", box) for box in row]
