@@ -165,6 +165,28 @@ def abstract(gds, cell_name, cdl, site=tpl.SITE_NAME, tap=False):
     return "\n".join(out) + "\n"
 
 
+def size(path, cell_name):
+    """(width, height) in um that the MACRO of cell_name gives."""
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"the abstract {path} is missing")
+    inside = False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["MACRO", cell_name]:
+            inside = True
+        elif inside and words[:1] == ["SIZE"]:
+            if len(words) != 5 or words[2] != "BY" or words[4] != ";":
+                raise LefError(f"{path}: can't read {line.strip()!r}")
+            try:
+                return float(words[1]), float(words[3])
+            except ValueError:
+                raise LefError(f"{path}: can't read {line.strip()!r}") from None
+        elif inside and words[:1] == ["END"] and words[1:2] == [cell_name]:
+            break
+    raise LefError(f"{path} gives no SIZE for {cell_name}")
+
+
 def site_lef(template):
     return (f"SITE {tpl.SITE_NAME}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
             f"  SIZE {_um(template.site)} BY {_um(template.height)} ;\nEND {tpl.SITE_NAME}\n")

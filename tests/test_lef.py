@@ -93,3 +93,28 @@ def test_pins_sharing_metal_fail(kit_template, tmp_path):
 def test_missing_pin_fails(kit_template, tmp_path):
     with pytest.raises(lef.LefError, match="no Metal1 pin for B"):
         lef.abstract(write(kit_template, tmp_path), INV, CASES / "lef_extra_port.cdl")
+
+
+# ----------------------------------------------------------------------------
+# Size of a committed abstract
+# ----------------------------------------------------------------------------
+
+def test_size_of_the_inverter():
+    assert lef.size(ROOT / "cells" / INV / f"{INV}.lef", INV) == (1.44, 2.94)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("MACRO other\n  SIZE 1 BY 2 ;\nEND other\n", "no SIZE"),
+    (f"MACRO {INV}\n  SIZE 1 BY ;\nEND {INV}\n", "can't read"),
+    (f"MACRO {INV}\n  SIZE a BY 2 ;\nEND {INV}\n", "can't read"),
+])
+def test_garbled_size_fails(tmp_path, text, message):
+    path = tmp_path / "cell.lef"
+    path.write_text(text)
+    with pytest.raises(lef.LefError, match=message):
+        lef.size(path, INV)
+
+
+def test_missing_abstract_fails(tmp_path):
+    with pytest.raises(lef.LefError, match="missing"):
+        lef.size(tmp_path / "none.lef", INV)

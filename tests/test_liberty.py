@@ -1,0 +1,97 @@
+# ----------------------------------------------------------------------------
+# test_liberty.py    Liberty writer and reader
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from apsel.characterise import liberty
+from apsel.characterise.combinational import Arc
+from apsel.characterise.corners import Corner
+from apsel.characterise.liberty import LibertyError
+from conftest import ROOT
+
+SLEWS = (0.01, 0.1, 1.0)
+LOADS = (0.001, 0.01, 0.1)
+CORNER = Corner("ss", "ss", 1.08, 125)
+
+
+def grid(base):
+    return np.arange(9, dtype=float).reshape(3, 3) / 100 + base
+
+
+def inverter():
+    arc = Arc("A", "Y", "negative_unate", grid(1), grid(2), grid(3), grid(4), grid(5), grid(-1))
+    return liberty.CellView("inv", 4.2336, {"!A": 30.0, "A": 50.0}, {"Y": "!A"},
+                            {"A": (0.0045, 0.0047)}, [arc], SLEWS, LOADS)
+
+
+def test_written_library_reads_back():
+    text = liberty.write("lib_ss", CORNER, [inverter()], SLEWS, LOADS, "a test")
+    library = liberty.parse(text)
+    assert library.args == ["lib_ss"]
+    assert library.attributes["nom_voltage"] == "1.08"
+    assert library.one("operating_conditions").args == ["ss_1p08V_125C"]
+    cell = library.one("cell", "inv")
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(40.0)
+    pin = cell.one("pin", "Y")
+    assert pin.attributes["function"] == "!A"
+    timing = pin.one("timing")
+    assert timing.attributes["related_pin"] == "A"
+    index_1, index_2, rows = liberty.table(timing.one("cell_fall"))
+    assert (tuple(index_1), tuple(index_2)) == (SLEWS, LOADS)
+    assert rows[2][1] == pytest.approx(2.07)
+    _, _, rows = liberty.table(pin.one("internal_power").one("fall_power"))
+    assert rows[0][0] == pytest.approx(-1.0)
+    assert float(cell.one("pin", "A").attributes["capacitance"]) == pytest.approx(0.0046)
+
+
+def test_physical_cell_has_no_pins():
+    tap = liberty.CellView("tap", 4.2336, {"": 0.0}, physical=True)
+    cell = liberty.parse(liberty.write("lib", CORNER, [tap], SLEWS, LOADS, "a test")).one("cell", "tap")
+    assert cell.groups == [] and cell.attributes["dont_use"] == "true"
+
+
+def test_cell_without_leakage_fails():
+    view = inverter()
+    view.leakage = {}
+    with pytest.raises(LibertyError, match="no leakage"):
+        liberty.write("lib", CORNER, [view], SLEWS, LOADS, "a test")
+
+
+def test_condition_names():
+    assert liberty.condition_name(Corner("tt", "tt", 1.2, 25)) == "tt_1p20V_25C"
+    assert liberty.condition_name(Corner("cold", "ss", 1.08, -40)) == "cold_1p08V_m40C"
+    assert liberty.when({"A": 1, "B": 0}) == "A&!B"
+
+
+@pytest.mark.parametrize("text", [
+    "library (x) { a : 1; ",
+    "library (x) { a : 1 }",
+    "cell (x) { }",
+    "library (x) { } extra",
+    'library (x) { "unclosed ; }',
+])
+def test_garbled_text_fails(text):
+    with pytest.raises(LibertyError):
+        liberty.parse(text)
+
+
+def test_table_that_misses_its_indices_fails():
+    group = liberty.parse('library (x) { t (y) { index_1 ("1, 2"); index_2 ("1"); values ("1", "2", "3"); } }').one("t")
+    with pytest.raises(LibertyError, match="does not match"):
+        liberty.table(group)
+    group = liberty.parse('library (x) { t (y) { index_1 ("1, a"); index_2 ("1"); values ("1", "2"); } }').one("t")
+    with pytest.raises(LibertyError, match="not a readable"):
+        liberty.table(group)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(LibertyError, match="missing"):
+        liberty.read(tmp_path / "none.lib")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_committed_libraries_read(corner):
+    library = liberty.read(ROOT / "lib" / f"apsel_{corner}.lib")
+    assert {c.args[0] for c in library.find("cell")} == {"aplv_inv_s1", "aplv_tap"}
