@@ -8,15 +8,22 @@ PYTHON  := $(VENV)/bin/python
 STAGE   := scripts/stage
 CELLS   := aplv_inv_s1 aplv_tap
 TAP     := aplv_tap
+CORNERS := tt ss
 
-GDS     := $(CELLS:%=build/gds/%.gds)
-LEF     := $(CELLS:%=build/lef/cells/%.lef) build/lef/aplv_site.lef
+GDS       := $(CELLS:%=build/gds/%.gds)
+LEF       := $(CELLS:%=build/lef/cells/%.lef) build/lef/aplv_site.lef
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS      := $(CORNERS:%=build/lib/apsel_%.lib)
+VERILOG   := $(CELLS:%=build/verilog/%.v)
+DRAWING   := apsel/cell.py apsel/layers.py apsel/pcells.py apsel/sizes.py apsel/template.py
 
+# The tree's own package comes first, also in a copy made for a fault
+export PYTHONPATH := $(CURDIR)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all venv layouts lefs views test signoff check clean
+.PHONY: all venv layouts lefs extracted libs verilog views test signoff check clean
 
-all: venv layouts lefs
+all: venv layouts lefs extracted libs verilog
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -38,7 +45,7 @@ $(VENV)/.done: requirements.txt pyproject.toml
 
 layouts: $(GDS)
 
-build/gds/%.gds: cells/$$*/$$*.py apsel/*.py $(VENV)/.done
+build/gds/%.gds: cells/$$*/$$*.py $(DRAWING) $(VENV)/.done
 	$(PYTHON) $< -o $@
 
 lefs: $(LEF)
@@ -49,10 +56,38 @@ build/lef/cells/%.lef: build/gds/%.gds cells/$$*/$$*.cdl apsel/lef.py
 build/lef/aplv_site.lef: apsel/template.py apsel/lef.py $(VENV)/.done
 	$(PYTHON) -m apsel.lef --site -o $@
 
-# Copies the rebuilt abstracts over the committed ones
-views: lefs
+# ----------------------------------------------------------------------------
+# Extraction, Liberty and Verilog
+# ----------------------------------------------------------------------------
+
+extracted: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl cells/$$*/$$*.lef
+	signoff extract signoff/apsel.toml $*
+
+libs: $(LIBS)
+
+$(LIBS) &: $(EXTRACTED) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef) apsel/characterise/*.py apsel/library.py signoff/apsel.limits.toml
+	$(PYTHON) -m apsel.characterise --corners $(CORNERS) --cells $(CELLS) -o build/lib
+
+# Delays come from the committed typical Liberty, so the models rebuild
+# exactly, and a changed Liberty reaches them through 'make views'
+verilog: $(VERILOG)
+
+$(VERILOG) &: lib/apsel_tt.lib apsel/verilog.py apsel/library.py $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
+	$(PYTHON) -m apsel.verilog --liberty lib/apsel_tt.lib --cells $(CELLS) -o build/verilog
+
+# ----------------------------------------------------------------------------
+# Committed views
+# ----------------------------------------------------------------------------
+
+# Copies the rebuilt abstracts, Liberty and models over the committed ones
+views: lefs libs
 	for cell in $(CELLS); do cp build/lef/cells/$$cell.lef cells/$$cell/$$cell.lef; done
 	cp build/lef/aplv_site.lef cells/aplv_site.lef
+	for corner in $(CORNERS); do cp build/lib/apsel_$$corner.lib lib/apsel_$$corner.lib; done
+	$(MAKE) --no-print-directory verilog
+	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 
 # ----------------------------------------------------------------------------
 # Checks
