@@ -143,3 +143,18 @@ def test_missing_netlist_fails(tmp_path, capsys):
                  "-o", str(tmp_path / "lib")]) == 1
     assert "signoff extract" in capsys.readouterr().err
     assert not (tmp_path / "lib").exists()
+
+
+# ----------------------------------------------------------------------------
+# Pin capacitance over side states
+# ----------------------------------------------------------------------------
+
+def test_capacitance_takes_the_greatest_state_in_both_orders():
+    assert comb.pin_capacitance("x/A", [(0.004, 0.006), (0.005, 0.003)]) == (0.005, 0.006)
+    assert comb.pin_capacitance("x/A", [(0.005, 0.003), (0.004, 0.006)]) == (0.005, 0.006)
+
+
+@pytest.mark.parametrize("pairs", [[], [(0.004, -0.001)], [(0.0, 0.004)]])
+def test_capacitance_without_a_positive_charge_fails(pairs):
+    with pytest.raises(MeasureError):
+        comb.pin_capacitance("x/A", pairs)

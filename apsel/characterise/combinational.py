@@ -222,13 +222,17 @@ def reduce(cell, corner, results):
         others = [p for p in cell.inputs if p != pin]
         worst = {key: measure.slowest([f[key] for f in states]) for key in keys}
         arcs.append(Arc(pin, output, library.sense(cell.functions[output], pin, others), **worst))
-    capacitance = {}
-    for pin, pairs in charges.items():
-        rise, fall = max(p[0] for p in pairs), max(p[1] for p in pairs)
-        if not (rise > 0 and fall > 0):
-            raise measure.MeasureError(f"{cell.name}/{pin}: the pin's charge has the wrong sign ({rise:.4g}, {fall:.4g} pF)")
-        capacitance[pin] = (rise, fall)
-    return arcs, capacitance
+    return arcs, {pin: pin_capacitance(f"{cell.name}/{pin}", pairs) for pin, pairs in charges.items()}
+
+
+def pin_capacitance(name, pairs):
+    """Greatest (rise, fall) capacitance over the side states, pF."""
+    if not pairs:
+        raise measure.MeasureError(f"{name}: no capacitance was measured")
+    rise, fall = max(p[0] for p in pairs), max(p[1] for p in pairs)
+    if not (rise > 0 and fall > 0):
+        raise measure.MeasureError(f"{name}: the pin's charge has the wrong sign ({rise:.4g}, {fall:.4g} pF)")
+    return rise, fall
 
 
 def leakage(cell, corner, outputs):
