@@ -9,9 +9,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from apsel.library import ROOT
+from apsel.template import KIT
 
 LIMITS = ROOT / "signoff" / "apsel.limits.toml"
-KIT = "ihp-sg13g2"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 

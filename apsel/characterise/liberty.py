@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from apsel.characterise import measure
+from apsel.characterise.spice import number as fmt
 
 DELAY_TEMPLATE = "delay_5x5"
 ENERGY_TEMPLATE = "energy_5x5"
@@ -37,10 +38,6 @@ def condition_name(corner):
     volts = f"{corner.vdd:.2f}".replace(".", "p")
     temp = f"{corner.temp:g}".replace("-", "m")
     return f"{corner.name}_{volts}V_{temp}C"
-
-
-def fmt(value):
-    return f"{float(value):.6g}"
 
 
 def _index(values):
