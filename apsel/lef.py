@@ -99,7 +99,7 @@ def rectangles(region, dbu):
         for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             box = piece.bbox()
             if piece.num_points() != 4 or db.Polygon(box) != db.Polygon(piece):
-                raise LefError(f"Metal1 is not rectilinear near {box.to_dtype(dbu)}")
+                raise LefError(f"metal is not rectilinear near {box.to_dtype(dbu)}")
             boxes.append(box.to_dtype(dbu))
     return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
@@ -157,9 +157,14 @@ def abstract(gds, cell_name, cdl, site=tpl.SITE_NAME, tap=False):
         out += ["    PORT", "      LAYER Metal1 ;"]
         out += [f"        RECT {_rect(box)} ;" for box in rectangles(nets[port].merged(), dbu)]
         out += ["    END", f"  END {port}"]
-    if not obstruction.is_empty():
-        out += ["  OBS", "    LAYER Metal1 ;"]
-        out += [f"      RECT {_rect(box)} ;" for box in rectangles(obstruction.merged(), dbu)]
+    # Metal2 inside a cell is wiring of its own, never a pin
+    upper = _region(cell, "Metal2")
+    if not obstruction.is_empty() or not upper.is_empty():
+        out.append("  OBS")
+        for name, region in (("Metal1", obstruction), ("Metal2", upper)):
+            if not region.is_empty():
+                out.append(f"    LAYER {name} ;")
+                out += [f"      RECT {_rect(box)} ;" for box in rectangles(region.merged(), dbu)]
         out.append("  END")
     out.append(f"END {cell_name}")
     return "\n".join(out) + "\n"

@@ -25,9 +25,36 @@ INV_S1 = {
     "MP2": Device(PMOS, 1.04, 0.13),
 }
 
+# Guard-gate C-element: a stacked pair in each network, and a keeper of a
+# narrow sense inverter and a narrower stacked feedback inverter.
+CELEM = {
+    "MN1": Device(NMOS, 0.40, 0.13),
+    "MN2": Device(NMOS, 0.40, 0.13),
+    "MP1": Device(PMOS, 0.60, 0.13),
+    "MP2": Device(PMOS, 0.60, 0.13),
+    "MN3": Device(NMOS, 0.30, 0.13),
+    "MP3": Device(PMOS, 0.30, 0.13),
+    "MN4": Device(NMOS, 0.15, 0.13),
+    "MN5": Device(NMOS, 0.15, 0.13),
+    "MP4": Device(PMOS, 0.15, 0.13),
+    "MP5": Device(PMOS, 0.15, 0.13),
+}
+
+# Pass-transistor guard-gate flip-flop. Latch devices are as narrow as the
+# three-row channel allows. The pass pair MN7/MP7 is a first cut at the
+# latch widths and the least length; the SET study sizes it.
+N, P = 0.40, 0.60
+DFFPG = {name: Device(NMOS, N, 0.13) for name in (f"MN{k}" for k in range(1, 18))}
+DFFPG.update({name: Device(PMOS, P, 0.13) for name in (f"MP{k}" for k in range(1, 18))})
+# Output inverter: the pMOS stops short of the channel row that carries s2
+DFFPG["MN18"] = Device(NMOS, 0.54, 0.13)
+DFFPG["MP18"] = Device(PMOS, 0.80, 0.13)
+
 SIZES = {
     "aplv_inv_s1": INV_S1,
     "aplv_tap": {},
+    "aplv_celem": CELEM,
+    "aplv_dffpg": DFFPG,
 }
 
 

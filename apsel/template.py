@@ -30,7 +30,7 @@ STEP = 0.01
 P_TO_N = 1.5
 
 RULES_USED = (
-    "grid", "Act_b", "Act_c", "Act_d", "NW_c", "NW_d", "NW_e", "pSD_a", "pSD_b", "pSD_c",
+    "grid", "Act_a", "Act_b", "Act_c", "Act_d", "NW_c", "NW_d", "NW_e", "pSD_a", "pSD_b", "pSD_c",
     "pSD_c1", "pSD_d", "pSD_d1", "pSD_i", "pSD_j", "Gat_b", "Gat_c", "Gat_d",
     "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "M1_a", "M1_b", "M1_c1", "M1_d", "M1_e_w", "LU_a", "LU_b",
 )
@@ -149,11 +149,15 @@ def derive(rules):
     rail = round(2 * half, 3)
 
     # Ties of the tap: one contact high, inside the outline, and half of
-    # Act.b from it so that taps in flipped rows can meet.
+    # Act.b from it so that taps in flipped rows can meet. The substrate
+    # tie's implant keeps half of pSD.b from the row edge, so the implants of
+    # taps in flipped rows never touch: touching at two sites apart, they met
+    # along 0.16 um only (pSD.a).
     tie_height = round(r["Cnt_a"] + 2 * r["Cnt_c"], 3)
-    sub_gap = up(max(r["pSD_c1"], r["Act_b"] / 2))
+    psd_low = up(r["pSD_b"] / 2)
+    sub_gap = up(max(psd_low + r["pSD_c1"], r["Act_b"] / 2))
     sub_tie = (sub_gap, up(sub_gap + tie_height))
-    sub_tie_psd = (0.0, up(max(sub_tie[1] + r["pSD_c1"], r["pSD_a"])))
+    sub_tie_psd = (psd_low, up(max(sub_tie[1] + r["pSD_c1"], psd_low + r["pSD_a"])))
     well_gap = up(max(r["pSD_d1"], r["Act_b"] / 2))
     well_tie = (down(h - well_gap - tie_height), down(h - well_gap))
 

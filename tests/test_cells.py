@@ -10,7 +10,7 @@ from apsel.cell import generator
 from apsel.layers import LAYERS
 from conftest import ROOT
 
-CELLS = ["aplv_inv_s1", "aplv_tap"]
+CELLS = ["aplv_inv_s1", "aplv_tap", "aplv_celem", "aplv_dffpg"]
 
 
 @pytest.fixture(scope="module", params=CELLS)
@@ -88,8 +88,10 @@ def test_signal_pins_reach_both_track_grids(built, kit_template):
     t = kit_template
     pins = region(builder.top, "Metal1.pin")
     number, datatype = LAYERS["Metal1.text"]
+    ports = cdl.subcircuits(ROOT / "cells" / name / f"{name}.cdl")[name]["ports"]
     for shape in builder.top.shapes(builder.layout.layer(number, datatype)).each():
-        if shape.text.string in ("VDD", "VSS"):
+        # Probe labels are text only; rails are judged apart
+        if shape.text.string in ("VDD", "VSS") or shape.text.string not in ports:
             continue
         at = shape.text.trans * db.Point(0, 0)
         box = [p for p in pins.each() if p.inside(at)][0].bbox().to_dtype(0.001)
@@ -110,3 +112,19 @@ def test_side_margins(built, kit_template):
         shapes = region(builder.top, layer) - rails
         box = shapes.bbox().to_dtype(0.001)
         assert box.left >= margin - 1e-9 and box.right <= builder.width - margin + 1e-9, f"{name}: {layer} too near a side"
+
+
+PROBED = {
+    "aplv_celem": {"Y", "yk"},
+    "aplv_dffpg": {"m1", "m2", "dl", "gd", "c1", "s1", "s2", "ckn", "ckp"},
+}
+
+
+@pytest.mark.parametrize("name", sorted(PROBED))
+def test_probed_nets_are_labelled(kit_template, name):
+    # Benches strike and probe these nets by name
+    builder = generator(name).build(kit_template)
+    builder.finish()
+    number, datatype = LAYERS["Metal1.text"]
+    labels = {s.text.string for s in builder.top.shapes(builder.layout.layer(number, datatype)).each() if s.is_text()}
+    assert PROBED[name] <= labels

@@ -53,6 +53,16 @@ def test_every_metal_is_under_a_pin_or_obstruction(kit_template, tmp_path):
     assert "OBS" in text and "RECT 0.2 1.1 0.4 1.5 ;" in text
 
 
+def test_metal2_is_an_obstruction(kit_template, tmp_path):
+    def bridge(builder):
+        builder.box("Metal2", Box(0.2, 1.10, 1.0, 1.30))
+    text = lef.abstract(write(kit_template, tmp_path, bridge), INV, INV_CDL)
+    obstruction = text.split("  OBS\n")[1].split("  END\n")[0]
+    assert obstruction == "    LAYER Metal2 ;\n      RECT 0.2 1.1 1 1.3 ;\n"
+    for pin in ("A", "Y"):
+        assert "Metal2" not in text.split(f"PIN {pin}")[1].split(f"END {pin}")[0]
+
+
 def test_site(kit_template):
     assert "SIZE 0.48 BY 2.94 ;" in lef.site_lef(kit_template)
 

@@ -30,7 +30,8 @@ def test_kit_values(kit_template):
     assert t.nwell_y == 1.29 and t.psd_y == 1.29
     # NWell past the top by NW.e 0.24 less the tie's gap of 0.11
     assert t.nwell_top == 3.07
-    assert t.sub_tie == (0.11, 0.41) and t.sub_tie_psd == (0.0, 0.44)
+    # Substrate tie implant from half of pSD.b, 0.155, up to 0.16 on the grid
+    assert t.sub_tie == (0.19, 0.49) and t.sub_tie_psd == (0.16, 0.52)
     assert t.well_tie == (2.53, 2.83)
     assert t.tap_width == 1.44
     # 2 x 20 less the substrate tie's 1.44 - 2 x (0.16 + 0.03) = 1.06
@@ -51,6 +52,10 @@ def test_values_hold_their_rules(kit_template):
     assert round(2 * t.sub_tie[0], 3) >= r["Act_b"]
     assert round(2 * (t.height - t.well_tie[1]), 3) >= r["Act_b"]
     assert round(t.sub_tie_psd[1] - t.sub_tie[1], 3) >= r["pSD_c1"]
+    assert round(t.sub_tie[0] - t.sub_tie_psd[0], 3) >= r["pSD_c1"]
+    # Flipped rows: the two implants stay pSD.b apart at any offset
+    assert round(2 * t.sub_tie_psd[0], 3) >= r["pSD_b"]
+    assert round(t.sub_tie_psd[1] - t.sub_tie_psd[0], 3) >= r["pSD_a"]
     assert round(2 * t.sub_tie_inset, 3) >= r["pSD_b"]
     assert round(t.p_width / t.n_width, 2) >= tpl.P_TO_N
 
