@@ -15,6 +15,39 @@ class LibraryError(Exception):
     """A cell or a function that the library can't describe."""
 
 
+# Names of the stored value in ff and statetable groups
+STATE = "IQ"
+STATE_INVERTED = "IQN"
+
+
+@dataclass(frozen=True)
+class Statetable:
+    """A state held while no row drives it: rows of (input levels, next state)."""
+    inputs: tuple                    # pin names, in the order of each row's levels
+    rows: tuple                      # ("L H", "N"): L, H per input; next H, L or N (no change)
+
+    def next(self, values, state):
+        """Next stored value for {pin: 0 or 1} and the present value; None for no row."""
+        for levels, after in self.rows:
+            words = levels.split()
+            if len(words) != len(self.inputs) or any(w not in ("L", "H") for w in words) or after not in ("H", "L", "N"):
+                raise LibraryError(f"can't read the statetable row {levels!r} : {after!r}")
+            if all(values[pin] == (word == "H") for pin, word in zip(self.inputs, words)):
+                return {"H": 1, "L": 0, "N": state}[after]
+        return None
+
+
+@dataclass(frozen=True)
+class FlipFlop:
+    """Edge-triggered storage: the state takes next_state on the rising clock."""
+    clock: str
+    data: str
+
+    @property
+    def inputs(self):
+        return (self.clock, self.data)
+
+
 @dataclass(frozen=True)
 class Cell:
     name: str
@@ -22,6 +55,7 @@ class Cell:
     functions: dict = field(default_factory=dict)   # output pin: Liberty function
     drive: float = 1.0               # strength against sg13g2_inv_1, scales the load index
     physical: bool = False           # ties, taps and fill: no logic, no timing
+    storage: object = None           # Statetable or FlipFlop of a cell that holds state
 
     @property
     def outputs(self):
@@ -31,15 +65,24 @@ class Cell:
     def inputs(self):
         names = set()
         for text in self.functions.values():
-            names |= set(variables(text))
+            names |= set(variables(text)) - {STATE, STATE_INVERTED}
+        if self.storage is not None:
+            names |= set(self.storage.inputs)
         return sorted(names)
 
 
 # Two stacked devices at about the kit's inverter widths give roughly half
-# its current, so the stacked inverter's loads are scaled by 0.5.
+# its current, so the stacked inverter's loads are scaled by 0.5. The
+# C-element's stacks are narrower still (0.40 um nMOS, 0.60 um pMOS). The
+# flip-flop's output inverter (0.54 um nMOS, 0.80 um pMOS) has about 0.7 of
+# the kit inverter's widths.
 CELLS = {
     "aplv_inv_s1": Cell("aplv_inv_s1", "Stacked inverter", {"Y": "!A"}, drive=0.5),
     "aplv_tap":    Cell("aplv_tap", "Well and substrate tap", physical=True),
+    "aplv_celem":  Cell("aplv_celem", "Guard-gate C-element with keeper", {"Y": STATE}, drive=0.3,
+                        storage=Statetable(("A", "B"), (("L L", "H"), ("H H", "L"), ("L H", "N"), ("H L", "N")))),
+    "aplv_dffpg":  Cell("aplv_dffpg", "Pass-transistor guard-gate D flip-flop", {"Q": STATE}, drive=0.7,
+                        storage=FlipFlop("CLK", "D")),
 }
 
 

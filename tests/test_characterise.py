@@ -158,3 +158,28 @@ def test_capacitance_takes_the_greatest_state_in_both_orders():
 def test_capacitance_without_a_positive_charge_fails(pairs):
     with pytest.raises(MeasureError):
         comb.pin_capacitance("x/A", pairs)
+
+
+# ----------------------------------------------------------------------------
+# Cells that hold state
+# ----------------------------------------------------------------------------
+
+def test_each_cell_goes_to_its_characteriser():
+    from apsel.characterise import __main__ as cli, sequential, statetable
+    kinds = {name: cli.kind(library.cell(name)) for name in ("aplv_inv_s1", "aplv_tap", "aplv_celem", "aplv_dffpg")}
+    assert kinds == {"aplv_inv_s1": comb, "aplv_tap": comb, "aplv_celem": statetable, "aplv_dffpg": sequential}
+
+
+def test_one_process_for_each_constraint_table(tmp_path):
+    from apsel.characterise import sequential
+    netlist = tmp_path / "aplv_dffpg.spice"
+    nets = " ".join(["ckn", "ckp", "m1", "m2", "dl", "gd", "c1", "s1", "s2"])
+    netlist.write_text(f".subckt aplv_dffpg CLK D Q VDD VSS\n* {nets}\n.ends\n")
+    jobs = {job.name.split("/")[-1]: job for job in sequential.jobs(library.cell("aplv_dffpg"), TT, netlist,
+                                                                     "models.lib", tmp_path)}
+    assert set(jobs) == {"leakage", "clock_q_rise", "clock_q_fall", "passive", "setup_rise", "setup_fall",
+                         "hold_rise", "hold_fall", "width_high", "width_low", "pushout"}
+    for table in ("setup_rise", "setup_fall", "hold_rise", "hold_fall"):
+        assert jobs[table].deck.count("\n* setup_") + jobs[table].deck.count("\n* hold_") == 9
+        assert jobs[table].deck.count("reset") > 9 * 4 and "tran" in jobs[table].deck
+    assert len({job.folder for job in jobs.values()}) == len(jobs)

@@ -2,9 +2,12 @@
 # test_liberty.py    Liberty writer and reader
 # ----------------------------------------------------------------------------
 
+import tomllib
+
 import numpy as np
 import pytest
 
+from apsel import library
 from apsel.characterise import liberty
 from apsel.characterise.combinational import Arc
 from apsel.characterise.corners import Corner
@@ -92,6 +95,73 @@ def test_missing_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_committed_libraries_read(corner):
+def test_committed_libraries_hold_the_configured_cells(corner):
+    configured = tomllib.loads((ROOT / "signoff" / "apsel.toml").read_text())["library"]["cells"]
     library = liberty.read(ROOT / "lib" / f"apsel_{corner}.lib")
-    assert {c.args[0] for c in library.find("cell")} == {"aplv_inv_s1", "aplv_tap"}
+    assert {c.args[0] for c in library.find("cell")} == set(configured)
+
+
+# ----------------------------------------------------------------------------
+# Cells that hold state
+# ----------------------------------------------------------------------------
+
+def flip_flop():
+    arc = Arc("CLK", "Q", "non_unate", grid(1), grid(2), grid(3), grid(4), grid(5), grid(6), kind="rising_edge")
+    constraints = [liberty.Constraint("D", "CLK", "setup_rising", grid(0.1), grid(0.2), SLEWS, SLEWS),
+                   liberty.Constraint("D", "CLK", "hold_rising", grid(-0.1), grid(-0.2), SLEWS, SLEWS),
+                   liberty.Constraint("CLK", "CLK", "min_pulse_width", np.array([0.1, 0.5, 1.0]),
+                                      np.array([0.2, 0.6, 1.1]), SLEWS)]
+    power = [liberty.PinPower("CLK", "", np.array([1.0, 2.0, 3.0]), np.array([4.0, 5.0, 6.0])),
+             liberty.PinPower("D", "!CLK", np.array([7.0, 8.0, 9.0]), None)]
+    return liberty.CellView("ff", 30.0, {"!CLK&!D&!Q": 300.0, "CLK&D&Q": 320.0}, {"Q": library.STATE},
+                            {"CLK": (0.002, 0.0021), "D": (0.0019, 0.0018)}, [arc], SLEWS, LOADS,
+                            storage=library.FlipFlop("CLK", "D"), constraints=constraints, pin_power=power,
+                            clocks=("CLK",))
+
+
+def test_flip_flop_reads_back():
+    text = liberty.write("lib_ss", CORNER, [flip_flop()], SLEWS, LOADS, "a test")
+    cell = liberty.parse(text).one("cell", "ff")
+    ff = cell.one("ff")
+    assert ff.args == ["IQ", "IQN"] and ff.attributes == {"clocked_on": "CLK", "next_state": "D"}
+    clock = cell.one("pin", "CLK")
+    assert clock.attributes["clock"] == "true"
+    width = clock.one("timing")
+    assert width.attributes == {"related_pin": "CLK", "timing_type": "min_pulse_width"}
+    assert liberty.vector(width.one("fall_constraint")) == (list(SLEWS), [0.2, 0.6, 1.1])
+    setup, hold = cell.one("pin", "D").find("timing")
+    assert (setup.attributes["timing_type"], hold.attributes["timing_type"]) == ("setup_rising", "hold_rising")
+    _, _, rows = liberty.table(hold.one("rise_constraint"))
+    assert rows[2][1] == pytest.approx(-0.03)
+    q = cell.one("pin", "Q")
+    assert q.attributes["function"] == "IQ" and q.one("timing").attributes["timing_type"] == "rising_edge"
+    powered = cell.one("pin", "D").one("internal_power")
+    assert powered.attributes["when"] == "!CLK" and not powered.find("fall_power")
+    assert [c.args for c in liberty.parse(text).find("lu_table_template")][-2:] == [["constraint_3x3"], ["width_3"]]
+
+
+def test_c_element_reads_back():
+    arc = Arc("A", "Y", "negative_unate", grid(1), grid(2), grid(3), grid(4), grid(5), grid(6))
+    table = library.Statetable(("A", "B"), (("L L", "H"), ("H H", "L"), ("L H", "N"), ("H L", "N")))
+    view = liberty.CellView("c", 9.0, {"!A&!B": 40.0}, {"Y": library.STATE}, {"A": (0.002, 0.002)}, [arc],
+                            SLEWS, LOADS, storage=table)
+    cell = liberty.parse(liberty.write("lib", CORNER, [view], SLEWS, LOADS, "a test")).one("cell", "c")
+    y = cell.one("pin", "Y")
+    assert y.attributes["state_function"] == "IQ" and "function" not in y.attributes
+    group = cell.one("statetable")
+    assert group.args == ["A B", "IQ"]
+    assert group.attributes["table"] == "L L : - : H, H H : - : L, L H : - : N, H L : - : N"
+
+
+def test_templates_only_where_a_cell_uses_them():
+    text = liberty.write("lib", CORNER, [inverter()], SLEWS, LOADS, "a test")
+    assert "constraint_3x3" not in text and "passive_5" not in text
+
+
+def test_one_index_table_that_misses_its_index_fails():
+    group = liberty.parse('library (x) { t (y) { index_1 ("1, 2"); values ("1, 2, 3"); } }').one("t")
+    with pytest.raises(LibertyError, match="does not match"):
+        liberty.vector(group)
+    group = liberty.parse('library (x) { t (y) { index_1 ("1, 2"); values ("1, 2", "3, 4"); } }').one("t")
+    with pytest.raises(LibertyError, match="not a readable"):
+        liberty.vector(group)

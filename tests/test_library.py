@@ -59,3 +59,34 @@ def test_cells_of_the_library():
     assert library.cell("aplv_tap").physical
     with pytest.raises(LibraryError):
         library.cell("nokit_inv_1")
+
+
+# ----------------------------------------------------------------------------
+# Cells that hold state
+# ----------------------------------------------------------------------------
+
+def test_c_element_statetable():
+    table = library.cell("aplv_celem").storage
+    for held in (0, 1):
+        assert table.next({"A": 0, "B": 0}, held) == 1
+        assert table.next({"A": 1, "B": 1}, held) == 0
+        assert table.next({"A": 0, "B": 1}, held) == held
+        assert table.next({"A": 1, "B": 0}, held) == held
+
+
+def test_statetable_without_a_row_gives_none():
+    table = library.Statetable(("A", "B"), (("L L", "H"),))
+    assert table.next({"A": 1, "B": 0}, 0) is None
+
+
+@pytest.mark.parametrize("rows", [(("L X", "H"),), (("L", "H"),), (("L L", "Q"),), (("LH L", "H"),)])
+def test_garbled_statetable_row_fails(rows):
+    with pytest.raises(LibraryError, match="statetable row"):
+        library.Statetable(("A", "B"), rows).next({"A": 0, "B": 0}, 0)
+
+
+def test_pins_of_cells_that_hold_state():
+    celem, flop = library.cell("aplv_celem"), library.cell("aplv_dffpg")
+    assert (celem.inputs, celem.outputs) == (["A", "B"], ["Y"])
+    assert (flop.inputs, flop.outputs) == (["CLK", "D"], ["Q"])
+    assert flop.storage.clock == "CLK" and flop.storage.data == "D"

@@ -275,3 +275,176 @@ def test_liberty_reader_on_a_small_case():
     assert liberty_delay(cell, 3.0) == (6.0, 7.0, 8.0)
     assert liberty_leakage(cell, "A") == 10.0
     assert liberty_leakage(cell, "!A") == 9.0
+
+
+# ----------------------------------------------------------------------------
+# aplv_dffpg: CLK to Q and setup against the Liberty
+# ----------------------------------------------------------------------------
+
+FLOP = "aplv_dffpg"
+FLOP_NETLIST = ROOT / "build" / "extracted" / f"{FLOP}.spice"
+FLOP_DELAY_DECK = CASES / "dffpg_delay.sp"
+FLOP_SETUP_DECK = CASES / "dffpg_setup.sp"
+FLOP_PORTS = ["CLK", "D", "Q", "VDD", "VSS"]
+
+# Delay point: the middle slew and the lightest load, where the rise and
+# fall delays lie far enough apart to show a swap
+DELAY_POINT = (2, 0)
+DELAY_TOLERANCE = 0.02
+
+# Setup point: the middle of the three by three table. The deck must
+# capture a little above the value and miss a little below it.
+SETUP_POINT = (1, 1)
+SETUP_SHARE = 0.05
+SETUP_LEAST = 2e-3                  # ns
+
+
+def flop_cell(path=LIBERTY):
+    return group(liberty_text(path), "cell", FLOP)
+
+
+def flop_ports(netlist=FLOP_NETLIST):
+    if not netlist.is_file():
+        pytest.fail(f"netlist {netlist} is missing")
+    match = re.search(rf"^\.subckt\s+{FLOP}\s+(.*)$", netlist.read_text(), re.M | re.I)
+    if match is None:
+        pytest.fail(f"{netlist} has no subcircuit {FLOP}")
+    return match.group(1).split()
+
+
+def flop_timing(cell, pin, related, kind):
+    found = [body for body in groups(group(cell, "pin", pin), "timing")
+             if re.search(rf'related_pin\s*:\s*"{related}"\s*;', body)
+             and re.search(rf"timing_type\s*:\s*{kind}\s*;", body)]
+    if len(found) != 1:
+        pytest.fail(f"Liberty has {len(found)} {kind} arcs from {related} to {pin}, expected one")
+    return found[0]
+
+
+def flop_delay(cell):
+    timing = flop_timing(cell, "Q", "CLK", "rising_edge")
+    slews, loads, rise = table(timing, "cell_rise")
+    _, _, fall = table(timing, "cell_fall")
+    i, j = DELAY_POINT
+    return slews[i], loads[j], rise[i][j], fall[i][j]
+
+
+def flop_setup(cell):
+    timing = flop_timing(cell, "D", "CLK", "setup_rising")
+    data, clock, rise = table(timing, "rise_constraint")
+    _, _, fall = table(timing, "fall_constraint")
+    i, j = SETUP_POINT
+    if data[i] != clock[j]:
+        pytest.fail(f"the setup point has a D slew of {data[i]} ns and a clock slew of {clock[j]} ns; the deck takes one")
+    return data[i], rise[i][j], fall[i][j]
+
+
+def test_flop_ports_are_the_decks():
+    assert flop_ports() == FLOP_PORTS
+
+
+def test_flop_delay_matches_liberty(tmp_path):
+    slew, load, rise, fall = flop_delay(flop_cell())
+    split = abs(rise - fall) / max(rise, fall)
+    if split <= 2 * DELAY_TOLERANCE:
+        pytest.fail(f"Liberty rise {rise} and fall {fall} differ by {split:.1%}, too little to catch a swap")
+    figures = run_deck(FLOP_DELAY_DECK, tmp_path, ("cell_rise", "cell_fall"), netlist=FLOP_NETLIST,
+                       SLEW=slew, LOAD=load)
+    simulated_rise, simulated_fall = figures["cell_rise"] * 1e9, figures["cell_fall"] * 1e9
+    assert off_by(simulated_rise, rise) <= DELAY_TOLERANCE, f"cell_rise: ngspice {simulated_rise:.6g} ns, Liberty {rise} ns"
+    assert off_by(simulated_fall, fall) <= DELAY_TOLERANCE, f"cell_fall: ngspice {simulated_fall:.6g} ns, Liberty {fall} ns"
+
+
+def setup_margin(value):
+    return SETUP_SHARE * abs(value) + SETUP_LEAST
+
+
+def test_flop_setup_matches_liberty(tmp_path):
+    slew, rise, fall = flop_setup(flop_cell())
+    if abs(rise - fall) <= 2 * (setup_margin(rise) + setup_margin(fall)):
+        pytest.fail(f"Liberty setup rise {rise} and fall {fall} lie too close to catch a swap")
+    for name, gap, captured in (("above", rise + setup_margin(rise), True), ("below", rise - setup_margin(rise), False)):
+        figures = run_deck(FLOP_SETUP_DECK, tmp_path / name, ("q_before", "q_end"), netlist=FLOP_NETLIST,
+                           SLEW=slew, GAP=f"{gap:.6f}")
+        assert figures["q_before"] < 0.1 * SUPPLY, f"Q is at {figures['q_before']} V before the clock, not 0"
+        stored = figures["q_end"] > 0.9 * SUPPLY
+        lost = figures["q_end"] < 0.1 * SUPPLY
+        assert (stored if captured else lost), (
+            f"D {gap * 1e3:.4g} ps ahead of the clock (Liberty setup {rise * 1e3:.4g} ps): "
+            f"Q ends at {figures['q_end']:.4g} V")
+
+
+def test_flop_reader_on_a_small_case():
+    text = """
+    cell (aplv_dffpg) {
+      pin (D) { timing () { related_pin : "CLK"; timing_type : hold_rising; }
+                timing () { related_pin : "CLK"; timing_type : setup_rising;
+        rise_constraint (t) { index_1 ("1, 2, 3"); index_2 ("1, 2, 3"); values ("0, 0, 0", "0, 7, 0", "0, 0, 0"); }
+        fall_constraint (t) { index_1 ("1, 2, 3"); index_2 ("1, 2, 3"); values ("0, 0, 0", "0, 8, 0", "0, 0, 0"); } } } }
+    """
+    assert flop_setup(group(text, "cell", FLOP)) == (2.0, 7.0, 8.0)
+    with pytest.raises(pytest.fail.Exception, match="0 groups pin \\(Q\\)"):
+        flop_delay(group(text, "cell", FLOP))
+
+
+# ----------------------------------------------------------------------------
+# Push-out pad of aplv_dffpg against its published table
+# ----------------------------------------------------------------------------
+
+FLOP_PUSHOUT_DECK = CASES / "dffpg_pushout.sp"
+CHARACTERISATION = ROOT / "doc" / "characterisation.md"
+PUSHOUT_SLEW = 0.3294
+PUSHOUT_SHARE = 1.1
+PUSHOUT_SLACK = 3e-3       # ns
+
+
+def published_pushout(path=CHARACTERISATION, corner="tt", edge="rise"):
+    """(setup boundary, pad) in ns from the push-out table of the characterisation document."""
+    if not Path(path).is_file():
+        pytest.fail(f"{path} is missing")
+    rows = re.findall(rf"^\| {corner} \| {edge} \| ([-\d.]+) \| ([-\d.]+) \|$", Path(path).read_text(), re.M)
+    if len(rows) != 1:
+        pytest.fail(f"{path} has {len(rows)} push-out rows for {corner} {edge}, not one")
+    boundary, pad = (float(v) * 1e-3 for v in rows[0])
+    return boundary, pad
+
+
+def middle_delay(cell):
+    """Liberty CLK to Q rise at the push-out slew and the middle load, ns, with that load in pF."""
+    timing = flop_timing(cell, "Q", "CLK", "rising_edge")
+    slews, loads, values = table(timing, "cell_rise")
+    if PUSHOUT_SLEW not in slews:
+        pytest.fail(f"no slew {PUSHOUT_SLEW} ns in the CLK to Q table")
+    return values[slews.index(PUSHOUT_SLEW)][2], loads[2]
+
+
+def test_flop_pushout_matches_its_table(tmp_path):
+    # D at the boundary plus the published pad must give CLK to Q within
+    # 1.1 times the Liberty delay, and at the boundary plus half the pad it
+    # must not, so a pad off by a factor of 2 fails. This deck's fixed step
+    # put the pad about 2 ps above the characteriser's (60.7 against 58.8 ps
+    # at tt on 2026-12-19), so the first point has PUSHOUT_SLACK added.
+    boundary, pad = published_pushout()
+    reference, load = middle_delay(flop_cell())
+    delays = {}
+    for name, gap in (("pad", boundary + pad + PUSHOUT_SLACK), ("half", boundary + pad / 2)):
+        figures = run_deck(FLOP_PUSHOUT_DECK, tmp_path / name, ("q_before", "clk_to_q"), netlist=FLOP_NETLIST,
+                           SLEW=PUSHOUT_SLEW, LOAD=load, GAP=f"{gap:.6f}")
+        assert figures["q_before"] < 0.1 * SUPPLY, f"Q is at {figures['q_before']} V before the clock, not 0"
+        delays[name] = figures["clk_to_q"] * 1e9
+    assert delays["pad"] <= PUSHOUT_SHARE * reference, (
+        f"CLK to Q {delays['pad'] * 1e3:.4g} ps at the pad, over {PUSHOUT_SHARE} x {reference * 1e3:.4g} ps")
+    assert delays["half"] > PUSHOUT_SHARE * reference, (
+        f"CLK to Q {delays['half'] * 1e3:.4g} ps at half the pad is already within {PUSHOUT_SHARE} x the table")
+
+
+def test_pushout_table_reader(tmp_path):
+    text = "| Corner | D edge | Setup boundary (ps) | Pad (ps) |\n|---|---|---|---|\n| tt | rise | 175.6 | 58.8 |\n"
+    path = tmp_path / "doc.md"
+    path.write_text(text)
+    assert published_pushout(path) == pytest.approx((0.1756, 0.0588))
+    path.write_text(text + "| tt | rise | 1 | 2 |\n")
+    with pytest.raises(pytest.fail.Exception, match="2 push-out rows"):
+        published_pushout(path)
+    with pytest.raises(pytest.fail.Exception, match="is missing"):
+        published_pushout(tmp_path / "none.md")

@@ -165,6 +165,7 @@ class Arc:
     fall_transition: np.ndarray
     rise_energy: np.ndarray      # pJ
     fall_energy: np.ndarray
+    kind: str = "combinational"  # Liberty timing_type
 
 
 def edge_figures(wave, cell, corner, case, pin, output, side, rising):

@@ -6,11 +6,17 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
+from apsel import library
 from apsel.characterise import measure
 from apsel.characterise.spice import number as fmt
 
 DELAY_TEMPLATE = "delay_5x5"
 ENERGY_TEMPLATE = "energy_5x5"
+CONSTRAINT_TEMPLATE = "constraint_3x3"
+WIDTH_TEMPLATE = "width_3"
+PASSIVE_TEMPLATE = "passive_5"
 
 
 class LibertyError(Exception):
@@ -20,6 +26,25 @@ class LibertyError(Exception):
 # ----------------------------------------------------------------------------
 # Writer
 # ----------------------------------------------------------------------------
+
+@dataclass
+class Constraint:
+    pin: str
+    related: str
+    kind: str                        # setup_rising, hold_rising or min_pulse_width
+    rise: np.ndarray                 # ns, rows by index_1
+    fall: np.ndarray
+    index_1: tuple                   # ns, slew of the constrained pin
+    index_2: tuple = ()              # ns, slew of the related pin; none for a pulse width
+
+
+@dataclass
+class PinPower:
+    pin: str
+    when: str                        # "" in every state
+    rise: np.ndarray                 # pJ by input slew; None where the edge has no entry
+    fall: np.ndarray
+
 
 @dataclass
 class CellView:
@@ -32,6 +57,10 @@ class CellView:
     slews: tuple = ()
     loads: tuple = ()
     physical: bool = False
+    storage: object = None           # library.Statetable or library.FlipFlop
+    constraints: list = field(default_factory=list)
+    pin_power: list = field(default_factory=list)
+    clocks: tuple = ()
 
 
 def condition_name(corner):
@@ -53,8 +82,40 @@ def _table(kind, template, slews, loads, values, indent):
             + [f"{pad}  );", f"{pad}}}"])
 
 
+def _row(values, indent):
+    pad = " " * indent
+    return [f"{pad}  values ( \\", f'{pad}    "' + ", ".join(fmt(v) for v in values) + '" \\', f"{pad}  );"]
+
+
+def _vector(kind, template, index, values, indent):
+    pad = " " * indent
+    return [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 ({_index(index)});", *_row(values, indent), f"{pad}}}"]
+
+
 def when(state):
     return "&".join(pin if bit else f"!{pin}" for pin, bit in state.items())
+
+
+def _templates(views):
+    """Templates of the constraint and passive power tables, where some view has them."""
+    constraints = [c for v in views for c in v.constraints]
+    pairs = [c for c in constraints if c.index_2]
+    widths = [c for c in constraints if not c.index_2]
+    passive = [v.slews for v in views if v.pin_power]
+    out = []
+    for found, lines in ((pairs, lambda c: [f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
+                                            "    variable_1 : constrained_pin_transition;",
+                                            "    variable_2 : related_pin_transition;",
+                                            f"    index_1 ({_index(c.index_1)});", f"    index_2 ({_index(c.index_2)});", "  }"]),
+                         (widths, lambda c: [f"  lu_table_template ({WIDTH_TEMPLATE}) {{",
+                                             "    variable_1 : constrained_pin_transition;",
+                                             f"    index_1 ({_index(c.index_1)});", "  }"])):
+        if found:
+            out += lines(found[0])
+    if passive:
+        out += [f"  power_lut_template ({PASSIVE_TEMPLATE}) {{", "    variable_1 : input_transition_time;",
+                f"    index_1 ({_index(passive[0])});", "  }"]
+    return out
 
 
 def write(name, corner, views, slews, loads, source):
@@ -112,6 +173,7 @@ def write(name, corner, views, slews, loads, source):
         f"    index_1 ({_index(slews)});",
         f"    index_2 ({_index(loads)});",
         "  }",
+        *_templates(views),
     ]
     for view in sorted(views, key=lambda v: v.name):
         out += _cell(view)
@@ -130,16 +192,23 @@ def _cell(view):
     for condition, power in view.leakage.items():
         out += ["    leakage_power () {", f"      value : {fmt(power)};", f'      when : "{condition}";', "    }"]
     for pin, (rise, fall) in sorted(view.capacitance.items()):
-        out += [f"    pin ({pin}) {{", "      direction : input;",
-                f"      capacitance : {fmt((rise + fall) / 2)};",
+        out += [f"    pin ({pin}) {{", "      direction : input;"]
+        out += ["      clock : true;"] if pin in view.clocks else []
+        out += [f"      capacitance : {fmt((rise + fall) / 2)};",
                 f"      rise_capacitance : {fmt(rise)};", f"      fall_capacitance : {fmt(fall)};",
-                f"      max_transition : {fmt(max(view.slews))};", "    }"]
+                f"      max_transition : {fmt(max(view.slews))};"]
+        for constraint in (c for c in view.constraints if c.pin == pin):
+            out += _constraint(constraint)
+        for power in (p for p in view.pin_power if p.pin == pin):
+            out += _pin_power(power, view.slews)
+        out.append("    }")
+    kind = "state_function" if isinstance(view.storage, library.Statetable) else "function"
     for output, function in view.functions.items():
-        out += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";',
+        out += [f"    pin ({output}) {{", "      direction : output;", f'      {kind} : "{function}";',
                 f"      max_capacitance : {fmt(max(view.loads))};"]
         for arc in (a for a in view.arcs if a.output == output):
             out += ["      timing () {", f'        related_pin : "{arc.pin}";',
-                    f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+                    f"        timing_sense : {arc.sense};", f"        timing_type : {arc.kind};"]
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 out += _table(kind, DELAY_TEMPLATE, view.slews, view.loads, getattr(arc, kind), 8)
             out += ["      }", "      internal_power () {", f'        related_pin : "{arc.pin}";']
@@ -147,8 +216,41 @@ def _cell(view):
             out += _table("fall_power", ENERGY_TEMPLATE, view.slews, view.loads, arc.fall_energy, 8)
             out.append("      }")
         out.append("    }")
+    out += _storage(view.storage)
     out.append("  }")
     return out
+
+
+def _constraint(constraint):
+    out = ["      timing () {", f'        related_pin : "{constraint.related}";',
+           f"        timing_type : {constraint.kind};"]
+    for kind, values in (("rise_constraint", constraint.rise), ("fall_constraint", constraint.fall)):
+        if constraint.index_2:
+            out += _table(kind, CONSTRAINT_TEMPLATE, constraint.index_1, constraint.index_2, values, 8)
+        else:
+            out += _vector(kind, WIDTH_TEMPLATE, constraint.index_1, values, 8)
+    return out + ["      }"]
+
+
+def _pin_power(power, slews):
+    out = ["      internal_power () {"]
+    out += [f'        when : "{power.when}";'] if power.when else []
+    for kind, values in (("rise_power", power.rise), ("fall_power", power.fall)):
+        if values is not None:
+            out += _vector(kind, PASSIVE_TEMPLATE, slews, values, 8)
+    return out + ["      }"]
+
+
+def _storage(storage):
+    if storage is None:
+        return []
+    if isinstance(storage, library.FlipFlop):
+        return [f"    ff ({library.STATE}, {library.STATE_INVERTED}) {{", f'      clocked_on : "{storage.clock}";',
+                f'      next_state : "{storage.data}";', "    }"]
+    if isinstance(storage, library.Statetable):
+        rows = ", ".join(f"{levels} : - : {after}" for levels, after in storage.rows)
+        return [f'    statetable ("{" ".join(storage.inputs)}", "{library.STATE}") {{', f'      table : "{rows}";', "    }"]
+    raise LibertyError(f"no Liberty form for the storage {storage!r}")
 
 
 # ----------------------------------------------------------------------------
@@ -247,6 +349,19 @@ def read(path):
     if not path.is_file():
         raise LibertyError(f"the Liberty file {path} is missing")
     return parse(path.read_text())
+
+
+def vector(group):
+    """(index_1, values) of a one-index table group, as floats."""
+    try:
+        index_1 = [float(v) for v in group.complex["index_1"][0].split(",")]
+        (row,) = group.complex["values"]
+        values = [float(v) for v in row.split(",")]
+    except (KeyError, IndexError, ValueError):
+        raise LibertyError(f"the table {group.kind} is not a readable one-index table") from None
+    if len(values) != len(index_1):
+        raise LibertyError(f"the table {group.kind} does not match its index")
+    return index_1, values
 
 
 def table(group):

@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -13,7 +14,8 @@ import numpy as np
 from apsel.characterise import corners as cornerlib
 
 # Lines of an ngspice log that void a run
-ERROR = re.compile(r"\b(error|fatal)\b|simulation interrupted|timestep too small|aborted|unable to find", re.I)
+ERROR = re.compile(r"\b(error|fatal)\b|simulation interrupted|timestep too small|aborted|unable to find"
+                   r"|non-existent node", re.I)
 OPTIONS = "method=gear reltol=1e-4 seed=1"
 
 
@@ -23,11 +25,13 @@ class SpiceError(Exception):
 
 @dataclass
 class Job:
-    """One ngspice process: a deck and the data files that it must write."""
+    """One ngspice process: a deck, the data files that it must write and its text files."""
     name: str
     folder: Path
     deck: str
     outputs: list = field(default_factory=list)
+    texts: list = field(default_factory=list)
+    weight: float = 1.0      # expected run time, to hand the longest out first
 
 
 # ----------------------------------------------------------------------------
@@ -80,7 +84,7 @@ def run(job, osdi=None):
         osdi = cornerlib.models()[1]
     folder = Path(job.folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name in job.outputs:
+    for name in [*job.outputs, *job.texts]:
         (folder / name).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(osdi))
     (folder / "deck.sp").write_text(job.deck)
@@ -95,7 +99,12 @@ def run(job, osdi=None):
     if done.returncode != 0 or problems:
         detail = "; ".join(problems[:3]) or f"exit {done.returncode}"
         raise SpiceError(f"{job.name}: ngspice failed ({detail}); see {folder / 'run.log'}")
-    return {name: read(folder / name) for name in job.outputs}
+    found = {name: read(folder / name) for name in job.outputs}
+    for name in job.texts:
+        if not (folder / name).is_file():
+            raise SpiceError(f"ngspice wrote no {name} in {folder}")
+        found[name] = (folder / name).read_text()
+    return found
 
 
 def errors(log):
@@ -134,19 +143,36 @@ def read(path):
     return Vectors(path, {name.lower(): data[:, at] for at, name in enumerate(names)})
 
 
-def run_all(jobs, workers=None):
-    """Every job over a process pool; {job name: outputs}, or the first failure."""
+def timed(job, osdi):
+    """Outputs of one run and the CPU seconds of its ngspice process."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    outputs = run(job, osdi)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return outputs, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def run_all(jobs, workers=None, cpu=None):
+    """Every job over a process pool; {job name: outputs}, or the first failure.
+
+    Longest jobs are handed out first. Where cpu is a dict it receives the
+    CPU seconds of each job by name.
+    """
     from concurrent.futures import ProcessPoolExecutor
 
     if not jobs:
         return {}
     osdi = cornerlib.models()[1]
     workers = max(1, min(len(jobs), workers or cores()))
+    ranked = sorted(jobs, key=lambda job: -job.weight)
     if workers == 1:
-        return {job.name: run(job, osdi) for job in jobs}
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {job.name: pool.submit(run, job, osdi) for job in jobs}
-        return {name: future.result() for name, future in futures.items()}
+        done = {job.name: timed(job, osdi) for job in ranked}
+    else:
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            futures = {job.name: pool.submit(timed, job, osdi) for job in ranked}
+            done = {name: future.result() for name, future in futures.items()}
+    if cpu is not None:
+        cpu.update({name: seconds for name, (_, seconds) in done.items()})
+    return {job.name: done[job.name][0] for job in jobs}
 
 
 def cores():

@@ -1,0 +1,529 @@
+# ----------------------------------------------------------------------------
+# test_sequential.py    Sequences, bisection trails and flip-flop figures
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from apsel import library
+from apsel.characterise import combinational as comb, sequence, sequential as seq, spice
+from apsel.characterise.corners import Corner
+from apsel.characterise.measure import MeasureError
+from apsel.characterise.sequence import BisectionError, Edge, Sweep, Trial
+from apsel.characterise.spice import Job, SpiceError, Vectors
+
+TT = Corner("tt", "tt", 1.2, 25)
+VDD = 1.2
+FLOP = library.cell("aplv_dffpg")
+PS = 1e-12
+
+
+def sweep(low=-100 * PS, high=300 * PS, level=1, floor=False):
+    trial = Trial("x", {"CLK": 0, "D": 0}, {"D": [Edge(1e-9, 10 * PS, swept=-1)]}, 1e-15, 3e-9, 50 * PS)
+    return Sweep("x", trial, low, high, "Q", level, 0.5e-9, floor)
+
+
+def row(kind, gap, boundary, level=1):
+    """One echoed trial of an ideal cell that works from boundary up."""
+    old, new = (1 - level) * VDD, level * VDD
+    return (kind, gap, old, new if gap >= boundary else old)
+
+
+def steps(boundary, lo, hi, resolution=0.5 * PS, level=1):
+    """Bisection steps from the bracket (lo, hi), then both checks."""
+    rows = []
+    while hi - lo > resolution:
+        middle = (lo + hi) / 2
+        rows.append(row("step", middle, boundary, level))
+        lo, hi = (lo, middle) if middle >= boundary else (middle, hi)
+    return rows + [row("above", hi + sequence.ABOVE, boundary, level),
+                   row("short", sequence.short_of(hi), boundary, level)]
+
+
+def trail(boundary, low=-100 * PS, high=300 * PS, resolution=0.5 * PS, level=1):
+    """The rows that an ideal cell with this boundary gives, as ngspice echoes them."""
+    return ([row("low", low, boundary, level), row("high", high, boundary, level)]
+            + steps(boundary, low, high, resolution, level))
+
+
+# ----------------------------------------------------------------------------
+# Bisection trails
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("boundary", [123.4 * PS, -56.7 * PS])
+def test_trail_gives_the_least_passing_gap(boundary):
+    result = sequence.settle(sweep(), trail(boundary), VDD, 0.5 * PS)
+    assert boundary <= result.value <= boundary + 0.5 * PS
+    assert not result.floored
+
+
+def test_value_of_a_falling_capture():
+    result = sequence.settle(sweep(level=0), trail(40 * PS, level=0), VDD, 0.5 * PS)
+    assert 40 * PS <= result.value <= 40.5 * PS
+
+
+def test_short_of_a_negative_value_lies_further_below():
+    assert sequence.short_of(-50 * PS) == pytest.approx(-65 * PS)
+    assert sequence.short_of(100 * PS) == pytest.approx(70 * PS)
+    assert sequence.short_of(1 * PS) == pytest.approx(-1 * PS)
+
+
+def test_ends_that_do_not_bracket_fail():
+    with pytest.raises(BisectionError, match="do not bracket"):
+        sequence.settle(sweep(), trail(-200 * PS)[:2], VDD, 0.5 * PS)
+    with pytest.raises(BisectionError, match="do not bracket"):
+        sequence.settle(sweep(), trail(400 * PS)[:2], VDD, 0.5 * PS)
+
+
+def test_bisection_left_wide_fails():
+    rows = trail(100 * PS)
+    with pytest.raises(BisectionError, match="wider than"):
+        sequence.settle(sweep(), rows[:-3] + rows[-2:], VDD, 0.5 * PS)
+
+
+def test_resolution_just_past_its_limit_fails():
+    rows = trail(100 * PS, resolution=0.5 * PS)
+    steps = [r for r in rows if r[0] == "step"]
+    width = 400 * PS / 2 ** len(steps)
+    sequence.settle(sweep(), rows, VDD, width)
+    with pytest.raises(BisectionError, match="wider than"):
+        sequence.settle(sweep(), rows, VDD, width * 0.99)
+
+
+def test_step_outside_its_bracket_fails():
+    # The first step, at 100 ps, works, so a step at 200 ps lies outside
+    rows = trail(50 * PS)
+    rows.insert(3, ("step", 200 * PS, 0.0, VDD))
+    with pytest.raises(BisectionError, match="outside the bracket"):
+        sequence.settle(sweep(), rows, VDD, 0.5 * PS)
+
+
+def test_cell_that_works_short_of_its_value_fails():
+    rows = trail(100 * PS)
+    rows[-1] = ("short", rows[-1][1], 0.0, VDD)
+    with pytest.raises(BisectionError, match="still works"):
+        sequence.settle(sweep(), rows, VDD, 0.5 * PS)
+
+
+def test_cell_that_fails_above_its_value_fails():
+    rows = trail(100 * PS)
+    rows[-2] = ("above", rows[-2][1], 0.0, 0.0)
+    with pytest.raises(BisectionError, match="does not work"):
+        sequence.settle(sweep(), rows, VDD, 0.5 * PS)
+
+
+def test_missing_check_fails():
+    with pytest.raises(BisectionError, match="was not run"):
+        sequence.settle(sweep(), trail(100 * PS)[:-1], VDD, 0.5 * PS)
+
+
+def test_ends_that_work_below_a_failure_fail():
+    # The first bracket was widened downwards; a failure above a pass is no single boundary
+    rows = [("low", -50 * PS, 0.0, VDD), ("low", -100 * PS, 0.0, 0.0), ("high", 200 * PS, 0.0, 0.0),
+            ("high", 300 * PS, 0.0, VDD)]
+    with pytest.raises(BisectionError, match="no single boundary"):
+        sequence.settle(sweep(), rows, VDD, 0.5 * PS)
+
+
+def test_widened_bracket_settles():
+    # The first guess, 150 ps, already works; the bracket widens down to -100 ps
+    ends = [row("low", 150 * PS, 100 * PS), row("low", -100 * PS, 100 * PS), row("high", 150 * PS, 100 * PS)]
+    result = sequence.settle(sweep(), ends + steps(100 * PS, -100 * PS, 150 * PS), VDD, 0.5 * PS)
+    assert 100 * PS <= result.value <= 100.5 * PS
+
+
+def test_capture_just_inside_and_past_its_share():
+    # Q must end within 10 % of VDD of its rail
+    rows = trail(100 * PS)
+    inside = [(k, g, f, e if e < 0.5 * VDD else VDD * 0.9 + 1e-6) for k, g, f, e in rows]
+    sequence.settle(sweep(), inside, VDD, 0.5 * PS)
+    past = [(k, g, f, e if e < 0.5 * VDD else VDD * 0.9 - 1e-6) for k, g, f, e in rows]
+    with pytest.raises(BisectionError):
+        sequence.settle(sweep(), past, VDD, 0.5 * PS)
+
+
+def test_state_that_was_not_set_up_fails():
+    rows = trail(100 * PS)
+    rows[0] = ("low", rows[0][1], 0.1 * VDD + 1e-6, rows[0][3])
+    with pytest.raises(BisectionError, match="did not set the state up"):
+        sequence.settle(sweep(), rows, VDD, 0.5 * PS)
+    rows[0] = ("low", rows[0][1], 0.1 * VDD - 1e-6, rows[0][3])
+    sequence.settle(sweep(), rows, VDD, 0.5 * PS)
+
+
+def test_trial_outside_the_sweep_fails():
+    rows = trail(100 * PS)
+    rows[1] = ("high", 400 * PS, 0.0, VDD)
+    with pytest.raises(BisectionError, match="outside the sweep"):
+        sequence.settle(sweep(), rows, VDD, 0.5 * PS)
+
+
+def test_no_trial_fails():
+    with pytest.raises(BisectionError, match="no trial"):
+        sequence.settle(sweep(), [], VDD, 0.5 * PS)
+
+
+def test_least_pulse_that_works_is_floored():
+    low = 32 * PS
+    rows = [("low", low, 0.0, VDD), ("high", 1e-9, 0.0, VDD), ("above", low + sequence.ABOVE, 0.0, VDD)]
+    result = sequence.settle(sweep(low=low, high=1e-9, floor=True), rows, VDD, 0.5 * PS)
+    assert result.floored and result.value == low
+    with pytest.raises(BisectionError, match="below the least value"):
+        sequence.settle(sweep(low=low, high=1e-9, floor=True),
+                        rows + [("short", sequence.short_of(low), 0.0, 0.0)], VDD, 0.5 * PS)
+
+
+def test_floored_pulse_that_fails_when_longer_fails():
+    low = 32 * PS
+    rows = [("low", low, 0.0, VDD), ("high", 1e-9, 0.0, 0.0), ("above", low + sequence.ABOVE, 0.0, VDD)]
+    with pytest.raises(BisectionError, match="fails at"):
+        sequence.settle(sweep(low=low, high=1e-9, floor=True), rows, VDD, 0.5 * PS)
+
+
+# ----------------------------------------------------------------------------
+# Echoed lines
+# ----------------------------------------------------------------------------
+
+def test_found_lines_are_read():
+    found = sequence.read_found("a low -1E-09 5.5E-08 5.5E-08\na high 1E-09 5.5E-08 1.2\n"
+                                "b_reference reference 2E-09 5.9E-10\n")
+    assert found["a"][1] == ("high", 1e-9, 5.5e-8, 1.2)
+    assert found["b_reference"] == [("reference", 2e-9, 5.9e-10)]
+
+
+@pytest.mark.parametrize("text", [
+    "a low -1E-09 5.5E-08\n",
+    "a low -1E-09 abc 5.5E-08\n",
+    "a low -1E-09 nan 5.5E-08\n",
+    "a middle 1 2 3\n",
+    "garbled\n",
+    "a reference 1 2 3\n",
+])
+def test_garbled_found_lines_fail(text):
+    with pytest.raises(SpiceError):
+        sequence.read_found(text)
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def test_overlapping_edges_fail():
+    trial = Trial("x", {"D": 0}, {"D": [Edge(1e-9, 0.2e-9), Edge(1.1e-9, 0.2e-9)]}, 1e-15, 3e-9, 1e-11)
+    with pytest.raises(SpiceError, match="overlap"):
+        sequence.ordered(trial)
+    trial.edges["D"][1] = Edge(1.2e-9 + 1e-15, 0.2e-9)
+    sequence.ordered(trial)
+
+
+def test_swept_edge_checked_at_every_gap():
+    trial = Trial("x", {"D": 0}, {"D": [Edge(0.5e-9, 0.1e-9), Edge(1e-9, 0.1e-9, swept=-1)]}, 1e-15, 3e-9, 1e-11)
+    sequence.ordered(trial, (-1e-9, 0.3e-9))
+    with pytest.raises(SpiceError, match="overlap"):
+        sequence.ordered(trial, (-1e-9, 0.45e-9))
+    with pytest.raises(SpiceError, match="after the run"):
+        sequence.ordered(trial, (-2.1e-9, 0.3e-9))
+
+
+def test_spare_slots_lie_past_the_run(tmp_path):
+    netlist = tmp_path / "aplv_dffpg.spice"
+    netlist.write_text(".subckt aplv_dffpg CLK D Q VDD VSS\n.ends\n")
+    bench = seq.bench(FLOP, TT, netlist, "models.lib", "t")
+    trial = seq.arc_trial(FLOP, comb.cases(FLOP)[0], 1)
+    settings = bench.settings(trial)
+    assert settings["clk_t3"] == trial.edges["CLK"][2].at
+    assert all(settings[f"clk_t{k}"] > trial.stop for k in range(4, 8))
+    assert settings["d_a"] == 0 and settings["clk_a"] == 0
+    trial.edges["D"] = [Edge(k * 1e-10, 1e-12) for k in range(1, 7)]
+    with pytest.raises(SpiceError, match="6 edges on D"):
+        bench.settings(trial)
+
+
+def test_control_lines_compare_without_redirection(tmp_path):
+    # In a let, '>' would write the value to a file instead of comparing
+    netlist = tmp_path / "aplv_dffpg.spice"
+    netlist.write_text(".subckt aplv_dffpg CLK D Q VDD VSS\n.ends\n")
+    bench = seq.bench(FLOP, TT, netlist, "models.lib", "t")
+    lines = sequence.bisection(seq.setup_sweep(FLOP, 1, 1, 1), bench, seq.RESOLUTION)
+    lines += seq.pushout_job(FLOP, TT, netlist, "models.lib", tmp_path).deck.splitlines()
+    control = [line for line in lines if line.split()[:1] in (["let"], ["if"], ["while"])]
+    assert control and not [line for line in control if ">" in line or "<" in line]
+
+
+# ----------------------------------------------------------------------------
+# A bisection in ngspice against a hand figure
+# ----------------------------------------------------------------------------
+
+SAMPLER = """* sampler: D through 10 kohm into 10 fF, held and shown while CLK is high
+.subckt sampler CLK D Q VDD VSS
+bn nclk 0 v=1.2-v(clk)
+s1 d x nclk 0 pass
+c1 x 0 10f
+bq q 0 v=0.3*(1+tanh(100*(v(x)-0.6)))*(1+tanh(100*(v(clk)-0.6)))
+.model pass sw vt=0.6 vh=0 ron=10k roff=1e15
+.ends
+"""
+
+
+def sampler_sweep(low, high):
+    cell = library.Cell("sampler", "test", {"Q": library.STATE}, storage=library.FlipFlop("CLK", "D"))
+    at, ramp = 2e-9, 1 * PS
+    trial = Trial("s", {"CLK": 0, "D": 0}, {"CLK": [Edge(at, ramp)], "D": [Edge(at, ramp, swept=-1)]},
+                  1e-15, 3e-9, 1 * PS)
+    return cell, Sweep("sampler", trial, low, high, "Q", 1, at - 2 * PS)
+
+
+def test_bisection_finds_the_sampling_boundary(tmp_path):
+    # The held node passes 0.611 V, where Q reaches 90 % of 1.2 V, at
+    # ln(1 / 0.4908) = 0.7116 time constants of 100 ps after D's step.
+    netlist = tmp_path / "sampler.spice"
+    netlist.write_text(SAMPLER)
+    models = tmp_path / "models.lib"
+    models.write_text(".lib mos_tt\n.endl mos_tt\n")
+    cell, one = sampler_sweep(-500 * PS, 900 * PS)
+    bench = sequence.Bench(cell, TT, netlist, models, {"CLK": 1, "D": 1}, "sampler")
+    job = sequence.sweep_job("sampler", tmp_path / "run", bench, [one], 0.5 * PS)
+    found = sequence.read_found(spice.run(job, osdi=[])[sequence.FOUND])
+    result = sequence.settle(one, found["sampler"], VDD, 0.5 * PS)
+    assert result.value == pytest.approx(71.16 * PS, abs=1.5 * PS)
+
+
+def test_sampler_range_that_never_brackets_raises(tmp_path):
+    netlist = tmp_path / "sampler.spice"
+    netlist.write_text(SAMPLER)
+    models = tmp_path / "models.lib"
+    models.write_text(".lib mos_tt\n.endl mos_tt\n")
+    cell, one = sampler_sweep(-500 * PS, 50 * PS)
+    bench = sequence.Bench(cell, TT, netlist, models, {"CLK": 1, "D": 1}, "sampler")
+    job = sequence.sweep_job("sampler", tmp_path / "run", bench, [one], 0.5 * PS)
+    found = sequence.read_found(spice.run(job, osdi=[])[sequence.FOUND])
+    with pytest.raises(BisectionError, match="do not bracket"):
+        sequence.settle(one, found["sampler"], VDD, 0.5 * PS)
+
+
+def test_text_file_that_was_not_written_fails(tmp_path):
+    deck = "* nothing\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nquit\n.endc\n.end\n"
+    with pytest.raises(SpiceError, match="wrote no found.txt"):
+        spice.run(Job("x", tmp_path / "run", deck, [], [sequence.FOUND]), osdi=[])
+
+
+# ----------------------------------------------------------------------------
+# Flip-flop sequences
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case", comb.cases(FLOP), ids=lambda c: f"{c.slew}_{c.load}")
+def test_arc_sequences_are_ordered(case):
+    for level in (0, 1):
+        trial = seq.arc_trial(FLOP, case, level)
+        sequence.ordered(trial)
+        clock = trial.edges["CLK"][-1]
+        assert clock.at - trial.edges["D"][-1].at >= seq.DATA_LEAD
+        assert trial.windows["edge"] == (clock.at - clock.ramp / 2, trial.stop)
+        assert trial.stop - (clock.at + clock.ramp / 2) == pytest.approx(seq.settle(FLOP, case.capacitance))
+
+
+def test_constraint_sweeps_are_ordered_over_their_range():
+    for i in range(3):
+        for j in range(3):
+            for level in (0, 1):
+                for one in (seq.setup_sweep(FLOP, i, j, level), seq.hold_sweep(FLOP, i, j, bool(level))):
+                    sequence.ordered(one.trial, sequence.sweep_gaps(one))
+                    clock = one.trial.edges["CLK"][-1]
+                    assert one.before == pytest.approx(clock.at - clock.ramp / 2)
+            for high in (True, False):
+                one = seq.width_sweep(FLOP, i, high, 1)
+                sequence.ordered(one.trial, sequence.sweep_gaps(one))
+                assert one.floor and one.low == pytest.approx(one.trial.edges["CLK"][-1].ramp + seq.PULSE_LEAST)
+    for one in seq.pushout_sweeps(FLOP):
+        sequence.ordered(one.trial, (sequence.short_of(one.low), 2 * seq.DATA_LEAD))
+
+
+def test_hold_edge_leaves_the_captured_value():
+    rising = seq.hold_sweep(FLOP, 1, 1, True)
+    assert rising.level == 0 and rising.trial.start["D"] == 1 and len(rising.trial.edges["D"]) == 2
+    assert rising.trial.edges["D"][1].swept == 1
+    setup = seq.setup_sweep(FLOP, 1, 1, 1)
+    assert setup.level == 1 and setup.trial.start["D"] == 0 and setup.trial.edges["D"][0].swept == -1
+
+
+def test_table_points_follow_their_neighbours():
+    order = seq.snake()
+    assert sorted(order) == [(i, j) for i in range(3) for j in range(3)]
+    assert all(abs(a[0] - b[0]) + abs(a[1] - b[1]) == 1 for a, b in zip(order, order[1:]))
+
+
+def test_every_state_of_the_flip_flop():
+    states = seq.states(FLOP)
+    assert len({tuple(s.inputs.items()) + (s.shown["Q"],) for s in states}) == 8
+    for state in states:
+        open_master = state.inputs["CLK"] == 0
+        master = state.inputs["D"] if open_master else state.shown["Q"]
+        assert state.hints["m1"] == 1 - master and state.hints["s1"] == state.shown["Q"]
+        assert state.hints["ckp"] == state.inputs["CLK"]
+
+
+def test_passive_windows_follow_one_another():
+    trial = seq.passive_trial(FLOP, 2)
+    sequence.ordered(trial)
+    windows = sorted(trial.windows.values())
+    assert all(a[1] <= b[0] + 1e-18 for a, b in zip(windows, windows[1:]))
+    assert windows[-1][1] == pytest.approx(trial.stop)
+
+
+# ----------------------------------------------------------------------------
+# Flip-flop figures from hand-made waves
+# ----------------------------------------------------------------------------
+
+def clock_edge(trial, level, delay=300 * PS, out_ramp=50 * PS, supply=0.0, clock=0.0):
+    time = np.linspace(0, trial.stop, 40001)
+    edge = trial.edges["CLK"][-1]
+    q_share = np.clip((time - (edge.at + delay)) / out_ramp + 0.5, 0, 1)
+    q = q_share if level else 1 - q_share
+    return Vectors("hand", {"time": time, "v(q)": q * VDD, "i(vvdd)": np.full_like(time, -supply),
+                            "i(vclk)": np.full_like(time, -clock), "v(clk)": 0 * time, "v(d)": 0 * time})
+
+
+def test_arc_figures_by_hand():
+    case = comb.cases(FLOP)[0]
+    for level in (1, 0):
+        trial = seq.arc_trial(FLOP, case, level)
+        wave = clock_edge(trial, level, supply=1e-6, clock=2e-6)
+        wave["i(vvdd)"][0] = wave["i(vvdd)"][-1] = 0.0
+        delay, slew, energy, charge = seq.arc_figures(wave, FLOP, TT, trial, level)
+        start, stop = trial.windows["edge"]
+        assert delay == pytest.approx(300 * PS, abs=0.2 * PS)
+        assert slew == pytest.approx(0.6 * 50 * PS, abs=0.2 * PS)
+        expected = 1e-6 * (stop - start) * VDD - level * case.capacitance * VDD ** 2
+        assert energy == pytest.approx(expected, rel=1e-3)
+        assert charge == pytest.approx(2e-6 * (stop - start) / VDD, rel=1e-3)
+
+
+def test_arc_whose_q_does_not_move_fails():
+    case = comb.cases(FLOP)[0]
+    trial = seq.arc_trial(FLOP, case, 1)
+    wave = clock_edge(trial, 1)
+    wave["v(q)"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasureError):
+        seq.arc_figures(wave, FLOP, TT, trial, 1)
+
+
+def test_passive_window_whose_q_moved_fails():
+    trial = seq.passive_trial(FLOP, 0)
+    time = np.linspace(0, trial.stop, 20001)
+    q = np.where(time > trial.windows["clock_fall_1"][0] - seq.QUIET / 2, VDD, 0.0)
+    wave = Vectors("hand", {"time": time, "v(q)": q, "i(vvdd)": 0 * time, "i(vclk)": 0 * time, "i(vd)": 0 * time})
+    figures = seq.passive_figures(wave, FLOP, TT, trial)
+    assert set(figures) == set(trial.windows)
+    wave["v(q)"] = np.zeros_like(time)
+    with pytest.raises(MeasureError, match="not within"):
+        seq.passive_figures(wave, FLOP, TT, trial)
+
+
+def test_clock_energy_takes_the_greater_state_in_both_orders():
+    first = {0: {"a": (1.0, 0), "b": (2.0, 0)}, 1: {"a": (4.0, 0), "b": (3.0, 0)}}
+    second = {k: {"a": v["b"], "b": v["a"]} for k, v in first.items()}
+    assert seq.greatest(first, "a", "b").tolist() == [2.0, 4.0]
+    assert seq.greatest(second, "a", "b").tolist() == [2.0, 4.0]
+
+
+def width_rows(one, boundary):
+    rows = trail(boundary, low=one.low, high=one.high, level=one.level)
+    return [r for r in rows if r[0] != "short" or r[1] > one.low]
+
+
+def test_pulse_width_takes_the_greater_level_in_both_orders():
+    found_high, found_low = {}, {}
+    for i in range(3):
+        for level, boundary in ((1, 0.20e-9), (0, 0.25e-9)):
+            one = seq.width_sweep(FLOP, i, True, level)
+            found_high[one.label] = width_rows(one, boundary + i * 1e-9)
+            other = seq.width_sweep(FLOP, i, False, level)
+            found_low[other.label] = width_rows(other, (0.45e-9 - boundary) + i * 1e-9)
+    high, low, _ = seq.width_tables(FLOP, VDD, found_high, found_low)
+    assert high[0] == pytest.approx(0.25, abs=1e-3) and low[0] == pytest.approx(0.25, abs=1e-3)
+
+
+def prompt_rows(one, boundary, point):
+    """Rows of the push-out bisection for a cell whose Q is late below point."""
+    rail = one.level * VDD
+    late = rail if one.level else 0.0
+    early = VDD - late
+
+    def row(kind, gap):
+        return (kind, gap, late if gap >= point else early, rail)
+
+    rows = [row("low", boundary), row("high", seq.DATA_LEAD)]
+    lo, hi = boundary, seq.DATA_LEAD
+    while hi - lo > seq.RESOLUTION:
+        middle = (lo + hi) / 2
+        rows.append(row("step", middle))
+        lo, hi = (lo, middle) if middle >= point else (middle, hi)
+    return rows
+
+
+def pushout_found(reference=600 * PS, far=600.4 * PS):
+    found = {}
+    for one in seq.pushout_sweeps(FLOP):
+        boundary = 150 * PS if one.level else 90 * PS
+        rows = trail(boundary, low=one.low, high=one.high, level=one.level)
+        found[one.label] = rows
+        value = sequence.settle(one, rows, VDD, seq.RESOLUTION).value
+        found[one.label + "_reference"] = [("reference", seq.DATA_LEAD, reference)]
+        found[one.label + "_far"] = [("reference", 2 * seq.DATA_LEAD, far)]
+        found[one.label + "_prompt"] = prompt_rows(one, value, value + 50 * PS)
+    return found
+
+
+def test_pushout_pad_by_hand():
+    figures = seq.pushout_figures(FLOP, VDD, pushout_found(), {1: 600 * PS, 0: 600 * PS})
+    for edge in ("rise", "fall"):
+        boundary, pad = figures[edge]
+        assert pad == pytest.approx(50 * PS, abs=seq.RESOLUTION)
+
+
+def test_pushout_with_too_short_a_data_lead_fails():
+    share, least = seq.FAR_AGREEMENT
+    inside = 600 * PS + max(share * 600 * PS, least) * 0.99
+    seq.pushout_figures(FLOP, VDD, pushout_found(far=inside), {1: 600 * PS, 0: 600 * PS})
+    past = 600 * PS + max(share * 600 * PS, least) * 1.01
+    with pytest.raises(MeasureError, match="data lead is too short"):
+        seq.pushout_figures(FLOP, VDD, pushout_found(far=past), {1: 600 * PS, 0: 600 * PS})
+
+
+def test_pushout_reference_that_is_not_the_table_fails():
+    # The reference is 600 ps; 1 % of a table value near 606 ps is 6.06 ps
+    assert seq.TABLE_AGREEMENT == (0.01, 1e-12)
+    seq.pushout_figures(FLOP, VDD, pushout_found(), {1: 605.9 * PS, 0: 600 * PS})
+    with pytest.raises(MeasureError, match="is not the table"):
+        seq.pushout_figures(FLOP, VDD, pushout_found(), {1: 606.2 * PS, 0: 600 * PS})
+
+
+def test_pushout_without_its_prompt_bracket_fails():
+    found = pushout_found()
+    label = seq.pushout_sweeps(FLOP)[0].label + "_prompt"
+    kind, gap, _, q_end = found[label][0]
+    found[label][0] = (kind, gap, VDD, q_end)
+    with pytest.raises(BisectionError, match="do not bracket"):
+        seq.pushout_figures(FLOP, VDD, found, {1: 600 * PS, 0: 600 * PS})
+
+
+def test_missing_reference_delay_fails():
+    found = pushout_found()
+    del found[seq.pushout_sweeps(FLOP)[0].label + "_far"]
+    with pytest.raises(SpiceError, match="0 far delays"):
+        seq.pushout_figures(FLOP, VDD, found, {1: 600 * PS, 0: 600 * PS})
+
+
+def test_setup_table_from_trails():
+    found = {}
+    for rising in (True, False):
+        for i, j in seq.snake():
+            one = seq.setup_sweep(FLOP, i, j, int(rising))
+            found[one.label] = trail((100 + 10 * i - 5 * j + 50 * rising) * PS, low=one.low, high=one.high,
+                                     level=one.level)
+    rise, fall, results = seq.constraint_tables(FLOP, VDD, found, "setup")
+    assert rise[1, 1] == pytest.approx(0.155, abs=1e-3) and fall[1, 1] == pytest.approx(0.105, abs=1e-3)
+    assert rise[2, 0] == pytest.approx(0.170, abs=1e-3) and rise[0, 2] == pytest.approx(0.140, abs=1e-3)
+    del found[seq.setup_sweep(FLOP, 0, 0, 1).label]
+    with pytest.raises(BisectionError, match="no trial"):
+        seq.constraint_tables(FLOP, VDD, found, "setup")

@@ -39,7 +39,94 @@ Leakage is taken from the DC operating point in every input state, as the power 
 
 `python -m apsel.verilog` writes each cell's model from the committed typical Liberty. Each specify delay is the table entry at the middle of the grid (slew index 3 of 5, load index 3 of 5), `cell_rise` for the output's rise and `cell_fall` for its fall. Cells with no logic (aplv_tap) get an empty module, as the kit's filler has.
 
-## 5. aplv_inv_s1 beside sg13g2_inv_1
+A cell that holds state gets a user-defined primitive of its own in the same file. The C-element's primitive holds the rows of its statetable, and further rows for an input at x where both of its values give the same next state. The flip-flop's primitive stores D on a rising CLK, keeps its value on a falling CLK and goes to x when its notifier moves, as the kit's `ihp_dff` does. The flip-flop's `$setuphold` limits are the middle entries of the setup and hold tables (D and CLK slew 0.51636 ns), `posedge D` from `rise_constraint` and `negedge D` from `fall_constraint`. Its `$width` limits are the middle entries of the pulse width tables, `posedge CLK` for a high pulse and `negedge CLK` for a low one.
+
+## 5. Cells that hold state
+
+### 5.1 Sequences
+
+A cell that holds state can't start a measured edge from the DC operating point, because the operating point does not know the stored value. Each measured edge is therefore the last of a short input sequence that first sets the state up. The sequences of one table run in one ngspice process, one after the other. Every input source of that process is a piecewise-linear source with a fixed number of edge slots, each slot a parameter set of time, ramp and sweep sense, and `alterparam` with `reset` loads the next sequence. Slots that a sequence does not use lie beyond the end of its run.
+
+Edges that only set a state up have the ramp of the first slew index (0.0186 ns, a 31 ps ramp). Each sequence is checked in Python before the deck is written, so that the edges of one source never overlap and all of them end within the run, at every gap that a bisection may try.
+
+### 5.2 Accuracy
+
+The runs of these cells set the truncation error tolerance `trtol` to 0.3 and bound the time step at 10 ps for measured edges and at 50 ps for bisection trials. ngspice then takes fine steps only around the edges. On the CDL-derived netlist of aplv_dffpg at tt, on 2026-12-19, the CLK to Q delays of these settings and of a 0.25 ps largest step agreed within 0.3 ps and their slews within 0.5 ps. The combinational rule of section 2 (largest step 2 % of the ramp, with the default `trtol`) differed from the 0.25 ps run by up to 2.0 ps in slew on the flip-flop's fastest outputs, which is why it is not used for these cells. On the same netlist, setup boundaries at tt moved by up to 1.2 ps between a 20 ps and a 50 ps largest step in bisection trials.
+
+### 5.3 Bisection
+
+Setup, hold and minimum pulse width are found by bisection on whether the cell stores the intended value. A trial passes when the output ends within 10 % of the supply of the intended rail, and every trial must show the output at the old value just before the measured clock edge, or the sequence is an error. All bisection steps of one table run inside one ngspice process, in a `.control` loop that echoes each trial's gap and output levels to a file.
+
+The first point of a table starts from its whole bracket. Every further point starts from the last point's value, 200 ps to either side, and widens that bracket fourfold at a time, never beyond the whole bracket. The bisection stops when the bracket is 0.5 ps wide, and the Liberty value is its passing end. The same process then runs two checks. The cell must still work 2 ps above the value and must fail 30 % short of it, or 2 ps short where that is more. Short of a negative value means further below it, so a hold of -50 ps is checked at -65 ps.
+
+Python reads the echoed trail and checks it again, step by step. A bracket that does not bracket within the whole range, a pass below a failure, a step outside its bracket, a bracket left wider than 0.5 ps, or a failed check is an error, never a clipped value. Signoff's arcs check runs the cell at the Liberty value plus 5 %, 2 ps or 3 % of the CLK to Q table entry at the first slew and load, whichever is most, and at least 30 % short of it. The 0.5 ps resolution and the 1.2 ps step dependence of section 5.2 therefore lie inside its margin.
+
+## 6. aplv_celem
+
+### 6.1 Arcs
+
+The C-element's Liberty has a statetable on A and B (low and low gives a high IQ, high and high a low IQ, and unequal inputs keep it) and `state_function : "IQ"` on Y, with negative-unate combinational arcs from A and from B. The loads are scaled by a drive of 0.3, since each network is a stack of two devices of 0.40 um (nMOS) and 0.60 um (pMOS).
+
+Each arc's delay is taken with the other input at the value that lets Y switch. For a rising input the sequence starts with both inputs low (Y high), raises the other input with a 31 ps ramp, waits 1 ns while the keeper holds Y, and then raises the measured input, so Y falls. For a falling input it starts with both high and lowers the other input first. Timing, window and settling follow section 2, from the start of the measured ramp.
+
+### 6.2 Capacitance and energy
+
+Pin capacitance is taken at the middle slew. `rise_capacitance` is the greater of the switching rise of section 6.1 and a rise with the other input low, which leaves Y alone. `fall_capacitance` is the greatest of the switching fall and two falls that leave Y alone, with the other input low (Y held high) and high (Y held low).
+
+Y's internal power holds the whole internal energy of each switching edge, less the load's C V² on a rising Y. An input's own internal power holds only the edges that never move Y, so that no edge is counted twice. These are its rise with the other input low (`when` the other input is low) and its fall with the other input high (`when` it is high).
+
+### 6.3 Leakage
+
+Leakage is given for six states. These are both equal input states and each unequal state with Y held high and held low, each as a `when` condition that names Y. All six copies of the cell are solved in one DC operating point, each with its own sources, and each held Y is given to the solver as a `.nodeset`. A state whose Y ends more than 5 % of the supply from the intended rail is an error.
+
+## 7. aplv_dffpg
+
+### 7.1 CLK to Q
+
+The flip-flop's Liberty has an `ff (IQ, IQN)` group with `clocked_on : "CLK"` and `next_state : "D"`, `function : "IQ"` on Q, and a `rising_edge` arc from CLK to Q. The output inverter (0.54 um nMOS, 0.80 um pMOS) has about 0.7 of the widths of the kit's sg13g2_inv_1, so the loads are the kit's scaled by 0.7.
+
+Each table case is one sequence. A first clock pulse (rising at 0.1 ns, 1 ns high) stores the old value with D at the old value. D then moves to the new value at 1.4 ns, and the measured clock edge comes at least 2 ns after it, and late enough for Q to have settled with the case's load. Delay, slew and the settling check follow section 2 from the start of the measured clock ramp. The push-out run of section 7.4 checks that a 2 ns data lead is long enough, since CLK to Q with twice that lead must agree within 0.2 % or 0.5 ps.
+
+### 7.2 Setup and hold
+
+Setup and hold of D are tabled against the rising CLK for D rising and falling, in 3 by 3 tables over three of the kit's four constraint slews (0.0186, 0.51636 and 1.263 ns), the constrained D slew as `index_1` and the related CLK slew as `index_2`. Every trial loads Q with the smallest load of the delay tables.
+
+For setup, a clock pulse stores the old value, and D then moves to the new value a swept gap ahead of the measured clock edge (50 % to 50 %). The trial passes when Q stores the new value. For hold, D holds the new value over the clock edge and moves back a swept gap after it, and the trial passes when Q keeps the new value. A hold of rising D therefore keeps a low value. Every sequence starts with Q opposite to the value that it must store, so that Q switches, as in the case that signoff's arcs check simulates. Each bracket covers 1.5 ns plus half of both ramps to either side of zero.
+
+Because both limits sit at a pass or fail boundary, the setup of one D edge and the hold of the same edge add up to very little. Over the tables of the run of section 10 the sums lie between -1.9 ps and 18.3 ps, and at the middle point they are 0.3 ps for a rising D and 4.5 ps for a falling D at tt. The setup and hold sequences start from opposite stored values, and a negative sum shows how far their two boundaries for the same D edge can lie apart. Near a boundary CLK to Q grows far beyond its table value, which section 7.4 puts a figure on.
+
+### 7.3 Minimum pulse width
+
+The `min_pulse_width` arc on CLK has a high pulse as `rise_constraint` and a low pulse as `fall_constraint`, over the same three slews. A high pulse must store a new D that has been in place for 2 ns, and a low pulse must let the primary latch take a D that changed while CLK was high. Each is found for both stored values and the greater is tabled.
+
+The width is measured 50 % to 50 %. A pulse is never shorter than its own ramp plus 1 ps, since a shorter one does not reach the rail. Where the cell already works at that least width the table gives it, as the kit's tables do at slow slews, and the check short of the value is left out where it would fall below the least width. Signoff checks the pulse width only at the first slew index.
+
+### 7.4 Push-out pad
+
+The push-out pad is the gap beyond the setup boundary at which CLK to Q is back within 10 % of its table value, at a D and CLK slew of 0.3294 ns and the middle load (0.04536 pF at a drive of 0.7), for each D edge. One ngspice process finds the setup boundary at that point by the bisection of section 5.3, takes the reference CLK to Q with a data lead of 2 ns and of 4 ns, and then bisects between the boundary and 2 ns for the least gap at which Q has passed 50 % by the clock edge plus 1.1 times the reference. The reference must agree with the delay table within 1 % or 1 ps. The pad is printed by `python -m apsel.characterise` and tabled in section 10. It is margin that the block's timing adds, not a Liberty entry.
+
+### 7.5 Capacitance and energy
+
+One sequence for each slew index runs the edges that leave Q alone, each in a window of 1 ns after its ramp. These are D rising and falling with CLK low and with CLK high, CLK rising and falling with D and Q low, and CLK falling and rising with D and Q high. Q is checked at the end of every window. Pin capacitance at the middle slew is the greatest over these edges, and for CLK also over the two switching edges of the middle delay case.
+
+CLK's internal power is the greater energy of its quiet edges over the two stored values. D has one internal power group `when` CLK is low and one `when` it is high. Q's internal power from CLK is the internal energy of the switching clock edge less the load's C V² on a rising Q and less CLK's own rise energy at the same slew, because a power tool adds CLK's entry on every clock edge.
+
+### 7.6 Leakage
+
+Leakage is given in all eight (CLK, D, Q) states, each a `when` condition that names Q. The copies of the cell are solved in one DC operating point with `.nodeset` on Q and on the labelled nets `ckn`, `ckp`, `m1`, `m2`, `dl`, `gd`, `c1`, `s1` and `s2`. A netlist without one of these nets is an error, and so is a state in which Q, `m1` or `s1` ends more than 5 % of the supply from its intended rail.
+
+## 8. Run time
+
+Each ngspice process runs one table on one thread in its own folder under `build/characterise`, and `python -m apsel.characterise` prints the CPU time of each corner's processes. The run of section 10 took the following CPU time on 8 cores, with 85 s of wall time.
+
+| Corner | Processes | CPU (s) |
+|---|---|---|
+| tt | 18 | 322 |
+| ss | 18 | 317 |
+
+Both corners together took about 11 core-minutes of the 30 in the characterisation's share of the CI budget.
+
+## 9. aplv_inv_s1 beside sg13g2_inv_1
 
 The figures below were read from lib/apsel_tt.lib and lib/apsel_ss.lib as written by `make libs` on 2026-12-19, and from the kit's Liberty of the same corners (`sg13g2_stdcell_typ_1p20V_25C`, `sg13g2_stdcell_slow_1p08V_125C`). The kit's values at loads that its grid does not hold are interpolated linearly along the load.
 
@@ -57,3 +144,56 @@ The figures below were read from lib/apsel_tt.lib and lib/apsel_ss.lib as writte
 | Leakage, A high (pW) | ss | 231 | 478 |
 
 At the same load the stacked inverter is 1.4 to 1.5 times slower than the kit's inverter, and it leaks less in both states. Its input capacitance is higher, because each input drives four gates. At 25 C most of the leakage with A high is gate current from the input, which stacking does not cut.
+
+## 10. aplv_celem and aplv_dffpg
+
+The figures below were read from lib/apsel_tt.lib and lib/apsel_ss.lib as written by `make libs` on 2026-12-19 from the extracted netlists of that day, and from the push-out lines that it printed. Delays are at a slew of 0.3294 ns and the middle load of each cell, and constraints at the middle entry of their tables (D and CLK slew 0.51636 ns).
+
+| Figure | Corner | aplv_celem | aplv_dffpg |
+|---|---|---|---|
+| Transistors | | 10 | 36 |
+| Area (um²) | | 11.29 | 50.80 |
+| Middle load (fF) | | 19.44 | 45.36 |
+| Rise delay, from A or CLK (ps) | tt | 769 | 607 |
+| Fall delay, from A or CLK (ps) | tt | 369 | 637 |
+| Rise delay, from A or CLK (ps) | ss | 1030 | 921 |
+| Fall delay, from A or CLK (ps) | ss | 523 | 983 |
+| Setup, D rise and fall (ps) | tt | | 207.5 and 95.1 |
+| Hold, D rise and fall (ps) | tt | | -207.3 and -90.6 |
+| Setup, D rise and fall (ps) | ss | | 299.1 and 114.3 |
+| Hold, D rise and fall (ps) | ss | | -298.7 and -105.3 |
+| Least high and low pulse at 0.0186 ns (ps) | tt | | 155.3 and 219.7 |
+| Least high and low pulse at 0.0186 ns (ps) | ss | | 251.6 and 366.5 |
+| Input capacitance, A and B or CLK and D (fF) | tt | 1.83 and 1.54 | 2.06 and 1.96 |
+| Leakage over the states (pW) | tt | 41.4 to 64.4 | 263 to 365 |
+| Leakage over the states (pW) | ss | 136 to 389 | 1102 to 1815 |
+
+The push-out pad of section 7.4 came out as follows in the same run.
+
+| Corner | D edge | Setup boundary (ps) | Pad (ps) |
+|---|---|---|---|
+| tt | rise | 175.6 | 58.8 |
+| tt | fall | 79.5 | 105.5 |
+| ss | rise | 260.6 | 163.1 |
+| ss | fall | 110.6 | 219.1 |
+
+At the middle point the setup of one D edge and the hold of the same edge nearly cancel, since both sit at a boundary of section 7.2. A block that times aplv_dffpg on its Liberty alone may therefore let D arrive just ahead of the boundary, where CLK to Q is pushed out, so it adds the pad as margin.
+
+## 11. aplv_dffpg beside sg13g2_dfrbp_1
+
+The kit's sg13g2_dfrbp_1 is the nearest flip-flop of the kit. It has a reset and a second output, which aplv_dffpg lacks. Its figures were read from the kit's Liberty of the same corners (`sg13g2_stdcell_typ_1p20V_25C`, `sg13g2_stdcell_slow_1p08V_125C`) at the same slew and load as section 10, interpolated linearly along the load, and its transistors were counted in the kit's CDL.
+
+| Figure | Corner | aplv_dffpg | sg13g2_dfrbp_1 |
+|---|---|---|---|
+| Transistors | | 36 | 34 |
+| Area (um²) | | 50.80 | 52.62 |
+| CLK to Q rise, 45.36 fF (ps) | tt | 607 | 412 |
+| CLK to Q fall, 45.36 fF (ps) | tt | 637 | 373 |
+| CLK to Q rise, 45.36 fF (ps) | ss | 921 | 613 |
+| CLK to Q fall, 45.36 fF (ps) | ss | 983 | 567 |
+| Setup, D rise and fall (ps) | tt | 207.5 and 95.1 | 185.9 and 170.6 |
+| Hold, D rise and fall (ps) | tt | -207.3 and -90.6 | -137.5 and -94.2 |
+| Setup, D rise and fall (ps) | ss | 299.1 and 114.3 | 285.2 and 236.8 |
+| Hold, D rise and fall (ps) | ss | -298.7 and -105.3 | -191.0 and -101.9 |
+
+CLK to Q of aplv_dffpg is 1.5 to 1.7 times the kit's. Its secondary latch is stacked, its Q leaves through an RSR stage and an output inverter of about 0.7 of the kit inverter's widths, and its 0.40 um and 0.60 um latch devices are narrower than the kit's. Its setup for a falling D is shorter than the kit's, and its setup and hold for a rising D are both further from zero, which the push-out pad of section 10 qualifies.
