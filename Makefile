@@ -6,7 +6,7 @@ SHELL   := /bin/bash
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 STAGE   := scripts/stage
-CELLS   := aplv_inv_s1 aplv_tap
+CELLS   := aplv_inv_s1 aplv_tap aplv_celem aplv_dffpg
 TAP     := aplv_tap
 CORNERS := tt ss
 
@@ -15,7 +15,7 @@ LEF       := $(CELLS:%=build/lef/cells/%.lef) build/lef/aplv_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS      := $(CORNERS:%=build/lib/apsel_%.lib)
 VERILOG   := $(CELLS:%=build/verilog/%.v)
-DRAWING   := apsel/cell.py apsel/layers.py apsel/pcells.py apsel/sizes.py apsel/template.py
+DRAWING   := apsel/cell.py apsel/chain.py apsel/layers.py apsel/pcells.py apsel/sizes.py apsel/template.py
 
 # The tree's own package comes first, also in a copy made for a fault
 export PYTHONPATH := $(CURDIR)
@@ -74,7 +74,7 @@ $(LIBS) &: $(EXTRACTED) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef) apsel
 # exactly, and a changed Liberty reaches them through 'make views'
 verilog: $(VERILOG)
 
-$(VERILOG) &: lib/apsel_tt.lib apsel/verilog.py apsel/library.py $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
+$(VERILOG) &: lib/apsel_tt.lib apsel/verilog.py apsel/library.py apsel/characterise/*.py $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
 	$(PYTHON) -m apsel.verilog --liberty lib/apsel_tt.lib --cells $(CELLS) -o build/verilog
 
 # ----------------------------------------------------------------------------

@@ -88,11 +88,11 @@ Six cases were found later by reading the plan and the specification. Each holds
    * - 5
      - Near the setup boundary the latch resolves slowly, so CLK to Q grows well past its Liberty value while timing analysis reports zero slack.
      - Setup and hold stay at the capture boundary in Liberty, because a 10 % push-out definition makes hold fail signoff's 30 % check. The characteriser also measures the push-out pad (the offset at which CLK to Q is within 10 % of its Liberty delay, at a named load) and publishes it as a figure that the block's timing adds as margin.
-     - ``todo:case:setup_pushout``
+     - None: the characteriser finds the pad at the middle load for each D edge, and the characterisation document tables it (for example 58.8 ps for a rising D at tt, in the `make libs` run of 2026-12-19). A second simulation in the unit tests checks one entry.
    * - 6
      - aplv_celem has no keeper, so Y floats when A and B differ and drifts on leakage within microseconds at 125 C.
-     - aplv_celem gets a weak keeper of long-channel devices on Y. Its bench takes the DC operating point at 125 C for both unequal input states and both values of Y, with a 50 mV source opposing the held value.
-     - ``todo:case:celem_keeper``
+     - aplv_celem gets a weak keeper on Y: a narrow sense inverter and a narrower stacked feedback inverter, because a longer channel leaks more in this kit (Apsel Architecture, section 1.2). Its bench takes the DC operating point at 125 C for both unequal input states and both values of Y, sweeps a source that opposes the held value in the keeper loop, and reports the largest source at which Y stays within 10 % of its rail. The celem_hold row of the project's configuration asks for at least 50 mV.
+     - None: the celem_hold row covers it (504 mV at ss and 527 mV at tt, both at 125 C, in the signoff run of the spec check that closed this case).
 
 3. Review of the change
 =======================
@@ -189,4 +189,6 @@ No fault was found in rule 6. The reviewer noted that its DC check had no opposi
 4. Cases found while drawing
 ============================
 
-One case was found while the template was drawn, by reasoning, and shown with the kit's DRC deck (``run_drc.py``) on a probe layout of aplv_tap pairs in flipped rows at offsets of 0 to 3 sites. Every offset was clean but two sites. There the substrate-tie implants of the two taps meet along 0.16 um only, and the deck reports one pSD.a error. No inset of the implant serves every offset, so the rule goes to placement: taps in neighbouring rows are aligned, as the tiler's tap columns are, or lie three sites apart or more, as OpenROAD's checkerboard of half the tap pitch gives. The case is listed as ``todo:case:tap_row_offset`` until the platform and the tiler hold it.
+One case was found while the template was drawn, by reasoning, and shown with the kit's DRC deck (``run_drc.py``) on a probe layout of aplv_tap pairs in flipped rows at offsets of 0 to 3 sites. Every offset was clean but two sites. There the substrate-tie implants of the two taps meet along 0.16 um only, and the deck reports one pSD.a error. No inset of the implant serves every offset, so the rule went to placement.
+
+The case came back when aplv_celem and aplv_dffpg were added: signoff's abutment check then placed two taps two sites apart in flipped rows and failed on pSD.a. The template now keeps the substrate tie's implant half of pSD.b (0.16 um) above the row edge, so the implants of taps in flipped rows never touch at any offset, and the abutment check passes. A second probe, rows of abutted taps under flipped rows offset by 0 to 3 sites and run through the kit's decks as signoff runs them, found the row edge at VSS clean at every offset. At the VDD edge, where each tap cuts the pSD band around its well tie, an offset of exactly one site leaves pSD slivers (11 pSD.a and 13 pSD.b errors); offsets of 0, 2 and 3 sites are clean. Taps in neighbouring rows must therefore not be offset by one site, which aligned tap columns and OpenROAD's checkerboard of half the tap pitch both keep. The case stays listed as ``todo:case:tap_row_offset`` until the platform and the tiler hold it.

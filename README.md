@@ -32,8 +32,9 @@ The repository is laid out as follows.
 
 | Path | Contents |
 |---|---|
-| apsel/ | template, size table, cell functions, PCells, LEF and Verilog writers, CDL reader |
+| apsel/ | template, size table, cell functions, PCells, diffusion chains, LEF and Verilog writers, CDL reader |
 | apsel/characterise/ | ngspice runs, measurements and the Liberty writer |
+| apsel/studies/ | benches that signoff runs for the specification rows |
 | cells/CELL/ | schematic (CDL), layout generator, LEF and Verilog of one leaf cell |
 | lib/ | Liberty, one file per corner |
 | signoff/ | sign-off configuration, locked limits, pending list |
