@@ -15,18 +15,18 @@ CI may run on a machine of two cores, so the budget is kept in core-minutes. The
 
 ## 2. Last full run
 
-The figures below are the stage times that `.ci/run` printed on fresh clones with an empty HOME on 2026-12-19, for the library of aplv_inv_s1 and aplv_tap with its Liberty at tt and ss. The first run had the machine's 8 cores. The second was the same run confined to 2 cores with `taskset -c 0,1`, which stands in for a 2-core machine. Both had the locked specification beside the clone, so the lock check ran too. CPU time counts the stage's own processes and every child that it waited for.
+The figures below are the stage times that `.ci/run` printed on fresh clones with an empty HOME on 2026-12-19, for the library of aplv_inv_s1, aplv_tap, aplv_celem and aplv_dffpg with its Liberty at tt and ss. The first run had the machine's 8 cores. The second was the same run confined to 2 cores with `taskset -c 0,1`, which stands in for a 2-core machine. Both had the locked specification beside the clone, so the lock check ran too. CPU time counts the stage's own processes and every child that it waited for.
 
 | Stage | Wall, 8 cores (s) | CPU, 8 cores (s) | Wall, 2 cores (s) | CPU, 2 cores (s) |
 |---|---|---|---|---|
-| environment | 15.6 | 15.1 | 16.3 | 15.9 |
-| layouts | 1.1 | 1.1 | 1.4 | 1.4 |
-| extraction | 2.3 | 3.9 | 2.3 | 2.5 |
-| characterise | 9.8 | 20.7 | 10.0 | 19.0 |
-| tests | 3.3 | 4.1 | 3.3 | 3.4 |
-| signoff | 12.0 | 44.5 | 21.1 | 39.3 |
-| sum of the stages | 44.1 | 89.4 | 54.4 | 81.2 |
+| environment | 10.1 | 9.7 | 10.6 | 10.1 |
+| layouts | 1.4 | 1.4 | 1.7 | 1.7 |
+| extraction | 3.3 | 6.5 | 3.9 | 4.3 |
+| characterise | 79.1 | 596.6 | 298.4 | 593.4 |
+| tests | 27.3 | 28.1 | 27.4 | 27.5 |
+| signoff | 16.5 | 69.6 | 35.6 | 67.6 |
+| sum of the stages | 137.7 | 711.9 | 377.6 | 704.6 |
 
-The whole `.ci/run` on 2 cores, timed by GNU time around it, took 54.5 s of wall time and 81.6 s of CPU time. The 8-core run was not timed as a whole.
+The whole `.ci/run` on 2 cores, timed by GNU time around it, took 377.6 s of wall time and 704.7 s of CPU time. On 8 cores the shell's `time` around it gave 137.7 s of wall time and 711.7 s of CPU time.
 
-The characterisation ran 6 ngspice processes at the two corners: for aplv_inv_s1 one arc table of 25 cases (each input edge a transient of its own) and one leakage run, and for aplv_tap one leakage run. It took about 0.3 core-minutes of the 30 in its share. The whole run used about 1.5 core-minutes on either machine size, inside every share of section 1.
+The characterisation ran 36 ngspice processes at the two corners. aplv_dffpg's tables (CLK to Q, setup and hold, pulse width, the quiet edges for capacitance and energy, and the push-out pad) take most of it, and the stage used about 10 core-minutes of the 30 in its share. The tests include second simulations of the flip-flop (one CLK to Q delay, one setup and one push-out pad) and of the keeper hold bench, about 0.5 core-minutes. The signoff stage includes the keeper bench of the celem_hold row at both corners and the two faults, and used about 1.1 core-minutes. The whole run used about 12 core-minutes on either machine size, inside every share of section 1.
