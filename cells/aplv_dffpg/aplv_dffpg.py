@@ -13,8 +13,9 @@ from apsel.template import down, up
 NAME = "aplv_dffpg"
 SITES = 36
 
-# Metal2 levels: bridges over the nMOS and pMOS straps, and over the rows
-L0, L4 = "n", "p"
+# The three channel rows can't carry both clocks and the long nets past the
+# drain straps, so those ride on Metal2: the clocks over rows t2 and t3, m1
+# and c1 over the strap levels and over t1. The LEF covers it with OBS.
 M2 = 0.20
 
 # Slot lengths that keep pads, vias and straps apart

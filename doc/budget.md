@@ -27,6 +27,6 @@ The figures below are the stage times that `.ci/run` printed on fresh clones wit
 | signoff | 16.5 | 69.6 | 35.6 | 67.6 |
 | sum of the stages | 137.7 | 711.9 | 377.6 | 704.6 |
 
-The whole `.ci/run` on 2 cores, timed by GNU time around it, took 377.6 s of wall time and 704.7 s of CPU time. On 8 cores the shell's `time` around it gave 137.7 s of wall time and 711.7 s of CPU time.
+The whole `.ci/run` on 2 cores, timed by GNU time around it, took 377.6 s of wall time and 704.7 s of CPU time. On 8 cores the shell's `time` around it gave 137.7 s of wall time and 712.0 s of CPU time.
 
 The characterisation ran 36 ngspice processes at the two corners. aplv_dffpg's tables (CLK to Q, setup and hold, pulse width, the quiet edges for capacitance and energy, and the push-out pad) take most of it, and the stage used about 10 core-minutes of the 30 in its share. The tests include second simulations of the flip-flop (one CLK to Q delay, one setup and one push-out pad) and of the keeper hold bench, about 0.5 core-minutes. The signoff stage includes the keeper bench of the celem_hold row at both corners and the two faults, and used about 1.1 core-minutes. The whole run used about 12 core-minutes on either machine size, inside every share of section 1.
