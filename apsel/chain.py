@@ -4,10 +4,6 @@
 
 from dataclasses import dataclass
 
-import klayout.db as db
-
-from apsel import pcells
-from apsel.cell import CellBuilder
 from apsel.pcells import Box, contact_column
 from apsel.template import down, up
 
@@ -15,7 +11,6 @@ from apsel.template import down, up
 # nMOS sit on the bottom of their band and pMOS on the top of theirs.
 N_MAX = 0.40
 P_MAX = 0.60
-ROWS = ("t1", "t2", "t3")
 
 CONTACTED = 0.30     # least Activ height that holds a contact
 VIA = 0.19
@@ -94,6 +89,7 @@ class Chains:
         self.n_y = self.t.n_band[0]
         self.p_y = self.t.p_band[1]
         self.rows = self._rows()
+        self.contacts = {}
         self._check_widths()
         self.x_gate, self.x_slot, self.spans = self._place(left)
 
@@ -114,16 +110,32 @@ class Chains:
         g = self.gates[k]
         return (g.wn if g.n else None) if side == "n" else (g.wp if g.p else None)
 
-    def _end_length(self, end, gate_width, outer):
-        """Length of a run's end diffusion beyond its gate."""
+    def _height(self, end, left, right):
+        """Activ height of a diffusion: its gates' widths, and a contact's."""
+        widths = [w for w in (left, right) if w is not None]
+        return max(widths + ([CONTACTED] if end.contacted else []))
+
+    def _near(self, gate, height):
+        """Room between a contact and its side of the diffusion.
+
+        Beside a gate narrower than the diffusion, the wide part keeps Gat.d
+        from the gate and the contact Cnt.c inside it.
+        """
         r = self.r
+        if gate is None:
+            return r["Cnt_c"]
+        if gate < height - 1e-9:
+            return max(r["Cnt_f"], r["Gat_d"] + r["Cnt_c"])
+        return r["Cnt_f"]
+
+    def _end_length(self, end, gate):
+        """Length of a run's end diffusion beyond its gate."""
         if end is None:
             return 0.0
         if not end.contacted:
-            return r["Act_c"]
-        step = CONTACTED > gate_width + 1e-9
-        near = max(r["Cnt_f"], r["Gat_d"] + r["Cnt_c"]) if step else r["Cnt_f"]
-        return near + r["Cnt_a"] + r["Cnt_c"]
+            return self.r["Act_c"]
+        height = self._height(end, gate, None)
+        return self._near(gate, height) + self.r["Cnt_a"] + self._near(None, height)
 
     def _need(self, k, side):
         """Least length of slot k in one network."""
@@ -136,20 +148,14 @@ class Chains:
         if kind[0] == "break":
             _, a, b = kind
             total = r["Act_b"] if a and b else 0.0
-            if a:
-                total += self._end_length(a, left or 0, True)
-            if b:
-                total += self._end_length(b, right or 0, True)
-            return total
+            return total + self._end_length(a, left) + self._end_length(b, right)
         end = kind[1]
         if left is None or right is None:
-            return self._end_length(end, left if right is None else right, True)
+            return self._end_length(end, left if right is None else right)
         if not end.contacted:
             return r["Gat_b"]
-        step_l = CONTACTED > left + 1e-9
-        step_r = CONTACTED > right + 1e-9
-        near = lambda step: max(r["Cnt_f"], r["Gat_d"] + r["Cnt_c"]) if step else r["Cnt_f"]
-        return near(step_l) + r["Cnt_a"] + near(step_r)
+        height = self._height(end, left, right)
+        return self._near(left, height) + r["Cnt_a"] + self._near(right, height)
 
     def _place(self, left):
         x = left
@@ -212,7 +218,6 @@ class Chains:
             self.b.box("GatPoly", Box(round(x - half, 3), p_low, round(x + half, 3), p_high))
 
     def _slot(self, k, side):
-        r = self.r
         kind = getattr(self.slots[k], side)
         if kind[0] == "none":
             return
@@ -222,17 +227,16 @@ class Chains:
         if kind[0] == "break":
             _, a, b = kind
             if a:
-                self._piece(a, x0, round(x0 + self._end_length(a, left or 0, True), 3), left, None, side)
+                self._piece(a, x0, round(x0 + self._end_length(a, left), 3), left, None, side)
             if b:
-                self._piece(b, round(x1 - self._end_length(b, right or 0, True), 3), x1, None, right, side)
+                self._piece(b, round(x1 - self._end_length(b, right), 3), x1, None, right, side)
             return
         self._piece(kind[1], x0, x1, left, right, side)
 
     def _piece(self, end, x0, x1, left, right, side):
         """Activ of one diffusion from x0 to x1, stepped beside narrower gates."""
         r = self.r
-        widths = [w for w in (left, right) if w is not None]
-        height = max(widths + ([CONTACTED] if end.contacted else []))
+        height = self._height(end, left, right)
         step = r["Gat_d"]
         inner0 = round(x0 + step, 3) if left is not None and left < height - 1e-9 else x0
         inner1 = round(x1 - step, 3) if right is not None and right < height - 1e-9 else x1
@@ -244,10 +248,8 @@ class Chains:
         self.b.box("Activ", Box(inner0, bottom, inner1, top))
         if not end.contacted:
             return
-        near = lambda gate: (r["Cnt_c"] if gate is None else
-                             max(r["Cnt_f"], r["Gat_d"] + r["Cnt_c"]) if gate < height - 1e-9 else r["Cnt_f"])
-        lowest = x0 + near(left) + r["Cnt_a"] / 2
-        highest = x1 - near(right) - r["Cnt_a"] / 2
+        lowest = x0 + self._near(left, height) + r["Cnt_a"] / 2
+        highest = x1 - self._near(right, height) - r["Cnt_a"] / 2
         if lowest > highest + 1e-9:
             raise ChainError(f"no room for a contact of {end.net} between {x0} and {x1}")
         cx = round((lowest + highest) / 2, 3)
@@ -265,7 +267,6 @@ class Chains:
                 self.b.box("Metal1", Box(strap.left, 0, strap.right, strap.top))
             else:
                 self.b.box("Metal1", Box(strap.left, strap.bottom, strap.right, self.t.height))
-        self.contacts = getattr(self, "contacts", {})
         self.contacts.setdefault(end.net, []).append((side, cx, strap))
 
     # ------------------------------------------------------------------------

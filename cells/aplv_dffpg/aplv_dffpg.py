@@ -8,7 +8,6 @@ from apsel.cell import CellBuilder, main
 from apsel.chain import TALL_PAD, WIDE_PAD, Chains, Gate, pad, pin_on_track, slot, via, wire
 from apsel.pcells import Box
 from apsel.sizes import SIZES
-from apsel.template import down, up
 
 NAME = "aplv_dffpg"
 SITES = 36
@@ -85,7 +84,6 @@ def build(template=None):
     rows = chains.rows
     t1, t2, t3 = rows["t1"], rows["t2"], rows["t3"]
     gx = chains.x_gate
-    n_level = round((chains.strap("m1", "n").bottom + chains.strap("m1", "n").top) / 2, 3)
     p_level = round((chains.strap("m1", "p").bottom + chains.strap("m1", "p").top) / 2, 3)
 
     def middle(strap):
