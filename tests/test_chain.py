@@ -112,3 +112,15 @@ def test_missing_strap_fails(builder):
 def test_bent_wire_fails(builder):
     with pytest.raises(ChainError, match="not straight"):
         chain.wire(builder, [(0, 0), (1, 1)])
+
+
+def test_unequal_gates_size_and_draw_alike(builder, kit_rules):
+    # Between a 0.40 and a 0.35 gate the diffusion is 0.40 tall, so it steps
+    # beside the narrower gate; sizing and drawing must agree on that.
+    r = kit_rules
+    gates = [Gate("A", "A", wn=0.40), Gate("B", "B", wn=0.35)]
+    chains = Chains(builder, [slot("c:VSS", "c:VDD"), slot("c:m", "c:m"), slot("c:Y", "c:Y")], gates, 0.3)
+    assert lengths(chains)[1] == round(r["Cnt_f"] + r["Cnt_a"] + r["Gat_d"] + r["Cnt_c"], 3)
+    chains.draw()
+    strap = chains.strap("m", "n")
+    assert strap.left >= chains.x_gate[0] + 0.065 + r["Cnt_f"] - r["M1_c1"] - 1e-9
