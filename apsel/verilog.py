@@ -4,9 +4,8 @@
 
 import argparse
 import sys
-from pathlib import Path
-
 from itertools import product
+from pathlib import Path
 
 from apsel import cdl, library
 from apsel.characterise import combinational, liberty, sequential

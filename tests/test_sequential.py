@@ -273,32 +273,31 @@ def sampler_sweep(low, high):
     return cell, Sweep("sampler", trial, low, high, "Q", 1, at - 2 * PS)
 
 
-def test_bisection_finds_the_sampling_boundary(tmp_path):
-    # The held node passes 0.611 V, where Q reaches 90 % of 1.2 V, at
-    # ln(1 / 0.4908) = 0.7116 time constants of 100 ps after D's step.
+def bisect_sampler(tmp_path, low, high):
+    """The sampler's sweep over low to high, bisected by ngspice: (sweep, its trail)."""
     netlist = tmp_path / "sampler.spice"
     netlist.write_text(SAMPLER)
     models = tmp_path / "models.lib"
     models.write_text(".lib mos_tt\n.endl mos_tt\n")
-    cell, one = sampler_sweep(-500 * PS, 900 * PS)
+    cell, one = sampler_sweep(low, high)
     bench = sequence.Bench(cell, TT, netlist, models, {"CLK": 1, "D": 1}, "sampler")
     job = sequence.sweep_job("sampler", tmp_path / "run", bench, [one], 0.5 * PS)
     found = sequence.read_found(spice.run(job, osdi=[])[sequence.FOUND])
-    result = sequence.settle(one, found["sampler"], VDD, 0.5 * PS)
+    return one, found["sampler"]
+
+
+def test_bisection_finds_the_sampling_boundary(tmp_path):
+    # The held node passes 0.611 V, where Q reaches 90 % of 1.2 V, at
+    # ln(1 / 0.4908) = 0.7116 time constants of 100 ps after D's step.
+    one, trail = bisect_sampler(tmp_path, -500 * PS, 900 * PS)
+    result = sequence.settle(one, trail, VDD, 0.5 * PS)
     assert result.value == pytest.approx(71.16 * PS, abs=1.5 * PS)
 
 
 def test_sampler_range_that_never_brackets_raises(tmp_path):
-    netlist = tmp_path / "sampler.spice"
-    netlist.write_text(SAMPLER)
-    models = tmp_path / "models.lib"
-    models.write_text(".lib mos_tt\n.endl mos_tt\n")
-    cell, one = sampler_sweep(-500 * PS, 50 * PS)
-    bench = sequence.Bench(cell, TT, netlist, models, {"CLK": 1, "D": 1}, "sampler")
-    job = sequence.sweep_job("sampler", tmp_path / "run", bench, [one], 0.5 * PS)
-    found = sequence.read_found(spice.run(job, osdi=[])[sequence.FOUND])
+    one, trail = bisect_sampler(tmp_path, -500 * PS, 50 * PS)
     with pytest.raises(BisectionError, match="do not bracket"):
-        sequence.settle(one, found["sampler"], VDD, 0.5 * PS)
+        sequence.settle(one, trail, VDD, 0.5 * PS)
 
 
 def test_text_file_that_was_not_written_fails(tmp_path):
