@@ -267,9 +267,10 @@ def tap_ties(t):
 
 
 def well_tie_cut(t):
-    """The pSD band keeps pSD.d1 clear of the well tie."""
+    """The pSD band keeps pSD.d1 clear of the well tie and runs on above it."""
     left = round((t.tap_width - t.well_tie_width) / 2 - t.tie_psd_gap, 4)
-    return Box(left, round(t.well_tie[0] - t.tie_psd_gap, 4), round(left + t.well_tie_width + 2 * t.tie_psd_gap, 4), t.height)
+    return Box(left, round(t.well_tie[0] - t.tie_psd_gap, 4), round(left + t.well_tie_width + 2 * t.tie_psd_gap, 4),
+               round(t.well_tie[1] + t.tie_psd_gap, 4))
 
 
 # ----------------------------------------------------------------------------

@@ -152,13 +152,16 @@ def derive(rules):
     # Act.b from it so that taps in flipped rows can meet. The substrate
     # tie's implant keeps half of pSD.b from the row edge, so the implants of
     # taps in flipped rows never touch: touching at two sites apart, they met
-    # along 0.16 um only (pSD.a).
+    # along 0.16 um only (pSD.a). The well tie's cut in the pSD band stops
+    # pSD.a below the row edge, so the band runs on above it whatever lies
+    # in the row above: cut up to the edge, flipped taps one or two sites
+    # apart left slivers of pSD there.
     tie_height = round(r["Cnt_a"] + 2 * r["Cnt_c"], 3)
     psd_low = up(r["pSD_b"] / 2)
     sub_gap = up(max(psd_low + r["pSD_c1"], r["Act_b"] / 2))
     sub_tie = (sub_gap, up(sub_gap + tie_height))
     sub_tie_psd = (psd_low, up(max(sub_tie[1] + r["pSD_c1"], psd_low + r["pSD_a"])))
-    well_gap = up(max(r["pSD_d1"], r["Act_b"] / 2))
+    well_gap = up(max(r["pSD_d1"] + r["pSD_a"], r["Act_b"] / 2))
     well_tie = (down(h - well_gap - tie_height), down(h - well_gap))
 
     # Drain straps clear the rails by M1.b with an end cap over the contact
@@ -188,7 +191,7 @@ def derive(rules):
     nwell_y = up(n_band[1] + r["NW_d"])
     if round(p_band[0] - nwell_y, 3) < r["NW_c"]:
         raise TemplateError(f"NWell edge at {nwell_y} leaves less than NW.c {r['NW_c']} below the pMOS at {p_band[0]}")
-    nwell_top = round(h + max(r["NW_e"] - well_gap, 0), 3)
+    nwell_top = up(max(h, well_tie[1] + r["NW_e"], p_band[1] + r["NW_c"]))
     if round(well_tie[0] - nwell_y, 3) < r["NW_e"]:
         raise TemplateError(f"NWell edge at {nwell_y} is closer than NW.e to the well tie at {well_tie[0]}")
 

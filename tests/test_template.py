@@ -28,11 +28,11 @@ def test_kit_values(kit_template):
     assert t.n_band == (0.30, 0.98)
     assert t.p_band == (1.60, 2.64)
     assert t.nwell_y == 1.29 and t.psd_y == 1.29
-    # NWell past the top by NW.e 0.24 less the tie's gap of 0.11
-    assert t.nwell_top == 3.07
+    # Well tie 0.03 + 0.31 = 0.34 below the top; NWell past the pMOS by NW.c
+    assert t.nwell_top == 2.95
     # Substrate tie implant from half of pSD.b, 0.155, up to 0.16 on the grid
     assert t.sub_tie == (0.19, 0.49) and t.sub_tie_psd == (0.16, 0.52)
-    assert t.well_tie == (2.53, 2.83)
+    assert t.well_tie == (2.30, 2.60)
     assert t.tap_width == 1.44
     # 2 x 20 less the substrate tie's 1.44 - 2 x (0.16 + 0.03) = 1.06
     assert t.tap_pitch == 38.94
@@ -136,7 +136,7 @@ def test_psd_edge_out_of_range_fails(kit_rules, rule, space):
         tpl.psd_edge(rules, 0.98, 1.60, 1.29)
 
 
-@pytest.mark.parametrize("enclosure, fails", [(1.24, False), (1.25, True)])
+@pytest.mark.parametrize("enclosure, fails", [(1.01, False), (1.02, True)])
 def test_well_tie_inside_nwell(kit_rules, enclosure, fails):
     rules = changed(kit_rules, NW_e=enclosure)
     if fails:
