@@ -13,6 +13,7 @@ from apsel.layers import LAYERS
 
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+CLASSES = {"core": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 HEADER = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
 
 
@@ -103,8 +104,10 @@ def rectangles(region, dbu):
     return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
 
-def abstract(gds, cell_name, cdl, site=tpl.SITE_NAME, tap=False):
+def abstract(gds, cell_name, cdl, site=tpl.SITE_NAME, role="core"):
     """The LEF MACRO text of one cell."""
+    if role not in CLASSES:
+        raise LefError(f"{cell_name}: unknown role {role!r}, not one of {', '.join(CLASSES)}")
     gds = Path(gds)
     if not gds.is_file():
         raise LefError(f"the layout {gds} is missing")
@@ -146,7 +149,7 @@ def abstract(gds, cell_name, cdl, site=tpl.SITE_NAME, tap=False):
         covered += region
     obstruction = metal - covered
 
-    out = [f"MACRO {cell_name}", f"  CLASS {'CORE WELLTAP' if tap else 'CORE'} ;", "  ORIGIN 0 0 ;",
+    out = [f"MACRO {cell_name}", f"  CLASS {CLASSES[role]} ;", "  ORIGIN 0 0 ;",
            f"  FOREIGN {cell_name} 0 0 ;", f"  SIZE {_um(size.width())} BY {_um(size.height())} ;",
            "  SYMMETRY X Y ;", f"  SITE {site} ;"]
     for port in ports:
@@ -218,7 +221,7 @@ def main(argv=None):
     parser.add_argument("--cell", help="cell name; with --gds, --cdl and -o")
     parser.add_argument("--gds")
     parser.add_argument("--cdl")
-    parser.add_argument("--tap", action="store_true", help="the cell is the well tap")
+    parser.add_argument("--role", choices=CLASSES, default="core", help="logic cell, well tap or filler")
     parser.add_argument("--site", action="store_true", help="write the site LEF instead")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
@@ -228,7 +231,7 @@ def main(argv=None):
         else:
             if not (args.cell and args.gds and args.cdl):
                 parser.error("--cell, --gds and --cdl are needed")
-            text = document(abstract(args.gds, args.cell, args.cdl, tap=args.tap), f"{args.gds} and {args.cdl}")
+            text = document(abstract(args.gds, args.cell, args.cdl, role=args.role), f"{args.gds} and {args.cdl}")
     except (LefError, tpl.TemplateError, OSError) as problem:
         print(f"apsel.lef: {problem}", file=sys.stderr)
         return 1

@@ -55,6 +55,7 @@ class Cell:
     functions: dict = field(default_factory=dict)   # output pin: Liberty function
     drive: float = 1.0               # strength against sg13g2_inv_1, scales the load index
     physical: bool = False           # ties, taps and fill: no logic, no timing
+    filler: bool = False             # the block's fill cell
     storage: object = None           # Statetable or FlipFlop of a cell that holds state
 
     @property
@@ -79,6 +80,7 @@ class Cell:
 CELLS = {
     "aplv_inv_s1": Cell("aplv_inv_s1", "Stacked inverter", {"Y": "!A"}, drive=0.5),
     "aplv_tap":    Cell("aplv_tap", "Well and substrate tap", physical=True),
+    "aplv_fill_1": Cell("aplv_fill_1", "One-site filler", physical=True, filler=True),
     "aplv_celem":  Cell("aplv_celem", "Guard-gate C-element with keeper", {"Y": STATE}, drive=0.3,
                         storage=Statetable(("A", "B"), (("L L", "H"), ("H H", "L"), ("L H", "N"), ("H L", "N")))),
     "aplv_dffpg":  Cell("aplv_dffpg", "Pass-transistor guard-gate D flip-flop", {"Q": STATE}, drive=0.7,

@@ -53,6 +53,7 @@ DFFPG["MP18"] = Device(PMOS, 0.80, 0.13)
 SIZES = {
     "aplv_inv_s1": INV_S1,
     "aplv_tap": {},
+    "aplv_fill_1": {},
     "aplv_celem": CELEM,
     "aplv_dffpg": DFFPG,
 }

@@ -39,7 +39,7 @@ def test_inverter_abstract(kit_template, tmp_path):
 
 def test_every_metal_is_under_a_pin_or_obstruction(kit_template, tmp_path):
     def stray(builder):
-        builder.box("Metal1", Box(0.2, 1.10, 0.4, 1.50))
+        builder.box("Metal1", Box(0.2, 1.40, 0.4, 1.56))
     path = write(kit_template, tmp_path, stray)
     text = lef.abstract(path, INV, INV_CDL)
     layout = db.Layout()
@@ -50,7 +50,7 @@ def test_every_metal_is_under_a_pin_or_obstruction(kit_template, tmp_path):
         left, bottom, right, top = (float(v) for v in m.split())
         covered.insert(db.DBox(left, bottom, right, top).to_itype(layout.dbu))
     assert (metal - covered).is_empty() and (covered - metal).is_empty()
-    assert "OBS" in text and "RECT 0.2 1.1 0.4 1.5 ;" in text
+    assert "OBS" in text and "RECT 0.2 1.4 0.4 1.56 ;" in text
 
 
 def test_metal2_is_an_obstruction(kit_template, tmp_path):
@@ -61,6 +61,18 @@ def test_metal2_is_an_obstruction(kit_template, tmp_path):
     assert obstruction == "    LAYER Metal2 ;\n      RECT 0.2 1.1 1 1.3 ;\n"
     for pin in ("A", "Y"):
         assert "Metal2" not in text.split(f"PIN {pin}")[1].split(f"END {pin}")[0]
+
+
+def test_roles_set_the_class(kit_template, tmp_path):
+    gds = write(kit_template, tmp_path)
+    assert "CLASS CORE ;" in lef.abstract(gds, INV, INV_CDL)
+    assert "CLASS CORE WELLTAP ;" in lef.abstract(gds, INV, INV_CDL, role="tap")
+    assert "CLASS CORE SPACER ;" in lef.abstract(gds, INV, INV_CDL, role="fill")
+
+
+def test_unknown_role_fails(kit_template, tmp_path):
+    with pytest.raises(lef.LefError, match="unknown role 'endcap'"):
+        lef.abstract(write(kit_template, tmp_path), INV, INV_CDL, role="endcap")
 
 
 def test_site(kit_template):

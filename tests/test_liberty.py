@@ -53,6 +53,13 @@ def test_physical_cell_has_no_pins():
     tap = liberty.CellView("tap", 4.2336, {"": 0.0}, physical=True)
     cell = liberty.parse(liberty.write("lib", CORNER, [tap], SLEWS, LOADS, "a test")).one("cell", "tap")
     assert cell.groups == [] and cell.attributes["dont_use"] == "true"
+    assert "is_filler_cell" not in cell.attributes
+
+
+def test_filler_is_marked():
+    fill = liberty.CellView("fill", 1.4112, {"": 0.0}, physical=True, filler=True)
+    cell = liberty.parse(liberty.write("lib", CORNER, [fill], SLEWS, LOADS, "a test")).one("cell", "fill")
+    assert cell.attributes["is_filler_cell"] == "true" and cell.attributes["cell_footprint"].strip('"') == "fill"
 
 
 def test_cell_without_leakage_fails():

@@ -56,7 +56,8 @@ def test_verilog_expressions():
 def test_cells_of_the_library():
     inverter = library.cell("aplv_inv_s1")
     assert (inverter.inputs, inverter.outputs) == (["A"], ["Y"])
-    assert library.cell("aplv_tap").physical
+    assert library.cell("aplv_tap").physical and not library.cell("aplv_tap").filler
+    assert library.cell("aplv_fill_1").filler
     with pytest.raises(LibraryError):
         library.cell("nokit_inv_1")
 

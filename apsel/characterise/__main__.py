@@ -39,7 +39,7 @@ def views(cells, corner, results, lefs, notes):
         leakage = combinational.leakage(cell, corner, results[f"{corner.name}/{cell.name}/leakage"])
         if cell.physical:
             out.append(liberty.CellView(cell.name, width * height, {"": p for _, p in leakage.values()},
-                                        physical=True))
+                                        physical=True, filler=cell.filler))
             continue
         arcs, capacitance = combinational.reduce(cell, corner, results)
         out.append(liberty.CellView(cell.name, width * height,

@@ -57,6 +57,7 @@ class CellView:
     slews: tuple = ()
     loads: tuple = ()
     physical: bool = False
+    filler: bool = False
     storage: object = None           # library.Statetable or library.FlipFlop
     constraints: list = field(default_factory=list)
     pin_power: list = field(default_factory=list)
@@ -187,7 +188,10 @@ def _cell(view):
     mean = sum(view.leakage.values()) / len(view.leakage)
     out = [f"  cell ({view.name}) {{", f"    area : {fmt(view.area)};", f"    cell_leakage_power : {fmt(mean)};"]
     if view.physical:
-        out += ["    dont_touch : true;", "    dont_use : true;", "  }"]
+        out += ['    cell_footprint : "fill";'] if view.filler else []
+        out += ["    dont_touch : true;", "    dont_use : true;"]
+        out += ["    is_filler_cell : true;"] if view.filler else []
+        out += ["  }"]
         return out
     for condition, power in view.leakage.items():
         out += ["    leakage_power () {", f"      value : {fmt(power)};", f'      when : "{condition}";', "    }"]

@@ -1,0 +1,7 @@
+* ----------------------------------------------------------------------------
+* aplv_fill_1.cdl    One-site filler schematic
+* ----------------------------------------------------------------------------
+
+.SUBCKT aplv_fill_1 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS
