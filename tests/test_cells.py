@@ -8,9 +8,10 @@ import pytest
 from apsel import cdl
 from apsel.cell import generator
 from apsel.layers import LAYERS
+from apsel.pcells import Box
 from conftest import ROOT
 
-CELLS = ["aplv_inv_s1", "aplv_tap", "aplv_celem", "aplv_dffpg"]
+CELLS = ["aplv_inv_s1", "aplv_tap", "aplv_fill_1", "aplv_celem", "aplv_dffpg"]
 
 
 @pytest.fixture(scope="module", params=CELLS)
@@ -47,7 +48,7 @@ def test_nothing_past_the_outline_but_rails_and_nwell(built, kit_template):
         if layer.endswith(".text"):
             continue
         outside = region(builder.top, layer) - db.Region(outline)
-        if layer == "NWell":
+        if layer == "NWell" and t.nwell_top > t.height:
             assert outside.bbox().to_dtype(0.001) == db.DBox(0, t.height, builder.width, t.nwell_top)
         elif layer in ("Metal1", "Metal1.pin"):
             half = t.rail_width / 2
@@ -128,3 +129,81 @@ def test_probed_nets_are_labelled(kit_template, name):
     number, datatype = LAYERS["Metal1.text"]
     labels = {s.text.string for s in builder.top.shapes(builder.layout.layer(number, datatype)).each() if s.is_text()}
     assert PROBED[name] <= labels
+
+
+@pytest.mark.parametrize("offset", range(0, 7))
+def test_taps_in_flipped_rows_meet_at_any_offset(kit_template, offset):
+    # A tap between fillers, and the same row flipped above and shifted
+    t = kit_template
+    dbu = 0.001
+    pieces = []
+    for name in ("aplv_fill_1", "aplv_tap"):
+        builder = generator(name).build(t)
+        builder.finish()
+        pieces.append((region(builder.top, "pSD"), builder.width))
+    (fill, site), (tap, _) = pieces
+    row = [(fill, x * site) for x in range(-8, 0)] + [(tap, 0.0)]
+    row += [(fill, t.tap_width + x * site) for x in range(8)]
+    implant = db.Region()
+    for shapes, x in row:
+        implant += shapes.transformed(db.Trans(db.Vector(round(x / dbu), 0)))
+        up = db.Trans(db.Trans.M0, db.Vector(round((x + offset * site) / dbu), round(2 * t.height / dbu)))
+        implant += shapes.transformed(up)
+    implant.merge()
+    window = db.DBox(-site, 0, t.tap_width + site, 2 * t.height).to_itype(dbu)
+    narrow = [e for e in implant.width_check(round(t.rules["pSD_a"] / dbu)).each() if window.contains(e.first.p1)]
+    close = [e for e in implant.space_check(round(t.rules["pSD_b"] / dbu)).each() if window.contains(e.first.p1)]
+    assert narrow == [] and close == []
+
+
+def via1_landings(builder, template, net):
+    """Points on a Metal2 track where a Via1 pad on net's pin keeps M1.b."""
+    t, r = template, template.rules
+    dbu = builder.layout.dbu
+    metal = region(builder.top, "Metal1")
+    pins = region(builder.top, "Metal1.pin")
+    number, datatype = LAYERS["Metal1.text"]
+    own = db.Region()
+    for shape in builder.top.shapes(builder.layout.layer(number, datatype)).each():
+        if shape.is_text() and shape.text.string == net:
+            at = shape.text.trans * db.Point(0, 0)
+            own += metal.interacting(pins.interacting(db.Region(db.Box(at, at).enlarged(1, 1))))
+    other = metal - own
+    # Via1 pads of the kit's technology LEF, both ways round
+    pads = [(0.145, 0.105), (0.105, 0.145)]
+    heights = set(t.m1_tracks()[1:-1]) | {round(p.bbox().center().y * dbu, 3) for p in pins.interacting(own).each()}
+    found = []
+    for k in range(round(builder.width / t.site)):
+        x = t.m2_track(k)
+        for y in sorted(heights):
+            centre = db.DBox(x - 0.001, y - 0.001, x + 0.001, y + 0.001).to_itype(dbu)
+            if own.interacting(db.Region(centre)).is_empty():
+                continue
+            for half_x, half_y in pads:
+                pad = db.DBox(x - half_x, y - half_y, x + half_x, y + half_y)
+                if pad.left < t.edge_metal or pad.right > builder.width - t.edge_metal:
+                    continue
+                pad = db.Region(pad.to_itype(dbu))
+                if (pad & other).is_empty() and pad.separation_check(other, round(r["M1_b"] / dbu)).is_empty():
+                    found.append((x, y))
+    return found
+
+
+def test_every_signal_pin_takes_a_via1(built, kit_template):
+    # The router reaches Metal1 pins from Metal2 tracks only
+    name, builder = built
+    ports = cdl.subcircuits(ROOT / "cells" / name / f"{name}.cdl")[name]["ports"]
+    for net in (p for p in ports if p not in ("VDD", "VSS")):
+        assert via1_landings(builder, kit_template, net), f"{name}/{net} has no Via1 landing"
+
+
+@pytest.mark.parametrize("left, right, lands", [(0.435, 1.005, True), (0.44, 1.005, False), (0.435, 1.0, False)])
+def test_via1_landing_keeps_m1b_on_both_sides(kit_template, left, right, lands):
+    # A 0.21 um pad on the track at 0.72 clears M1.b (0.18) only at 0.435 and 1.005
+    builder = generator("aplv_fill_1").build(kit_template)
+    builder.width = 1.44
+    builder.pin("A", Box(0.64, 0.76, 0.80, 1.40))
+    builder.box("Metal1", Box(0.20, 0.50, left, 2.00))
+    builder.box("Metal1", Box(right, 0.50, 1.24, 2.00))
+    builder.finish()
+    assert bool(via1_landings(builder, kit_template, "A")) == lands

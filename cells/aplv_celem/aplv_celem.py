@@ -69,6 +69,11 @@ def build(template=None):
 
     # Input pins: the pads, stretched along their rows to a Metal2 track
     pin_on_track(b, "B", bx, by, "left")
+    # The source pad below leaves no Via1 room on B's own track, so an arm
+    # climbs to the next Metal1 track
+    arm = b.rules["M1_a"] / 2
+    reach = min(y for y in b.t.m1_tracks() if y > by + arm)
+    b.pin("B", Box(round(bx - arm, 3), by, round(bx + arm, 3), round(reach + arm, 3)))
     pin_on_track(b, "A", ax, ay, "up")
     b.rail_pins()
     return b

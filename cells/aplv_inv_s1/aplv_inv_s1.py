@@ -42,9 +42,13 @@ def build(template=None):
     cx = round((ngates[0].right + ngates[1].left) / 2, 4)
     b.place("PolyContact", cx, track)
 
-    # Input pin through the contact, tall enough for M1.d
+    # Input pin through the contact, tall enough for M1.d. The output strap
+    # leaves no room for a Via1 pad beside the contact, so an arm on the
+    # contact's track reaches the first Metal2 track, between the rail straps.
     half = up(r["M1_d"] / r["Cnt_a"] / 2)
     b.pin("A", Box(round(cx - r["Cnt_a"] / 2, 4), round(track - half, 4), round(cx + r["Cnt_a"] / 2, 4), round(track + half, 4)))
+    arm = round(t.m2_track(0) - r["M1_a"] / 2, 4)
+    b.pin("A", Box(arm, round(track - r["M1_a"] / 2, 4), round(cx + r["Cnt_a"] / 2, 4), round(track + r["M1_a"] / 2, 4)))
 
     # Sources to the rails
     vss = nstack.straps[0].moved(x, ny)
