@@ -6,8 +6,9 @@ SHELL   := /bin/bash
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 STAGE   := scripts/stage
-CELLS   := aplv_inv_s1 aplv_tap aplv_celem aplv_dffpg
+CELLS   := aplv_inv_s1 aplv_tap aplv_fill_1 aplv_celem aplv_dffpg
 TAP     := aplv_tap
+FILL    := aplv_fill_1
 CORNERS := tt ss
 
 GDS       := $(CELLS:%=build/gds/%.gds)
@@ -17,13 +18,20 @@ LIBS      := $(CORNERS:%=build/lib/apsel_%.lib)
 VERILOG   := $(CELLS:%=build/verilog/%.v)
 DRAWING   := apsel/cell.py apsel/chain.py apsel/layers.py apsel/pcells.py apsel/sizes.py apsel/template.py
 
+# Demonstration block through OpenROAD-flow-scripts
+FLOW_HOME ?= /opt/orfs/flow
+PLATFORM  := build/platform
+BLOCK     := build/block
+RESULTS   := $(BLOCK)/work/results/apsel/apsel_demo/base
+FINAL     := odb gds def v sdc spef
+
 # The tree's own package comes first, also in a copy made for a fault
 export PYTHONPATH := $(CURDIR)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all venv layouts lefs extracted libs verilog views test signoff check clean
+.PHONY: all venv layouts lefs extracted libs verilog views platform block timing test signoff check clean
 
-all: venv layouts lefs extracted libs verilog
+all: venv layouts lefs extracted libs verilog block timing
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -51,7 +59,7 @@ build/gds/%.gds: cells/$$*/$$*.py $(DRAWING) $(VENV)/.done
 lefs: $(LEF)
 
 build/lef/cells/%.lef: build/gds/%.gds cells/$$*/$$*.cdl apsel/lef.py
-	$(PYTHON) -m apsel.lef --cell $* --gds $< --cdl cells/$*/$*.cdl $(if $(filter $*,$(TAP)),--tap) -o $@
+	$(PYTHON) -m apsel.lef --cell $* --gds $< --cdl cells/$*/$*.cdl --role $(if $(filter $*,$(TAP)),tap,$(if $(filter $*,$(FILL)),fill,core)) -o $@
 
 build/lef/aplv_site.lef: apsel/template.py apsel/lef.py $(VENV)/.done
 	$(PYTHON) -m apsel.lef --site -o $@
@@ -88,6 +96,36 @@ views: lefs libs
 	for corner in $(CORNERS); do cp build/lib/apsel_$$corner.lib lib/apsel_$$corner.lib; done
 	$(MAKE) --no-print-directory verilog
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+
+# ----------------------------------------------------------------------------
+# Demonstration block
+# ----------------------------------------------------------------------------
+
+platform: $(PLATFORM)/config.mk
+
+$(PLATFORM)/config.mk: flow/platform.py apsel/template.py apsel/lef.py cells/aplv_site.lef lib/apsel_tt.lib lib/apsel_ss.lib \
+		$(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef) $(GDS)
+	$(PYTHON) flow/platform.py --site cells/aplv_site.lef --lef $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef) \
+		--lib tt=lib/apsel_tt.lib ss=lib/apsel_ss.lib --gds $(GDS) --tap $(TAP) --fill $(FILL) -o $(PLATFORM)
+
+# The flow runs in a fresh folder each time and its final views are copied
+# up, where signoff's routed check reads them
+block: $(BLOCK)/6_final.odb
+
+$(BLOCK)/6_final.odb: $(PLATFORM)/config.mk flow/config.mk flow/apsel_demo.v flow/apsel_demo.sdc flow/no_buffer.tcl
+	rm -rf $(BLOCK)
+	mkdir -p $(BLOCK)/work
+	cd $(BLOCK)/work && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/flow/config.mk APSEL_ROOT=$(CURDIR) finish > ../flow.log 2>&1 \
+		|| { tail -40 ../flow.log; exit 1; }
+	for view in $(FINAL); do cp $(RESULTS)/6_final.$$view $(BLOCK)/; done
+
+timing: $(BLOCK)/timing.rpt
+
+$(BLOCK)/timing.rpt: $(BLOCK)/6_final.odb flow/timing.tcl lib/apsel_tt.lib lib/apsel_ss.lib
+	APSEL_ROOT=$(CURDIR) openroad -exit -no_init flow/timing.tcl > $@.part 2>&1 || { cat $@.part; exit 1; }
+	mv $@.part $@
+	grep '^apsel:' $@
 
 # ----------------------------------------------------------------------------
 # Checks

@@ -1,0 +1,30 @@
+# ----------------------------------------------------------------------------
+# config.mk    OpenROAD-flow-scripts design of the demonstration block
+# ----------------------------------------------------------------------------
+
+export DESIGN_NAME     = apsel_demo
+export DESIGN_NICKNAME = apsel_demo
+export PLATFORM        = apsel
+export PLATFORM_DIR    = $(APSEL_ROOT)/build/platform
+
+# Written from library cells, so synthesis only links it
+export SYNTH_NETLIST_FILES = $(APSEL_ROOT)/flow/apsel_demo.v
+export SDC_FILE            = $(APSEL_ROOT)/flow/apsel_demo.sdc
+
+# Twelve rows of 90 sites
+export DIE_AREA  = 0 0 52.8 47.04
+export CORE_AREA = 4.8 5.88 48.0 41.16
+
+export OR_SEED = 1
+
+# The library has no tie, buffer or antenna diode yet
+export SKIP_REPAIR_TIE_FANOUT  = 1
+export DONT_BUFFER_PORTS       = 1
+export SKIP_CTS_REPAIR_TIMING  = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_LAST_GASP          = 1
+export SKIP_ANTENNA_REPAIR     = 1
+export GPL_TIMING_DRIVEN       = 0
+export REMOVE_ABC_BUFFERS      = 1
+export PRE_RESIZE_TCL          = $(APSEL_ROOT)/flow/no_buffer.tcl
+export PRE_CTS_TCL             = $(APSEL_ROOT)/flow/no_buffer.tcl

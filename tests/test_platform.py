@@ -1,0 +1,118 @@
+# ----------------------------------------------------------------------------
+# test_platform.py    OpenROAD platform generator
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT
+
+SPEC = importlib.util.spec_from_file_location("platform_generator", ROOT / "flow" / "platform.py")
+platform = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(platform)
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+TECH = (KIT / platform.KIT_LEF).read_text()
+CELLS = ["aplv_inv_s1", "aplv_tap", "aplv_fill_1", "aplv_celem", "aplv_dffpg"]
+LEFS = [ROOT / "cells" / c / f"{c}.lef" for c in CELLS]
+SITE = ROOT / "cells" / "aplv_site.lef"
+
+
+def test_routing_layers_of_the_kit():
+    layers = platform.routing_layers(TECH)
+    assert layers["Metal1"] == ("HORIZONTAL", 0.42)
+    assert layers["Metal2"] == ("VERTICAL", 0.48)
+    assert list(layers)[:5] == ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+
+def test_layer_without_direction_fails():
+    garbled = TECH.replace("DIRECTION\tVERTICAL ;", "", 1)
+    with pytest.raises(platform.PlatformError, match="no direction"):
+        platform.routing_layers(garbled)
+
+
+def test_tracks_sit_on_the_pins(kit_template):
+    plan = platform.track_plan(platform.routing_layers(TECH), kit_template)
+    assert plan[0] == ("Metal1", "HORIZONTAL", 0.42, 0.0)
+    assert plan[1] == ("Metal2", "VERTICAL", 0.48, 0.24)
+    assert [p[0] for p in plan] == ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+
+@pytest.mark.parametrize("layer, pitch", [("Metal1", "0.43"), ("Metal2", "0.47")])
+def test_pitch_off_the_template_fails(kit_template, layer, pitch):
+    text = re.sub(rf"(LAYER {layer}\n.*?PITCH\s+)[0-9.]+", rf"\g<1>{pitch}", TECH, count=1, flags=re.S)
+    with pytest.raises(platform.PlatformError, match=f"{layer} of the technology LEF"):
+        platform.track_plan(platform.routing_layers(text), kit_template)
+
+
+def test_library_lef_holds_the_site_first():
+    names, text = platform.library_lef(SITE, LEFS)
+    assert names == ["aplv_site"] + CELLS
+    assert text.index("SITE aplv_site") < text.index("MACRO aplv_inv_s1")
+    assert text.count("END LIBRARY") == 1
+
+
+def test_cell_given_twice_fails():
+    with pytest.raises(platform.PlatformError, match="aplv_tap defined twice"):
+        platform.library_lef(SITE, LEFS + [LEFS[1]])
+
+
+def test_missing_or_cut_abstract_fails(tmp_path):
+    with pytest.raises(platform.PlatformError, match="missing"):
+        platform.library_lef(SITE, [tmp_path / "aplv_nokit.lef"])
+    cut = tmp_path / "cut.lef"
+    cut.write_text(LEFS[0].read_text().replace("END LIBRARY", ""))
+    with pytest.raises(platform.PlatformError, match="END LIBRARY"):
+        platform.library_lef(SITE, [cut])
+
+
+def test_tap_distance_is_half_the_row_pitch(kit_template):
+    # 38.94 um between taps of one row, rows offset by half of it
+    assert "tapcell -distance 19.47 -tapcell_master aplv_tap" in platform.tapcell_tcl(kit_template, "aplv_tap")
+
+
+def arguments(tmp_path, **change):
+    values = dict(out=tmp_path / "platform", site=SITE, cells=LEFS,
+                  libs={"tt": ROOT / "lib" / "apsel_tt.lib", "ss": ROOT / "lib" / "apsel_ss.lib"},
+                  gds=[], tap="aplv_tap", fill="aplv_fill_1", kit=KIT, orfs=Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")))
+    values.update(change)
+    return values
+
+
+def test_platform_files(tmp_path):
+    names = platform.write(**arguments(tmp_path))
+    assert names == ["apsel.lef", "config.mk", "make_tracks.tcl", "pdn.tcl", "setRC.tcl", "sg13g2.lyt", "tapcell.tcl"]
+    config = (tmp_path / "platform" / "config.mk").read_text()
+    assert "export FILL_CELLS = aplv_fill_1" in config and "export PLACE_SITE = aplv_site" in config
+    assert f"export TT_LIB_FILES = {ROOT / 'lib' / 'apsel_tt.lib'}" in config
+    lyt = (tmp_path / "platform" / "sg13g2.lyt").read_text()
+    assert f"<map-file>{KIT / platform.KIT_MAP}</map-file>" in lyt
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"libs": {"tt": ROOT / "lib" / "apsel_tt.lib"}}, "tt and ss"),
+    ({"libs": {"tt": ROOT / "lib" / "apsel_tt.lib", "ss": ROOT / "lib" / "apsel_nokit.lib"}}, "missing views"),
+    ({"fill": "aplv_fill_2"}, "fill cell aplv_fill_2 has no abstract"),
+    ({"kit": Path("/nokit")}, "is missing"),
+])
+def test_bad_input_fails_and_writes_nothing(tmp_path, change, message):
+    with pytest.raises((platform.PlatformError, platform.tpl.TemplateError), match=message):
+        platform.write(**arguments(tmp_path, **change))
+    assert not (tmp_path / "platform").exists()
+
+
+def test_platform_inside_flow_home_is_refused(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    code = platform.main(["--site", str(SITE), "--lef", str(LEFS[0]), "--lib", "tt=a", "ss=b", "--gds", "x.gds",
+                          "--tap", "aplv_tap", "--fill", "aplv_fill_1", "-o", str(tmp_path / "platforms" / "apsel")])
+    assert code == 1 and "outside FLOW_HOME" in capsys.readouterr().err
+
+
+def test_garbled_liberty_argument_fails(tmp_path, capsys):
+    code = platform.main(["--site", str(SITE), "--lef", str(LEFS[0]), "--lib", "tt", "--gds", "x.gds",
+                          "--tap", "aplv_tap", "--fill", "aplv_fill_1", "-o", str(tmp_path / "p")])
+    assert code == 1 and "CORNER=PATH" in capsys.readouterr().err

@@ -8,8 +8,10 @@ The two commands below start from a fresh clone. They create a Python environmen
 
 | Command | Does |
 |---|---|
-| `make` | builds the environment, the cell layouts (`build/gds`), their LEF abstracts (`build/lef`), the extracted netlists (`build/extracted`), the Liberty of each corner (`build/lib`) and the Verilog models (`build/verilog`) |
+| `make` | builds the environment, the cell layouts (`build/gds`), their LEF abstracts (`build/lef`), the extracted netlists (`build/extracted`), the Liberty of each corner (`build/lib`), the Verilog models (`build/verilog`) and the routed demonstration block (`build/block`) with its timing report |
 | `make check` | runs the unit tests, then `signoff run signoff/apsel.toml` |
+
+The block is placed and routed by OpenROAD-flow-scripts from `$FLOW_HOME` (default `/opt/orfs/flow`) with a platform that `flow/platform.py` writes into `build/platform` from the library's views (`make platform`). `make block` runs the flow from the netlist to the merged GDS, and `make timing` reports its setup and hold slack at tt and ss with OpenSTA. doc/block.md describes the block.
 
 `make views` copies the rebuilt LEF abstracts and Liberty over the committed ones after a layout or characteriser change, then rebuilds the Verilog models from the committed typical Liberty and copies them too. The Liberty is characterised at the corners of the specification (tt at 1.20 V and 25 C, ss at 1.08 V and 125 C) by `python -m apsel.characterise`, one ngspice process a table on each core.
 
@@ -22,6 +24,7 @@ The project needs the following tools on PATH, as the `chip` machines have them.
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, models, specification rows and rebuilt views |
 | KLayout, Magic, Netgen | called by `signoff` |
 | ngspice | called by `signoff` and by the characteriser |
+| OpenROAD, Yosys, OpenROAD-flow-scripts | the demonstration block |
 | Python 3.11 or newer, GNU make, GNU time | the build |
 
 The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`. Only the last line `SIGNOFF PASS` of a signoff run signs a part off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, with its reason.
@@ -38,5 +41,6 @@ The repository is laid out as follows.
 | cells/CELL/ | schematic (CDL), layout generator, LEF and Verilog of one leaf cell |
 | lib/ | Liberty, one file per corner |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| doc/ | design review, CI budget |
+| flow/ | platform generator, block netlist and constraints, flow configuration and OpenROAD scripts |
+| doc/ | design review, characterisation, demonstration block, CI budget |
 | tests/ | unit tests, cases/ (inputs written here), fixtures/ (inputs from elsewhere), faults/ (deliberate test bugs) |
