@@ -192,3 +192,7 @@ No fault was found in rule 6. The reviewer noted that its DC check had no opposi
 One case was found while the template was drawn, by reasoning, and shown with the kit's DRC deck (``run_drc.py``) on a probe layout of aplv_tap pairs in flipped rows at offsets of 0 to 3 sites. Every offset was clean but two sites. There the substrate-tie implants of the two taps meet along 0.16 um only, and the deck reports one pSD.a error. No inset of the implant serves every offset, so the rule went to placement.
 
 The case came back when aplv_celem and aplv_dffpg were added: signoff's abutment check then placed two taps two sites apart in flipped rows and failed on pSD.a. The template now keeps the substrate tie's implant half of pSD.b (0.16 um) above the row edge, so the implants of taps in flipped rows never touch at any offset, and the abutment check passes. A second probe, rows of abutted taps under flipped rows offset by 0 to 3 sites and run through the kit's decks as signoff runs them, found the row edge at VSS clean at every offset. At the VDD edge, where each tap cuts the pSD band around its well tie, an offset of exactly one site leaves pSD slivers (11 pSD.a and 13 pSD.b errors); offsets of 0, 2 and 3 sites are clean. Taps in neighbouring rows must therefore not be offset by one site, which aligned tap columns and OpenROAD's checkerboard of half the tap pitch both keep. The case stays listed as ``todo:case:tap_row_offset`` until the platform and the tiler hold it.
+
+The case closed with aplv_fill_1. A one-site filler lets signoff's abutment check place taps one site apart in flipped rows, and it failed on pSD.a and pSD.b at the VDD edge as the probe had shown. The routed block met the same offset too: OpenROAD's tapcell put the taps of two rows that share a VDD rail at 24.00 and 23.52 um. The well tie's cut in the pSD band now stops pSD.a (0.31 um) below the row edge, with the tie 0.34 um below it, so the band runs on above the cut whatever lies in the row above. NWell now ends NW.c past the highest pMOS (0.01 um past the row edge), because the tie no longer sets it. With that change the abutment check passes with the filler among the cells, the routed block passes the kit's decks, and a unit test merges the pSD of a tap row and a flipped copy shifted by 0 to 6 sites and finds no pSD.a or pSD.b error in any of them (the earlier cut fails it at one and two sites). The placement rule of the template (aligned taps or three sites apart) is no longer needed by the cells, and the row ``todo:case:tap_row_offset`` is removed.
+
+A second case came with the block. OpenROAD's router found no access point on the input pin A of aplv_inv_s1 (DRT-0073). The pin held a point on a Metal1 and a Metal2 track, as the template asks, but a Via1 pad there (0.21 by 0.29 um in the kit's technology LEF) came 0.175 um from the output strap, under M1.b (0.18 um). The pin now has an arm along the contact's track to the first Metal2 track, between the rail straps, and aplv_celem's input B, whose pad below left no room, climbs to the next Metal1 track. A unit test asks every signal pin of every cell for a Via1 landing on a Metal2 track that keeps M1.b to every other net, with cases 5 nm either side of the limit. The CLK pin of aplv_dffpg lands only at its own centre height, off the Metal1 tracks, which the router accepted.

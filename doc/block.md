@@ -1,0 +1,77 @@
+# Demonstration block
+
+The block `apsel_demo` places and routes the central cells in a real block, so that every row cell of the library is judged by signoff's routed check as it is drawn. It is built by OpenROAD-flow-scripts from a platform that `flow/platform.py` writes from the library's own views, and its netlist is written by hand from library cells, so synthesis only links it.
+
+## 1. Design
+
+Each of the four bits captures its data input twice. Both copies are inverted and meet at an aplv_celem, which passes the bit on only while the copies agree, and an aplv_dffpg retimes the result to the output. A transient on one copy is therefore held off the output stage. The netlist is `flow/apsel_demo.v` and the constraints are `flow/apsel_demo.sdc`.
+
+The block has the following ports.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | Clock, rising edge, 5.0 ns period |
+| d[3:0] | input | 4 | Data in |
+| q[3:0] | output | 4 | Data out, two clock cycles after d |
+| VDD, VSS | supply | 1 each | Metal5 straps |
+
+Each bit holds the following instances.
+
+| Instance | Cell | Connection |
+|---|---|---|
+| capture_aN, capture_bN | aplv_dffpg | D from d[N], Q to qaN and qbN |
+| invert_aN, invert_bN | aplv_inv_s1 | qaN and qbN to naN and nbN |
+| guardN | aplv_celem | A from naN, B from nbN, Y to agreedN |
+| retimeN | aplv_dffpg | D from agreedN, Q to q[N] |
+
+The constraints put 20 % of the period on the inputs and outputs, 0.1 ns of clock uncertainty, a 0.3 ns transition on clk, aplv_inv_s1 as the driver of d and 10 fF on each q.
+
+## 2. Platform
+
+`make platform` writes the platform into `build/platform`, outside `$FLOW_HOME`, from the committed LEF and Liberty and the built GDS. Its contents are listed below.
+
+| Item | Value | Source |
+|---|---|---|
+| Technology LEF | the kit's `sg13g2_tech.lef` | `$PDK_ROOT/ihp-sg13g2` |
+| Library LEF | aplv_site and every cell's abstract in one file | cells/*/*.lef |
+| Liberty | `lib/apsel_tt.lib` and `lib/apsel_ss.lib`, corners tt and ss | apsel.characterise |
+| GDS | every cell's layout, merged into the final GDS | build/gds |
+| Site | aplv_site, 0.48 by 2.94 um | apsel.template |
+| Metal1 tracks | horizontal, 0.42 um pitch, on the rows' grid | apsel.template, held against the technology LEF |
+| Metal2 tracks | vertical, 0.48 um pitch, on the site centres | apsel.template, held against the technology LEF |
+| Metal3 to Metal5 tracks | the technology LEF's pitch, aligned like Metal1 and Metal2 | technology LEF |
+| Tap cell | aplv_tap, 38.94 um apart in a row, rows offset by half of it (`tapcell -distance 19.47`) | tap pitch of apsel.template from LU.a and LU.b |
+| Fill cell | aplv_fill_1 only | |
+| Supply grid | Metal1 rails 0.28 um wide, Metal4 and Metal5 straps 1.2 um wide every 14.4 um | |
+| Routing layers | Metal2 to Metal5 | |
+| KLayout technology | the kit's `sg13g2.lyt` with its layer map | `$PDK_ROOT/ihp-sg13g2` |
+| Layer RC and extraction rules | those of the kit's own ORFS platform | `$FLOW_HOME/platforms/ihp-sg13g2` |
+
+## 3. Flow
+
+`make block` runs the flow from the netlist to the merged GDS in `build/block/work`, and copies the final database, GDS, DEF, netlist, constraints and parasitics up to `build/block`, where signoff's routed check reads `6_final.odb` and `6_final.gds`. The flow configuration is `flow/config.mk`. The die is 52.8 by 47.04 um, and the core holds twelve rows of 90 sites from (4.8, 5.88) um.
+
+The library has no buffer, tie or antenna diode yet, so the steps that insert them are left out. `flow/no_buffer.tcl` stands in for repair_design and for clock tree synthesis, both of which stop for want of a buffer (RSZ-0022 and RSZ-0110), and the clock reaches the twelve flip-flops as one routed net. Tie fanout repair, port buffering, incremental repair after global routing and antenna repair are switched off. The router's own antenna check found no violation.
+
+## 4. Results
+
+The figures below come from one `make block timing` run on 2026-12-19, on the views committed with the block. Slack is from OpenSTA (`flow/timing.tcl`) on the final database with the extracted parasitics and propagated clocks, at each corner with its own Liberty.
+
+| Figure | Value |
+|---|---|
+| Logic instances | 24 (12 aplv_dffpg, 8 aplv_inv_s1, 4 aplv_celem) |
+| Taps and fillers | 14 aplv_tap, 550 aplv_fill_1 |
+| Instances in all | 588 |
+| Core utilisation | 49 % (748 um² of cells and taps) |
+| Detailed routing | 0 violations, 0 antenna violations |
+| Setup slack, tt | 3.390 ns |
+| Hold slack, tt | 0.527 ns |
+| Setup slack, ss | 3.124 ns |
+| Hold slack, ss | 0.894 ns |
+| signoff routed | DRC clean in the kit's decks, LVS matches 504 devices |
+
+The worst setup path at tt runs from retime0 to q[0]. The Liberty's CLK to Q fall table, interpolated by hand at a CLK slew of 0.30 ns and the 10.9 fF of q[0] (10 fF of load and 0.91 fF of wire in the parasitics), gives 0.506 ns. The slack is then 5.0 - 0.1 - 1.0 - 0.002 - 0.506 = 3.392 ns, against 3.390 ns from OpenSTA.
+
+## 5. Limits
+
+The block is the first of the central cells alone. It has no clock tree, and its clock net is driven by the port directly. Antennas are not repaired, and signoff's routed check judges neither the block's timing nor its antennas or density. The flow's own `make lvs` is not used, because LVS is signoff's.
