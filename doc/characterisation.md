@@ -128,12 +128,12 @@ Both corners together took about 11 core-minutes of the 30 in the characterisati
 
 ## 9. aplv_inv_s1 beside sg13g2_inv_1
 
-The figures below were read from lib/apsel_tt.lib and lib/apsel_ss.lib as written by `make libs` on 2026-12-19, and from the kit's Liberty of the same corners (`sg13g2_stdcell_typ_1p20V_25C`, `sg13g2_stdcell_slow_1p08V_125C`). The kit's values at loads that its grid does not hold are interpolated linearly along the load.
+The figures below were read from lib/apsel_tt.lib and lib/apsel_ss.lib as rebuilt by `make libs` on 2026-12-19 after the input pin of aplv_inv_s1 gained its Via1 arm, and from the kit's Liberty of the same corners (`sg13g2_stdcell_typ_1p20V_25C`, `sg13g2_stdcell_slow_1p08V_125C`). The kit's values at loads that its grid does not hold are interpolated linearly along the load.
 
 | Figure | Corner | aplv_inv_s1 | sg13g2_inv_1 |
 |---|---|---|---|
 | Area (um²) | | 4.2336 | 5.4432 |
-| Input capacitance (fF) | tt | 4.78 | 2.87 |
+| Input capacitance (fF) | tt | 4.87 | 2.87 |
 | Rise delay, slew 0.3294 ns, 32.4 fF (ps) | tt | 376 | 250 |
 | Fall delay, slew 0.3294 ns, 32.4 fF (ps) | tt | 325 | 236 |
 | Rise delay, slew 0.3294 ns, 32.4 fF (ps) | ss | 514 | 334 |
@@ -147,7 +147,7 @@ At the same load the stacked inverter is 1.4 to 1.5 times slower than the kit's 
 
 ## 10. aplv_celem and aplv_dffpg
 
-The figures below were read from lib/apsel_tt.lib and lib/apsel_ss.lib as written by `make libs` on 2026-12-19 from the extracted netlists of that day, and from the push-out lines that it printed. Delays are at a slew of 0.3294 ns and the middle load of each cell, and constraints at the middle entry of their tables (D and CLK slew 0.51636 ns).
+The figures below were read from lib/apsel_tt.lib and lib/apsel_ss.lib as written by `make libs` on 2026-12-19 from the extracted netlists of that day, and from the push-out lines that it printed. The Liberty was rebuilt later that day after input B of aplv_celem gained its Via1 arm. Its capacitance is the one figure below that changed at the precision shown, and it is given from the rebuilt Liberty. Delays are at a slew of 0.3294 ns and the middle load of each cell, and constraints at the middle entry of their tables (D and CLK slew 0.51636 ns).
 
 | Figure | Corner | aplv_celem | aplv_dffpg |
 |---|---|---|---|
@@ -164,7 +164,7 @@ The figures below were read from lib/apsel_tt.lib and lib/apsel_ss.lib as writte
 | Hold, D rise and fall (ps) | ss | | -298.7 and -105.3 |
 | Least high and low pulse at 0.0186 ns (ps) | tt | | 155.3 and 219.7 |
 | Least high and low pulse at 0.0186 ns (ps) | ss | | 251.6 and 366.5 |
-| Input capacitance, A and B or CLK and D (fF) | tt | 1.83 and 1.54 | 2.06 and 1.96 |
+| Input capacitance, A and B or CLK and D (fF) | tt | 1.83 and 1.58 | 2.06 and 1.96 |
 | Leakage over the states (pW) | tt | 41.4 to 64.4 | 263 to 365 |
 | Leakage over the states (pW) | ss | 136 to 389 | 1102 to 1815 |
 
