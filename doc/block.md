@@ -74,4 +74,6 @@ The worst setup path at tt runs from retime0 to q[0]. The Liberty's CLK to Q fal
 
 ## 5. Limits
 
+The kit's deck runs LU.a (well ties) but holds no LU.b, so the distance from the block's nMOS to a substrate tie rests on the tap placement. OpenROAD's checkerboard puts the taps of a row 38.94 um apart and offsets neighbouring rows by half of it, so some row ends lie 38.9 um from their own row's tap. A reading of the DEF of section 4 found every point of every row within 19.2 um, along the row, of a tap in a row that shares its rail (VSS for the substrate tie, VDD for the well tie), and the ties lie within about 1.5 um of that rail, which keeps both under the 20 um of LU.a and LU.b.
+
 The block is the first of the central cells alone. It has no clock tree, and its clock net is driven by the port directly. Antennas are not repaired, and signoff's routed check judges neither the block's timing nor its antennas or density. The flow's own `make lvs` is not used, because LVS is signoff's.
