@@ -198,7 +198,8 @@ def config_mk(out, kit, libs, gds, tap, fill, orfs):
 def write(out, site, cells, libs, gds, tap, fill, kit, orfs):
     out, kit, orfs = Path(out).resolve(), Path(kit), Path(orfs)
     t = tpl.load(pdk_root=str(kit))
-    for path in (kit / KIT_LEF, kit / KIT_LYT, kit / KIT_MAP, orfs / ORFS_KIT / "setRC.tcl"):
+    for path in (kit / KIT_LEF, kit / KIT_LYT, kit / KIT_MAP, orfs / ORFS_KIT / "setRC.tcl",
+                 orfs / ORFS_KIT / "rcx_patterns.rules"):
         if not path.is_file():
             raise PlatformError(f"{path} is missing")
     missing = [str(p) for p in list(libs.values()) + list(gds) if not Path(p).is_file()]
@@ -211,10 +212,11 @@ def write(out, site, cells, libs, gds, tap, fill, kit, orfs):
         if cell not in names:
             raise PlatformError(f"the {role} cell {cell} has no abstract")
     plan = track_plan(routing_layers((kit / KIT_LEF).read_text()), t)
+    technology = lyt(kit / KIT_LYT, kit / KIT_MAP)
 
     out.mkdir(parents=True, exist_ok=True)
     files = {"apsel.lef": library, "make_tracks.tcl": tracks_tcl(plan), "pdn.tcl": pdn_tcl(t),
-             "tapcell.tcl": tapcell_tcl(t, tap), "sg13g2.lyt": lyt(kit / KIT_LYT, kit / KIT_MAP),
+             "tapcell.tcl": tapcell_tcl(t, tap), "sg13g2.lyt": technology,
              "setRC.tcl": f"# Layer RC of the kit's own platform\nsource {orfs / ORFS_KIT / 'setRC.tcl'}\n",
              "config.mk": config_mk(out, kit, {k: Path(v).resolve() for k, v in libs.items()},
                                     [Path(p).resolve() for p in gds], tap, fill, orfs)}

@@ -98,11 +98,20 @@ def test_platform_files(tmp_path):
     ({"libs": {"tt": ROOT / "lib" / "apsel_tt.lib", "ss": ROOT / "lib" / "apsel_nokit.lib"}}, "missing views"),
     ({"fill": "aplv_fill_2"}, "fill cell aplv_fill_2 has no abstract"),
     ({"kit": Path("/nokit")}, "is missing"),
+    ({"orfs": Path("/nokit")}, "setRC.tcl is missing"),
 ])
 def test_bad_input_fails_and_writes_nothing(tmp_path, change, message):
     with pytest.raises((platform.PlatformError, platform.tpl.TemplateError), match=message):
         platform.write(**arguments(tmp_path, **change))
     assert not (tmp_path / "platform").exists()
+
+
+def test_layer_map_that_is_not_single_fails(tmp_path):
+    doubled = tmp_path / "sg13g2.lyt"
+    text = (KIT / platform.KIT_LYT).read_text()
+    doubled.write_text(text.replace("<map-file>", "<map-file>a.map</map-file><map-file>", 1))
+    with pytest.raises(platform.PlatformError, match="exactly one map-file"):
+        platform.lyt(doubled, KIT / platform.KIT_MAP)
 
 
 def test_platform_inside_flow_home_is_refused(tmp_path, monkeypatch, capsys):
