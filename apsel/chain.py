@@ -31,6 +31,15 @@ class Gate:
     wn: float = N_MAX
     wp: float = P_MAX
     joined: bool = None  # poly through the channel; default when n == p
+    lp: float = None     # pMOS length where it differs from the nMOS one
+
+    def length(self, side):
+        return self.lp if side == "p" and self.lp is not None else self.l
+
+    @property
+    def span(self):
+        """Room the column takes along x: its longer gate."""
+        return max(self.length("n") if self.n else 0.0, self.length("p") if self.p else 0.0, self.l)
 
 
 @dataclass(frozen=True)
@@ -169,8 +178,8 @@ class Chains:
             x_slot.append(round(x + length / 2, 3))
             x = round(x + length, 3)
             if k < len(self.gates):
-                x_gate.append(round(x + self.gates[k].l / 2, 3))
-                x = round(x + self.gates[k].l, 3)
+                x_gate.append(round(x + self.gates[k].span / 2, 3))
+                x = round(x + self.gates[k].span, 3)
         return x_gate, x_slot, spans
 
     @property
@@ -192,30 +201,72 @@ class Chains:
         for k in range(len(self.slots)):
             for side in ("n", "p"):
                 self._slot(k, side)
+        for k in range(len(self.gates)):
+            for side in ("n", "p"):
+                self._through(k, side)
 
     def _gate(self, k):
         g = self.gates[k]
         r = self.r
-        half = g.l / 2
         x = self.x_gate[k]
         joined = g.joined if g.joined is not None else (g.n is not None and g.n == g.p)
+        half_n, half_p = g.length("n") / 2, g.length("p") / 2
+
+        # Diffusion under the whole column, so a shorter gate has source and
+        # drain reaching past its poly
+        span = g.span / 2
         if g.n:
             bottom, top = self._band("n", g.wn)
-            self.b.box("Activ", Box(round(x - half, 3), bottom, round(x + half, 3), top))
+            self.b.box("Activ", Box(round(x - span, 3), bottom, round(x + span, 3), top))
         if g.p:
             bottom, top = self._band("p", g.wp)
-            self.b.box("Activ", Box(round(x - half, 3), bottom, round(x + half, 3), top))
+            self.b.box("Activ", Box(round(x - span, 3), bottom, round(x + span, 3), top))
         n_low = round(self.n_y - r["Gat_c"], 3)
         n_high = round(self.n_y + g.wn + r["Gat_c"], 3)
         p_low = round(self.p_y - g.wp - r["Gat_c"], 3)
         p_high = round(self.p_y + r["Gat_c"], 3)
-        if joined:
+
+        # A joined column of two lengths crosses the channel at the shorter
+        if joined and g.n and g.p:
+            half = min(half_n, half_p)
+            self.b.box("GatPoly", Box(round(x - half, 3), n_high, round(x + half, 3), p_low))
+        elif joined:
+            half = half_n if g.n else half_p
             self.b.box("GatPoly", Box(round(x - half, 3), n_low if g.n else p_low, round(x + half, 3), p_high if g.p else n_high))
             return
         if g.n:
-            self.b.box("GatPoly", Box(round(x - half, 3), n_low, round(x + half, 3), n_high))
+            self.b.box("GatPoly", Box(round(x - half_n, 3), n_low, round(x + half_n, 3), n_high))
         if g.p:
-            self.b.box("GatPoly", Box(round(x - half, 3), p_low, round(x + half, 3), p_high))
+            self.b.box("GatPoly", Box(round(x - half_p, 3), p_low, round(x + half_p, 3), p_high))
+
+    def _ends(self, k, side):
+        """(east end of slot k, west end of slot k + 1) on one side, each an End or None."""
+        left, right = getattr(self.slots[k], side), getattr(self.slots[k + 1], side)
+        east = left[1] if left[0] == "run" else (left[2] if left[0] == "break" else None)
+        west = right[1] if right[0] == "run" else (right[1] if right[0] == "break" else None)
+        return east, west
+
+    def _through(self, k, side):
+        """Diffusion carried past a column with no gate on this side.
+
+        Two pieces of one net on either side of such a column are joined
+        into one diffusion, because the column alone keeps them closer
+        than Act.b. Pieces of two nets there can't be drawn.
+        """
+        g = self.gates[k]
+        if (g.n if side == "n" else g.p) is not None:
+            return
+        east, west = self._ends(k, side)
+        if east is None or west is None:
+            return
+        if east.net != west.net:
+            raise ChainError(f"column {k}: {east.net} and {west.net} meet across its empty {side} side")
+        if not (east.contacted or west.contacted):
+            raise ChainError(f"column {k}: {east.net} carried past its empty {side} side has no contact")
+        height = min(self._height(east, self.width(k - 1, side) if k > 0 else None, None),
+                     self._height(west, None, self.width(k + 1, side) if k + 1 < len(self.gates) else None))
+        bottom, top = self._band(side, height)
+        self.b.box("Activ", Box(self.spans[k][1], bottom, self.spans[k + 1][0], top))
 
     def _slot(self, k, side):
         kind = getattr(self.slots[k], side)
@@ -314,14 +365,16 @@ def pad(builder, chains, column, row, dx=0.0, side=None):
     builder.box("Cont", Box(round(x - half_contact, 3), round(y - half_contact, 3), round(x + half_contact, 3), round(y + half_contact, 3)))
     builder.box("GatPoly", Box(round(x - reach, 3), round(y - reach, 3), round(x + reach, 3), round(y + reach, 3)))
     builder.box("Metal1", Box(round(x - cap, 3), round(y - half_contact, 3), round(x + cap, 3), round(y + half_contact, 3)))
-    half = g.l / 2
     gx = chains.x_gate[column]
     if side in (None, "n") and g.n:
         low = round(chains.n_y + g.wn, 3)
+        half = g.length("n") / 2
         builder.box("GatPoly", Box(round(gx - half, 3), low, round(gx + half, 3), round(y + reach, 3)))
     if side in (None, "p") and g.p:
         high = round(chains.p_y - g.wp, 3)
+        half = g.length("p") / 2
         builder.box("GatPoly", Box(round(gx - half, 3), round(y - reach, 3), round(gx + half, 3), high))
+    half = min(g.length(s) for s in ("n", "p") if getattr(g, s)) / 2
     if dx:
         builder.box("GatPoly", Box(round(min(gx, x) - half, 3), round(y - reach, 3), round(max(gx, x) + half, 3), round(y + reach, 3)))
     return x, y

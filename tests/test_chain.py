@@ -2,11 +2,13 @@
 # test_chain.py    Slot lengths, rows and bad input of the chain engine
 # ----------------------------------------------------------------------------
 
+import klayout.db as db
 import pytest
 
 from apsel import chain
 from apsel.cell import CellBuilder
 from apsel.chain import Chains, ChainError, Gate, slot
+from apsel.layers import index
 
 
 @pytest.fixture
@@ -124,3 +126,47 @@ def test_unequal_gates_size_and_draw_alike(builder, kit_rules):
     chains.draw()
     strap = chains.strap("m", "n")
     assert strap.left >= chains.x_gate[0] + 0.065 + r["Cnt_f"] - r["M1_c1"] - 1e-9
+
+
+# ----------------------------------------------------------------------------
+# Gates of two lengths, and a side with no gate
+# ----------------------------------------------------------------------------
+
+def poly(builder):
+    builder.finish()
+    return db.Region(builder.top.shapes(index(builder.layout, "GatPoly")))
+
+
+@pytest.mark.parametrize("ln, lp", [(0.13, 0.36), (0.80, 0.13)])
+def test_column_of_two_lengths_takes_the_longer(builder, ln, lp):
+    gates = [Gate("A", "A", ln, lp=lp)]
+    chains = Chains(builder, [slot("c:VSS", "c:VDD"), slot("c:Y", "c:Y")], gates, 0.3)
+    assert round(chains.spans[1][0] - chains.spans[0][1], 3) == max(ln, lp)
+    chains.draw()
+    widths = sorted({round(e.length() * 0.001, 3) for p in poly(builder).each() for e in p.each_edge()
+                     if e.dy() == 0 and e.length() < 1000})
+    # Each network's gate is drawn at its own length
+    assert ln in widths and lp in widths
+
+
+def test_diffusion_is_carried_past_an_empty_side(builder):
+    gates = [Gate("A", "A"), Gate(None, "B"), Gate("C", "C")]
+    slots = [slot("c:VSS", "c:VDD"), slot("c:X", "u:m"), slot("u:X", "u:k"), slot("c:Y", "c:Y")]
+    chains = Chains(builder, slots, gates, 0.3)
+    chains.draw()
+    builder.finish()
+    active = db.Region(builder.top.shapes(index(builder.layout, "Activ"))).merged()
+    n_pieces = [p for p in active.each() if p.bbox().top * 0.001 < 1.2]
+    assert len(n_pieces) == 1
+
+
+@pytest.mark.parametrize("east, west, problem", [
+    ("c:X", "u:Z", "X and Z meet"),
+    ("u:X", "u:X", "has no contact"),
+])
+def test_bad_diffusion_past_an_empty_side_fails(builder, east, west, problem):
+    gates = [Gate("A", "A"), Gate(None, "B"), Gate("C", "C")]
+    slots = [slot("c:VSS", "c:VDD"), slot(east, "u:m"), slot(west, "u:k"), slot("c:Y", "c:Y")]
+    chains = Chains(builder, slots, gates, 0.3)
+    with pytest.raises(ChainError, match=problem):
+        chains.draw()
