@@ -41,14 +41,16 @@ CELEM = {
 }
 
 # Pass-transistor guard-gate flip-flop. Latch devices are as narrow as the
-# three-row channel allows. The pass pair MN7/MP7 is a first cut at the
-# latch widths and the least length; the SET study sizes it.
+# three-row channel allows. The pass pair MN7 and MP7 are entries of their
+# own, because the SET study sizes each length on its own stored value of m1.
 N, P = 0.40, 0.60
-DFFPG = {name: Device(NMOS, N, 0.13) for name in (f"MN{k}" for k in range(1, 18))}
-DFFPG.update({name: Device(PMOS, P, 0.13) for name in (f"MP{k}" for k in range(1, 18))})
+DFFPG = {name: Device(NMOS, N, 0.13) for name in (f"MN{k}" for k in range(1, 19))}
+DFFPG.update({name: Device(PMOS, P, 0.13) for name in (f"MP{k}" for k in range(1, 19))})
+DFFPG["MN7"] = Device(NMOS, N, 0.13)
+DFFPG["MP7"] = Device(PMOS, P, 0.13)
 # Output inverter: the pMOS stops short of the channel row that carries s2
-DFFPG["MN18"] = Device(NMOS, 0.54, 0.13)
-DFFPG["MP18"] = Device(PMOS, 0.80, 0.13)
+DFFPG["MN19"] = Device(NMOS, 0.54, 0.13)
+DFFPG["MP19"] = Device(PMOS, 0.80, 0.13)
 
 SIZES = {
     "aplv_inv_s1": INV_S1,

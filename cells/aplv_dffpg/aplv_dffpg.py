@@ -2,6 +2,7 @@
 # aplv_dffpg.py    Pass-transistor guard-gate flip-flop layout generator
 # ----------------------------------------------------------------------------
 
+import math
 import sys
 
 from apsel.cell import CellBuilder, main
@@ -10,17 +11,22 @@ from apsel.pcells import Box
 from apsel.sizes import SIZES
 
 NAME = "aplv_dffpg"
-SITES = 36
+SITES = 38
 
 # The three channel rows can't carry both clocks and the long nets past the
-# drain straps, so those ride on Metal2: the clocks over rows t2 and t3, m1
-# and c1 over the strap levels and over t1. The LEF covers it with OBS.
+# drain straps, so those ride on Metal2: the clocks over rows t2 and t3 in
+# the east, gd, c1 and m1 over rows t2, t3 and t1 in the west, and m1 and c1
+# over the pMOS strap level. The LEF covers it with OBS.
 M2 = 0.20
 
 # Slot lengths that keep pads, vias and straps apart
 CLEAR = 0.80     # strap beside a pad or a via
 GAP = 1.50       # no devices: a net changes level here
 MIDDLE = 0.35    # two pads of different nets on neighbouring gates
+PADS = 0.50      # as MIDDLE, with the west pad moved east of a strap
+DIRECT = 0.17    # C-element direct input pad, east of the c1 strap
+FORWARD = -0.25  # forward inverter pad, west of the m2 strap
+RECOVERY = 0.15  # recovery nMOS pad, east of a VDD strap
 
 
 def build(template=None):
@@ -29,42 +35,52 @@ def build(template=None):
 
     def gate(n, p, net):
         dn, dp = size[n], size[p]
-        if dn.l != dp.l:
-            raise ValueError(f"{NAME}: {n} and {p} share a column, so their lengths must match")
-        return Gate(net, net, dn.l, dn.w, dp.w)
+        return Gate(net, net, dn.l, dn.w, dp.w, lp=dp.l)
 
-    # Columns west to east: guard-gate primary latch, input stage, clock
-    # inverters, transfer and feedback, RSR inverter, output inverter
+    def half(name, side, net):
+        """A column with a device in one network only."""
+        device = size[name]
+        if side == "n":
+            return Gate(net, None, device.l, wn=device.w)
+        return Gate(None, net, device.l, wp=device.w)
+
+    # Columns west to east: guard-gate filter and C-element, recovery and
+    # input tristates interleaved, clock inverters, transfer and feedback,
+    # RSR inverter, output inverter
     gates = [
         gate("MN7", "MP7", "c1"),      # 0  pass pair
-        gate("MN6", "MP6", "m1"),      # 1  delay inverter
+        gate("MN6", "MP6", "m2"),      # 1  delay inverter
         gate("MN5", "MP5", "m1"),      # 2  forward inverter
-        gate("MN9", "MP9", "gd"),      # 3  C-element, delayed input
-        gate("MN8", "MP8", "m2"),      # 4  C-element, forward input
-        gate("MN10", "MP3", "ckp"),    # 5  TG nMOS, input-stage pMOS clock
-        gate("MN4", "MP4", "D"),       # 6  input
-        gate("MN3", "MP10", "ckn"),    # 7  input-stage nMOS clock, TG pMOS
-        gate("MN1", "MP1", "CLK"),     # 8  clock inverter
-        gate("MN2", "MP2", "ckn"),     # 9  clock inverter
-        gate("MN11", "MP15", "ckp"),   # 10 transfer nMOS clock, feedback pMOS clock
-        gate("MN12", "MP12", "m1"),    # 11 transfer data
-        gate("MN15", "MP11", "ckn"),   # 12 feedback nMOS clock, transfer pMOS clock
-        gate("MN16", "MP17", "s2"),    # 13 feedback
-        gate("MN17", "MP16", "s2"),    # 14 feedback
-        gate("MN14", "MP14", "s1"),    # 15 RSR inverter
-        gate("MN13", "MP13", "s1"),    # 16 RSR inverter
-        gate("MN18", "MP18", "s2"),    # 17 output inverter
+        gate("MN8", "MP8", "m1"),      # 3  C-element, direct input
+        gate("MN9", "MP9", "gd"),      # 4  C-element, delayed input
+        half("MP11", "p", "c1"),       # 5  recovery pMOS data
+        gate("MN3", "MP10", "ckn"),    # 6  input-stage nMOS clock, recovery pMOS clock
+        gate("MN4", "MP4", "D"),       # 7  input
+        gate("MN10", "MP3", "ckp"),    # 8  recovery nMOS clock, input-stage pMOS clock
+        half("MN11", "n", "c1"),       # 9  recovery nMOS data
+        gate("MN1", "MP1", "CLK"),     # 10 clock inverter
+        gate("MN2", "MP2", "ckn"),     # 11 clock inverter
+        gate("MN12", "MP16", "ckp"),   # 12 transfer nMOS clock, feedback pMOS clock
+        gate("MN13", "MP13", "m1"),    # 13 transfer data
+        gate("MN16", "MP12", "ckn"),   # 14 feedback nMOS clock, transfer pMOS clock
+        gate("MN17", "MP18", "s2"),    # 15 feedback
+        gate("MN18", "MP17", "s2"),    # 16 feedback
+        gate("MN15", "MP15", "s1"),    # 17 RSR inverter
+        gate("MN14", "MP14", "s1"),    # 18 RSR inverter
+        gate("MN19", "MP19", "s2"),    # 19 output inverter
     ]
     slots = [
         slot("c:gd", "c:gd", CLEAR),
         slot("c:dl", "c:dl", CLEAR),
         slot("c:VSS", "c:VDD", CLEAR),
-        slot("c:m2|c:VSS", "c:m2|c:VDD"),
-        slot("u:nc1", "u:pc1", MIDDLE),
-        slot("c:c1", "c:c1|c:VDD", CLEAR),
-        slot("c:m1", "u:pi1", CLEAR),
+        slot("c:m2|c:c1", "c:m2|c:c1"),
+        slot("u:nc1", "u:pc1", PADS),
+        slot("c:VSS", "c:VDD"),
+        slot("u:VSS", "u:pk1", MIDDLE),
         slot("u:ni1", "c:m1", CLEAR),
-        slot("c:VSS|c:ckn", "c:c1|c:ckn", GAP),
+        slot("c:m1", "u:pi1", CLEAR),
+        slot("u:nk1", "c:VDD", CLEAR),
+        slot("c:VSS|c:ckn", "|c:ckn", GAP),
         slot("c:VSS", "c:VDD", CLEAR),
         slot("c:ckp|c:s1", "c:ckp|c:pf1", GAP),
         slot("u:nt1", "c:VDD"),
@@ -79,7 +95,8 @@ def build(template=None):
     b.frame()
     chains = Chains(b, slots, gates, left=b.t.edge_activ + 0.05)
     if chains.right > b.width - b.t.edge_activ:
-        raise ValueError(f"{NAME}: the chains end at {chains.right}, past {SITES} sites")
+        need = math.ceil(round((chains.right + b.t.edge_activ) / b.t.site, 6))
+        raise ValueError(f"{NAME}: the chains end at {chains.right}, past {SITES} sites; {need} would hold them")
     chains.draw()
     rows = chains.rows
     t1, t2, t3 = rows["t1"], rows["t2"], rows["t3"]
@@ -112,16 +129,16 @@ def build(template=None):
     # Clock inverters and the clock lines
     # ------------------------------------------------------------------------
 
-    clk = pad(b, chains, 8, "t1", dx=0.25)
+    clk = pad(b, chains, 10, "t1", dx=0.25)
     ckn_n, ckn_p = chains.strap("ckn", "n"), chains.strap("ckn", "p")
     x = up_from(ckn_n, ckn_p.bottom)
-    a2 = pad(b, chains, 9, "t2", dx=-0.2)
+    a2 = pad(b, chains, 11, "t2", dx=-0.2)
     wire(b, [(x, t2), (a2[0], t2)])
     ckp_n, ckp_p = chains.strap("ckp", "n"), chains.strap("ckp", "p")
     ckp_x = up_from(ckp_n, ckp_p.bottom)
 
-    ckn_pads = [pad(b, chains, k, "t2") for k in (7, 12)] + [a2]
-    ckp_pads = [pad(b, chains, k, "t3") for k in (5, 10)] + [(ckp_x, t3)]
+    ckn_pads = [pad(b, chains, k, "t2") for k in (6, 14)] + [a2]
+    ckp_pads = [pad(b, chains, k, "t3") for k in (8, 12)] + [(ckp_x, t3)]
     for x, y in ckn_pads[:2] + ckp_pads[:2]:
         via(b, x, y, TALL_PAD)
     via(b, *a2)
@@ -130,73 +147,76 @@ def build(template=None):
     m2([(min(x for x, _ in ckp_pads), t3), (max(x for x, _ in ckp_pads), t3)])
 
     # ------------------------------------------------------------------------
-    # Input stage: m1 across the D column, c1 from end to end
+    # Input and recovery stages: m1 across the D column
     # ------------------------------------------------------------------------
 
-    d_pad = pad(b, chains, 6, "t1")
+    d_pad = pad(b, chains, 7, "t1")
     m1_n, m1_p = chains.strap("m1", "n"), chains.strap("m1", "p")
     m1_nx = up_from(m1_n, t2)
-    m1_px = down_from(m1_p, t2)
-    wire(b, [(m1_nx, t2), (m1_px, t2)])
+    m1_px = down_from(m1_p, t1)
+    wire(b, [(m1_px, t2), (m1_nx, t2)])
 
-    # m1 west on Metal2 over the rows to the delay and forward inverters
-    bridge = pad(b, chains, 1, "t1", dx=round((chains.x_slot[2] - gx[1]), 3))
-    pad(b, chains, 2, "t1", dx=round((chains.x_slot[2] - gx[2]), 3))
-    via(b, m1_nx, t1)
-    via(b, *bridge, WIDE_PAD)
-    m2([(bridge[0], t1), (m1_nx, t1)])
+    # m1 west on Metal2 to the forward inverter and the C-element
+    forward = pad(b, chains, 2, "t1", dx=FORWARD)
+    direct = pad(b, chains, 3, "t1", dx=DIRECT)
+    via(b, *forward, WIDE_PAD)
+    via(b, *direct, TALL_PAD)
+    via(b, m1_px, t1)
+    m2([(forward[0], t1), (m1_px, t1)])
 
-    # m1 east: along t3 into the gap, over the clock inverters on the top
+    # m1 east: along t1 into the gap, over the clock inverters on the top
     # level, down in the next gap and along t2 to the transfer gate
-    west_gap = chains.spans[8]
-    east_gap = chains.spans[10]
+    west_gap = chains.spans[10]
+    east_gap = chains.spans[12]
     up_x = round(west_gap[0] + 0.75, 3)
     down_x = round(east_gap[0] + 0.75, 3)
-    wire(b, [(m1_px, t3), (up_x, t3), (up_x, p_level)])
+    wire(b, [(m1_nx, t1), (up_x, t1), (up_x, p_level)])
     via(b, up_x, p_level)
     m2([(up_x, p_level), (down_x, p_level)])
     via(b, down_x, p_level)
-    transfer = pad(b, chains, 11, "t2")
+    transfer = pad(b, chains, 13, "t2")
     wire(b, [(down_x, p_level), (down_x, t2), (transfer[0], t2)])
 
-    # c1: C-element drain on both networks, the TG on the far side
-    c1_n, c1_p = chains.strap("c1", "n"), chains.strap("c1", "p", 0)
-    c1_far = chains.strap("c1", "p", 1)
-    c1_nx = up_from(c1_n, t2)
-    c1_px = down_from(c1_p, t2)
-    wire(b, [(c1_nx, t2), (c1_px, t2)])
-    via(b, c1_px, p_level)
-    via(b, middle(c1_far), p_level)
-    lone(c1_far)
-    m2([(c1_px, p_level), (middle(c1_far), p_level)])
-
     # ------------------------------------------------------------------------
-    # Guard-gate primary latch
+    # Guard-gate filter and C-element
     # ------------------------------------------------------------------------
 
-    # c1 onto the pass pair on t3
+    # c1 from the C-element's drains
+    c1_n, c1_p = chains.strap("c1", "n"), chains.strap("c1", "p")
+    c1_x = up_from(c1_n, c1_p.bottom)
+
+    # c1 west on t3 to the pass pair, east on t3 to the recovery pMOS
     pass_pad = pad(b, chains, 0, "t3")
     via(b, *pass_pad, TALL_PAD)
-    via(b, c1_px, t3)
-    m2([(pass_pad[0], t3), (c1_px, t3)])
+    via(b, c1_x, t3)
+    m2([(pass_pad[0], t3), (c1_x, t3)])
+    recovery_p = pad(b, chains, 5, "t3")
+    wire(b, [(c1_x, t3), (recovery_p[0], t3)])
+
+    # c1 over the input stage on the top level, down to the recovery nMOS
+    recovery_n = pad(b, chains, 9, "t3", dx=RECOVERY)
+    via(b, c1_x, p_level)
+    via(b, recovery_n[0], p_level)
+    wire(b, [(recovery_n[0], p_level), recovery_n])
+    m2([(c1_x, p_level), (recovery_n[0], p_level)])
 
     # gd from the pass pair's drain to the C-element on t2
     gd_n, gd_p = chains.strap("gd", "n"), chains.strap("gd", "p")
     gd_x = up_from(gd_n, gd_p.bottom)
-    guard = pad(b, chains, 3, "t2")
+    guard = pad(b, chains, 4, "t2")
     via(b, gd_x, t2)
     via(b, *guard, TALL_PAD)
     m2([(gd_x, t2), (guard[0], t2)])
 
-    # dl from the delay inverter's drain
+    # dl from the delay inverter's drain to the pass pair
     dl_n, dl_p = chains.strap("dl", "n"), chains.strap("dl", "p")
     up_from(dl_n, dl_p.bottom)
 
-    # m2 from the forward inverter to the C-element on t1
+    # m2 from the forward inverter to the delay inverter on t3
     m2_n, m2_p = chains.strap("m2", "n"), chains.strap("m2", "p")
     m2_x = up_from(m2_n, m2_p.bottom)
-    forward = pad(b, chains, 4, "t1")
-    wire(b, [(m2_x, t1), (forward[0], t1)])
+    delay = pad(b, chains, 1, "t3", dx=round(chains.x_slot[2] - gx[1], 3))
+    wire(b, [(m2_x, t3), (delay[0], t3)])
 
     # ------------------------------------------------------------------------
     # Transfer, feedback and RSR inverter
@@ -207,8 +227,8 @@ def build(template=None):
     west = up_from(s1_west, t1)
     up_from(s1_east, t1)
     down_from(s1_p, t1)
-    rsr = pad(b, chains, 15, "t1", dx=round((chains.x_slot[16] - gx[15]), 3))
-    pad(b, chains, 16, "t1", dx=round((chains.x_slot[16] - gx[16]), 3))
+    rsr = pad(b, chains, 17, "t1", dx=round((chains.x_slot[18] - gx[17]), 3))
+    pad(b, chains, 18, "t1", dx=round((chains.x_slot[18] - gx[18]), 3))
     wire(b, [(west, t1), (rsr[0], t1)])
 
     pf1_west, pf1_east = chains.strap("pf1", "p", 0), chains.strap("pf1", "p", 1)
@@ -220,10 +240,10 @@ def build(template=None):
 
     s2_n, s2_p = chains.strap("s2", "n"), chains.strap("s2", "p")
     s2_x = up_from(s2_n, s2_p.bottom)
-    feedback = pad(b, chains, 13, "t3", dx=round((chains.x_slot[14] - gx[13]), 3))
-    pad(b, chains, 14, "t3", dx=round((chains.x_slot[14] - gx[14]), 3))
+    feedback = pad(b, chains, 15, "t3", dx=round((chains.x_slot[16] - gx[15]), 3))
+    pad(b, chains, 16, "t3", dx=round((chains.x_slot[16] - gx[16]), 3))
     wire(b, [(s2_x, t3), (feedback[0], t3)])
-    output = pad(b, chains, 17, "t2")
+    output = pad(b, chains, 19, "t2")
     wire(b, [(s2_x, t2), (output[0], t2)])
 
     # ------------------------------------------------------------------------
@@ -233,8 +253,8 @@ def build(template=None):
     q_n, q_p = chains.strap("Q", "n"), chains.strap("Q", "p")
     b.pin("Q", Box(q_n.left, q_n.bottom, q_n.right, q_p.top))
     pin_on_track(b, "CLK", clk[0], clk[1], "right")
-    pin_on_track(b, "D", d_pad[0], d_pad[1], "right")
-    for net, (x, y) in {"m1": (m1_nx, t2), "m2": (m2_x, t2), "c1": (c1_nx, t1), "gd": (gd_x, t3),
+    pin_on_track(b, "D", d_pad[0], d_pad[1], "down")
+    for net, (x, y) in {"m1": (m1_nx, t2), "m2": (m2_x, t2), "c1": (c1_x, t1), "gd": (gd_x, t3),
                         "dl": (middle(dl_n), t2), "s1": (west, t1), "s2": (s2_x, t1),
                         "ckn": (ckn_pads[-1][0], t2), "ckp": (ckp_x, t2)}.items():
         b.label(net, x, y)
