@@ -57,6 +57,7 @@ class Cell:
     physical: bool = False           # ties, taps and fill: no logic, no timing
     filler: bool = False             # the block's fill cell
     storage: object = None           # Statetable or FlipFlop of a cell that holds state
+    latch: tuple = ()                # storage nets and outputs that must sit at a rail after a write
 
     @property
     def outputs(self):
@@ -84,7 +85,7 @@ CELLS = {
     "aplv_celem":  Cell("aplv_celem", "Guard-gate C-element with keeper", {"Y": STATE}, drive=0.3,
                         storage=Statetable(("A", "B"), (("L L", "H"), ("H H", "L"), ("L H", "N"), ("H L", "N")))),
     "aplv_dffpg":  Cell("aplv_dffpg", "Pass-transistor guard-gate D flip-flop", {"Q": STATE}, drive=0.7,
-                        storage=FlipFlop("CLK", "D")),
+                        storage=FlipFlop("CLK", "D"), latch=("m1", "c1", "s1", "Q")),
 }
 
 

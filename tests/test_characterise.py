@@ -174,7 +174,7 @@ def test_one_process_for_each_constraint_table(tmp_path):
     from apsel.characterise import sequential
     netlist = tmp_path / "aplv_dffpg.spice"
     nets = " ".join(["ckn", "ckp", "m1", "m2", "dl", "gd", "c1", "s1", "s2"])
-    netlist.write_text(f".subckt aplv_dffpg CLK D Q VDD VSS\n* {nets}\n.ends\n")
+    netlist.write_text(f".subckt aplv_dffpg CLK D Q VDD VSS\nX0 {nets} model\n.ends\n")
     jobs = {job.name.split("/")[-1]: job for job in sequential.jobs(library.cell("aplv_dffpg"), TT, netlist,
                                                                      "models.lib", tmp_path)}
     assert set(jobs) == {"leakage", "clock_q_rise", "clock_q_fall", "passive", "setup_rise", "setup_fall",
@@ -182,4 +182,6 @@ def test_one_process_for_each_constraint_table(tmp_path):
     for table in ("setup_rise", "setup_fall", "hold_rise", "hold_fall"):
         assert jobs[table].deck.count("\n* setup_") + jobs[table].deck.count("\n* hold_") == 9
         assert jobs[table].deck.count("reset") > 9 * 4 and "tran" in jobs[table].deck
+    for table in ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "width_high", "width_low", "pushout"):
+        assert jobs[table].deck.count("$&latch_3") == jobs[table].deck.count("\ntran ") > 0
     assert len({job.folder for job in jobs.values()}) == len(jobs)

@@ -17,6 +17,9 @@ VDD = 1.2
 FLOP = library.cell("aplv_dffpg")
 PS = 1e-12
 
+# Ports and one element line that names every latch net
+FLOP_NETLIST = ".subckt aplv_dffpg CLK D Q VDD VSS\nX0 m1 c1 s1 VSS sg13_lv_nmos w=0.4u l=0.13u\n.ends\n"
+
 
 def sweep(low=-100 * PS, high=300 * PS, level=1, floor=False):
     trial = Trial("x", {"CLK": 0, "D": 0}, {"D": [Edge(1e-9, 10 * PS, swept=-1)]}, 1e-15, 3e-9, 50 * PS)
@@ -44,6 +47,16 @@ def trail(boundary, low=-100 * PS, high=300 * PS, resolution=0.5 * PS, level=1):
     """The rows that an ideal cell with this boundary gives, as ngspice echoes them."""
     return ([row("low", low, boundary, level), row("high", high, boundary, level)]
             + steps(boundary, low, high, resolution, level))
+
+
+def flop_ends(q):
+    """Ends of m1, c1, s1 and Q of the flip-flop holding q with CLK high."""
+    return (VDD - q, q, q, q)
+
+
+def with_latch(rows):
+    """Rows of the flip-flop, each with the latch values that its output's end implies."""
+    return [(*one, *flop_ends(one[3])) for one in rows]
 
 
 # ----------------------------------------------------------------------------
@@ -132,6 +145,18 @@ def test_widened_bracket_settles():
     assert 100 * PS <= result.value <= 100.5 * PS
 
 
+def test_bracket_widened_upwards_settles():
+    # The first guess, 40 ps, fails; the high end widens from 60 to 200 ps,
+    # so the bisection runs between 60 and 200 ps
+    ends = [row("low", 40 * PS, 100 * PS), row("high", 60 * PS, 100 * PS), row("high", 200 * PS, 100 * PS)]
+    result = sequence.settle(sweep(), ends + steps(100 * PS, 60 * PS, 200 * PS), VDD, 0.5 * PS)
+    assert 100 * PS <= result.value <= 100.5 * PS
+    # A step at 50 ps lies below the failed 60 ps
+    with pytest.raises(BisectionError, match="outside the bracket"):
+        sequence.settle(sweep(), ends + [row("step", 50 * PS, 100 * PS)] + steps(100 * PS, 60 * PS, 200 * PS),
+                        VDD, 0.5 * PS)
+
+
 def test_capture_just_inside_and_past_its_share():
     # Q must end within 10 % of VDD of its rail
     rows = trail(100 * PS)
@@ -204,6 +229,122 @@ def test_garbled_found_lines_fail(text):
         sequence.read_found(text)
 
 
+def test_found_lines_with_latch_values_are_read():
+    text = "a low -1E-09 5.5E-08 1.2 1.5E-05 1.19 1.2 1.2\nb_far reference 4E-09 5.9E-10 0 1.2 1.2 1.2\n"
+    found = sequence.read_found(text, latch=FLOP.latch)
+    assert found["a"] == [("low", -1e-9, 5.5e-8, 1.2, 1.5e-5, 1.19, 1.2, 1.2)]
+    assert found["b_far"] == [("reference", 4e-9, 5.9e-10, 0.0, 1.2, 1.2, 1.2)]
+
+
+@pytest.mark.parametrize("text", [
+    "a low -1E-09 5.5E-08 1.2\n",
+    "a low -1E-09 5.5E-08 1.2 0 1.2 1.2\n",
+    "a low -1E-09 5.5E-08 1.2 0 1.2 1.2 1.2 0\n",
+    "a low -1E-09 5.5E-08 1.2 0 $&latch_1 1.2 1.2\n",
+    "a low -1E-09 5.5E-08 1.2 0 nan 1.2 1.2\n",
+    "a_far reference 4E-09 5.9E-10 0 1.2 1.2\n",
+])
+def test_garbled_latch_values_fail(text):
+    with pytest.raises(SpiceError):
+        sequence.read_found(text, latch=FLOP.latch)
+
+
+# ----------------------------------------------------------------------------
+# Latch nets at the end of every trial
+# ----------------------------------------------------------------------------
+
+def flop_trail(one, boundary):
+    return with_latch(trail(boundary, low=one.low, high=one.high, level=one.level))
+
+
+def replaced(rows, at, column, value):
+    return rows[:at] + [(*rows[at][:column], value, *rows[at][column + 1:])] + rows[at + 1:]
+
+
+@pytest.mark.parametrize("net", range(4))
+@pytest.mark.parametrize("rail", [0.0, VDD])
+def test_latch_net_just_past_its_share_fails(net, rail):
+    # 9.9 % of VDD from the rail is at it, 10.1 % is between the rails
+    one = seq.setup_sweep(FLOP, 1, 1, 1)
+    rows = flop_trail(one, 100 * PS)
+    at = next(k for k, r in enumerate(rows) if r[0] == "step" and r[4 + net] == rail)
+    inside, past = ((rail + share * VDD) if rail == 0 else (rail - share * VDD) for share in (0.099, 0.101))
+    sequence.settle(one, replaced(rows, at, 4 + net, inside), VDD, seq.RESOLUTION)
+    message = (rf"aplv_dffpg setup_rise_1_1: in the step trial at a gap of {rows[at][1] * 1e12:.4g} ps, "
+               rf"{FLOP.latch[net]} ends at {past:.4g} V")
+    with pytest.raises(BisectionError, match=message):
+        sequence.settle(one, replaced(rows, at, 4 + net, past), VDD, seq.RESOLUTION)
+
+
+def test_unsettled_latch_fails_in_any_trial():
+    # Even a trial that the bisection reads as a plain failure
+    one = seq.setup_sweep(FLOP, 1, 1, 1)
+    rows = flop_trail(one, 100 * PS)
+    kind, gap, q_from, q_end, m1, c1, s1, q = rows[0]
+    rows[0] = (kind, gap, q_from, q_end, m1, 0.5 * VDD, s1, q)
+    with pytest.raises(BisectionError, match="c1 ends at 0.6 V.*had not settled"):
+        sequence.settle(one, rows, VDD, seq.RESOLUTION)
+
+
+def test_trial_without_its_latch_values_fails():
+    one = seq.setup_sweep(FLOP, 1, 1, 1)
+    rows = flop_trail(one, 100 * PS)
+    rows[3] = rows[3][:-1]
+    with pytest.raises(BisectionError, match="3 latch values for the 4 nets"):
+        sequence.settle(one, rows, VDD, seq.RESOLUTION)
+    with pytest.raises(BisectionError, match="0 latch values"):
+        sequence.settle(one, trail(100 * PS, low=one.low, high=one.high), VDD, seq.RESOLUTION)
+
+
+def test_flip_flop_without_its_output_among_the_latch_nets_is_refused():
+    bare = library.Cell("x", "x", {"Q": library.STATE}, storage=library.FlipFlop("CLK", "D"), latch=("m1",))
+    with pytest.raises(library.LibraryError, match="does not name Q among its latch nets"):
+        seq.setup_sweep(bare, 1, 1, 1)
+    with pytest.raises(library.LibraryError, match="does not name Q"):
+        seq.latch(library.Cell("x", "x", {"Q": library.STATE}, storage=library.FlipFlop("CLK", "D")))
+
+
+@pytest.mark.parametrize("body", [
+    "X0 m1 s1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u\n",
+    "* m1 c1 s1\nX0 m1 s1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u\n",
+    "X0 m1 s1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ c1\n",
+])
+def test_netlist_without_a_latch_net_fails_before_any_run(tmp_path, body):
+    netlist = tmp_path / "aplv_dffpg.spice"
+    netlist.write_text(f".subckt aplv_dffpg CLK D Q VDD VSS\n{body}.ends\n")
+    bench = seq.bench(FLOP, TT, netlist, "models.lib", "t")
+    with pytest.raises(SpiceError, match="has no net c1 in aplv_dffpg; the latch check of setup_rise_1_1"):
+        sequence.sweep_job("x", tmp_path / "run", bench, [seq.setup_sweep(FLOP, 1, 1, 1)], seq.RESOLUTION)
+    with pytest.raises(SpiceError, match="has no net c1"):
+        seq.pushout_job(FLOP, TT, netlist, "models.lib", tmp_path)
+    assert not (tmp_path / "run").exists() and not (tmp_path / "pushout").exists()
+
+
+def test_latch_net_on_a_continued_line_counts(tmp_path):
+    netlist = tmp_path / "aplv_dffpg.spice"
+    netlist.write_text(".subckt aplv_dffpg CLK D Q VDD VSS\nX0 m1 s1 VSS VSS sg13_lv_nmos\n+ w=0.4u l=0.13u\n"
+                       "X1 c1\n+ s1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u\n.ends\n")
+    assert {"m1", "c1", "s1", "clk", "q"} <= sequence.subckt_nets(netlist, "aplv_dffpg")
+    netlist.write_text(".subckt aplv_dffpg CLK D Q VDD VSS\nX0 m1 c1 s1 VSS sg13_lv_nmos w=0.4u l=0.13u\n")
+    with pytest.raises(SpiceError, match="no complete subcircuit"):
+        sequence.subckt_nets(netlist, "aplv_dffpg")
+
+
+def test_every_trial_echoes_the_latch_nets(tmp_path):
+    netlist = tmp_path / "aplv_dffpg.spice"
+    netlist.write_text(FLOP_NETLIST)
+    bench = seq.bench(FLOP, TT, netlist, "models.lib", "t")
+    one = seq.setup_sweep(FLOP, 1, 1, 1)
+    bench.guide([one.trial])
+    lines = sequence.bisection(one, bench, seq.RESOLUTION)
+    lines += seq.pushout_job(FLOP, TT, netlist, "models.lib", tmp_path).deck.splitlines()
+    assert "let latch_0 = v(xdut.m1)[length(v(xdut.m1)) - 1]" in lines
+    assert "let latch_3 = v(q)[length(v(q)) - 1]" in lines
+    echoes = [line for line in lines if line.startswith("echo")]
+    assert echoes and all(line.endswith(' $&latch_0 $&latch_1 $&latch_2 $&latch_3" >> found.txt') for line in echoes)
+    assert sum(line.startswith("tran") for line in lines) == len(echoes)
+
+
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
@@ -242,9 +383,11 @@ def test_spare_slots_lie_past_the_run(tmp_path):
 def test_control_lines_compare_without_redirection(tmp_path):
     # In a let, '>' would write the value to a file instead of comparing
     netlist = tmp_path / "aplv_dffpg.spice"
-    netlist.write_text(".subckt aplv_dffpg CLK D Q VDD VSS\n.ends\n")
+    netlist.write_text(FLOP_NETLIST)
     bench = seq.bench(FLOP, TT, netlist, "models.lib", "t")
-    lines = sequence.bisection(seq.setup_sweep(FLOP, 1, 1, 1), bench, seq.RESOLUTION)
+    one = seq.setup_sweep(FLOP, 1, 1, 1)
+    bench.guide([one.trial])
+    lines = sequence.bisection(one, bench, seq.RESOLUTION)
     lines += seq.pushout_job(FLOP, TT, netlist, "models.lib", tmp_path).deck.splitlines()
     control = [line for line in lines if line.split()[:1] in (["let"], ["if"], ["while"])]
     assert control and not [line for line in control if ">" in line or "<" in line]
@@ -265,24 +408,24 @@ bq q 0 v=0.3*(1+tanh(100*(v(x)-0.6)))*(1+tanh(100*(v(clk)-0.6)))
 """
 
 
-def sampler_sweep(low, high):
-    cell = library.Cell("sampler", "test", {"Q": library.STATE}, storage=library.FlipFlop("CLK", "D"))
+def sampler_sweep(low, high, latch=()):
+    cell = library.Cell("sampler", "test", {"Q": library.STATE}, storage=library.FlipFlop("CLK", "D"), latch=latch)
     at, ramp = 2e-9, 1 * PS
     trial = Trial("s", {"CLK": 0, "D": 0}, {"CLK": [Edge(at, ramp)], "D": [Edge(at, ramp, swept=-1)]},
                   1e-15, 3e-9, 1 * PS)
-    return cell, Sweep("sampler", trial, low, high, "Q", 1, at - 2 * PS)
+    return cell, Sweep("sampler", trial, low, high, "Q", 1, at - 2 * PS, cell=cell.name, latch=latch)
 
 
-def bisect_sampler(tmp_path, low, high):
+def bisect_sampler(tmp_path, low, high, latch=()):
     """The sampler's sweep over low to high, bisected by ngspice: (sweep, its trail)."""
     netlist = tmp_path / "sampler.spice"
     netlist.write_text(SAMPLER)
     models = tmp_path / "models.lib"
     models.write_text(".lib mos_tt\n.endl mos_tt\n")
-    cell, one = sampler_sweep(low, high)
+    cell, one = sampler_sweep(low, high, latch)
     bench = sequence.Bench(cell, TT, netlist, models, {"CLK": 1, "D": 1}, "sampler")
     job = sequence.sweep_job("sampler", tmp_path / "run", bench, [one], 0.5 * PS)
-    found = sequence.read_found(spice.run(job, osdi=[])[sequence.FOUND])
+    found = sequence.read_found(spice.run(job, osdi=[])[sequence.FOUND], latch=latch)
     return one, found["sampler"]
 
 
@@ -292,6 +435,16 @@ def test_bisection_finds_the_sampling_boundary(tmp_path):
     one, trail = bisect_sampler(tmp_path, -500 * PS, 900 * PS)
     result = sequence.settle(one, trail, VDD, 0.5 * PS)
     assert result.value == pytest.approx(71.16 * PS, abs=1.5 * PS)
+
+
+def test_sampler_held_between_the_rails_is_an_error(tmp_path):
+    # The held node has no regeneration, so the trials next to the boundary
+    # end with it near 0.6 V; the echoed end of x must void the bisection.
+    one, trail = bisect_sampler(tmp_path, -500 * PS, 900 * PS, latch=("x", "Q"))
+    assert all(len(row) == 6 for row in trail)
+    assert min(abs(row[4] - 0.6) for row in trail) < 0.1
+    with pytest.raises(BisectionError, match="sampler sampler: in the .* trial at a gap of .* ps, x ends at"):
+        sequence.settle(one, trail, VDD, 0.5 * PS)
 
 
 def test_sampler_range_that_never_brackets_raises(tmp_path):
@@ -359,6 +512,9 @@ def test_every_state_of_the_flip_flop():
         master = state.inputs["D"] if open_master else state.shown["Q"]
         assert state.hints["m1"] == 1 - master and state.hints["s1"] == state.shown["Q"]
         assert state.hints["ckp"] == state.inputs["CLK"]
+        # m1 through m2 and dl gives gd at m1's level; c1 is its complement
+        assert state.hints["m2"] == master and state.hints["dl"] == state.hints["gd"] == state.hints["m1"]
+        assert state.hints["c1"] == 1 - state.hints["m1"] and state.hints["s2"] == 1 - state.shown["Q"]
 
 
 def test_passive_windows_follow_one_another():
@@ -426,7 +582,7 @@ def test_clock_energy_takes_the_greater_state_in_both_orders():
 
 
 def width_rows(one, boundary):
-    rows = trail(boundary, low=one.low, high=one.high, level=one.level)
+    rows = flop_trail(one, boundary)
     return [r for r in rows if r[0] != "short" or r[1] > one.low]
 
 
@@ -449,7 +605,7 @@ def prompt_rows(one, boundary, point):
     early = VDD - late
 
     def row(kind, gap):
-        return (kind, gap, late if gap >= point else early, rail)
+        return (kind, gap, late if gap >= point else early, rail, *flop_ends(rail))
 
     rows = [row("low", boundary), row("high", seq.DATA_LEAD)]
     lo, hi = boundary, seq.DATA_LEAD
@@ -464,11 +620,12 @@ def pushout_found(reference=600 * PS, far=600.4 * PS):
     found = {}
     for one in seq.pushout_sweeps(FLOP):
         boundary = 150 * PS if one.level else 90 * PS
-        rows = trail(boundary, low=one.low, high=one.high, level=one.level)
+        rows = flop_trail(one, boundary)
         found[one.label] = rows
         value = sequence.settle(one, rows, VDD, seq.RESOLUTION).value
-        found[one.label + "_reference"] = [("reference", seq.DATA_LEAD, reference)]
-        found[one.label + "_far"] = [("reference", 2 * seq.DATA_LEAD, far)]
+        ends = flop_ends(one.level * VDD)
+        found[one.label + "_reference"] = [("reference", seq.DATA_LEAD, reference, *ends)]
+        found[one.label + "_far"] = [("reference", 2 * seq.DATA_LEAD, far, *ends)]
         found[one.label + "_prompt"] = prompt_rows(one, value, value + 50 * PS)
     return found
 
@@ -500,9 +657,41 @@ def test_pushout_reference_that_is_not_the_table_fails():
 def test_pushout_without_its_prompt_bracket_fails():
     found = pushout_found()
     label = seq.pushout_sweeps(FLOP)[0].label + "_prompt"
-    kind, gap, _, q_end = found[label][0]
-    found[label][0] = (kind, gap, VDD, q_end)
+    kind, gap, _, *ends = found[label][1]
+    found[label][1] = (kind, gap, 0.0, *ends)
     with pytest.raises(BisectionError, match="do not bracket"):
+        seq.pushout_figures(FLOP, VDD, found, {1: 600 * PS, 0: 600 * PS})
+
+
+def test_pushout_prompt_at_the_boundary_has_no_pad():
+    # Q past half by the late time at the boundary itself: the pad is 0,
+    # and a step after that is out of place
+    found = pushout_found()
+    label = seq.pushout_sweeps(FLOP)[0].label + "_prompt"
+    kind, gap, _, *ends = found[label][0]
+    found[label] = [(kind, gap, VDD, *ends), found[label][1]]
+    figures = seq.pushout_figures(FLOP, VDD, found, {1: 600 * PS, 0: 600 * PS})
+    assert figures["rise"][1] == 0.0
+    assert figures["fall"][1] == pytest.approx(50 * PS, abs=seq.RESOLUTION)
+    found[label].append(pushout_found()[label][2])
+    with pytest.raises(BisectionError, match="prompt at the setup boundary, yet the bisection went on"):
+        seq.pushout_figures(FLOP, VDD, found, {1: 600 * PS, 0: 600 * PS})
+
+
+def test_pushout_trial_left_between_the_rails_fails():
+    one = seq.pushout_sweeps(FLOP)[0]
+    found = pushout_found()
+    kind, gap, q_late, q_end, m1, c1, s1, q = found[one.label + "_prompt"][2]
+    found[one.label + "_prompt"][2] = (kind, gap, q_late, q_end, 0.5 * VDD, c1, s1, q)
+    with pytest.raises(BisectionError, match="aplv_dffpg pushout_rise_prompt: in the step trial .* m1 ends at 0.6 V"):
+        seq.pushout_figures(FLOP, VDD, found, {1: 600 * PS, 0: 600 * PS})
+    found = pushout_found()
+    kind, gap, delay, *ends = found[one.label + "_far"][0]
+    found[one.label + "_far"][0] = (kind, gap, delay, *ends[:3], 0.2 * VDD)
+    with pytest.raises(BisectionError, match="pushout_rise_far: in the far trial at a gap of 4000 ps, Q ends at 0.24"):
+        seq.pushout_figures(FLOP, VDD, found, {1: 600 * PS, 0: 600 * PS})
+    found[one.label + "_far"][0] = (kind, gap, delay, *ends[:3])
+    with pytest.raises(BisectionError, match="3 latch values"):
         seq.pushout_figures(FLOP, VDD, found, {1: 600 * PS, 0: 600 * PS})
 
 
@@ -518,8 +707,7 @@ def test_setup_table_from_trails():
     for rising in (True, False):
         for i, j in seq.snake():
             one = seq.setup_sweep(FLOP, i, j, int(rising))
-            found[one.label] = trail((100 + 10 * i - 5 * j + 50 * rising) * PS, low=one.low, high=one.high,
-                                     level=one.level)
+            found[one.label] = flop_trail(one, (100 + 10 * i - 5 * j + 50 * rising) * PS)
     rise, fall, results = seq.constraint_tables(FLOP, VDD, found, "setup")
     assert rise[1, 1] == pytest.approx(0.155, abs=1e-3) and fall[1, 1] == pytest.approx(0.105, abs=1e-3)
     assert rise[2, 0] == pytest.approx(0.170, abs=1e-3) and rise[0, 2] == pytest.approx(0.140, abs=1e-3)

@@ -138,6 +138,13 @@ def test_state_deck_needs_the_labelled_nets(tmp_path):
     flop = library.cell("aplv_dffpg")
     with pytest.raises(SpiceError, match="has no net ckn"):
         sequence.states_job(flop, TT, netlist, "models.lib", tmp_path, sequential.states(flop))
+    # A net named only in a comment is no net of the cell
+    nets = " ".join(["ckn", "ckp", "m1", "m2", "dl", "gd", "c1", "s1", "s2"])
+    netlist.write_text(f".subckt aplv_dffpg CLK D Q VDD VSS\n* {nets}\nX0 {nets.replace('s2', 'sx')} model\n.ends\n")
+    with pytest.raises(SpiceError, match="has no net s2"):
+        sequence.states_job(flop, TT, netlist, "models.lib", tmp_path, sequential.states(flop))
+    netlist.write_text(f".subckt aplv_dffpg CLK D Q VDD VSS\nX0 {nets} model\n.ends\n")
+    sequence.states_job(flop, TT, netlist, "models.lib", tmp_path, sequential.states(flop))
 
 
 def test_state_deck_hints_the_held_output(tmp_path):

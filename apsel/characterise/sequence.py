@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from apsel.characterise import combinational, measure
-from apsel.characterise.spice import Job, SpiceError, header, number, subckt_ports
+from apsel.characterise.spice import Job, SpiceError, header, number, subckt_nets, subckt_ports
 
 # Sequences bound the truncation error more tightly than the step, so the
 # long quiet stretches between their edges cost little. Against a 0.25 ps
@@ -19,7 +19,20 @@ from apsel.characterise.spice import Job, SpiceError, header, number, subckt_por
 # that signoff adds before it judges a constraint.
 OPTIONS = "trtol=0.3"
 STEP = 10e-12                # s, largest time step of a measured trial
-SWEEP_STEP = 50e-12          # s, largest time step of a swept trial
+SWEEP_STEP = 100e-12         # s, largest time step of a swept trial, outside its guides
+
+# A swept trial of aplv_dffpg is decided by a slow race between a write
+# through the pass pair and the clock edge, and the boundary moves with the
+# step: at tt one setup boundary read 271 ps with a 50 ps largest step,
+# 282 ps with 10 ps and 290 to 291 ps with 0.5 ps. Breakpoints every 20 ps
+# from the swept edge and across the clock edge gave the 0.5 ps answer at
+# about a tenth of its CPU time, so each swept trial carries guides,
+# sources with a corner every GUIDE_STEP or less over its decisive edges.
+# With them the setup table at tt moved by 0.4 ps at most between a 50 ps
+# and a 100 ps largest step elsewhere.
+GUIDE_STEP = 20e-12          # s, corner spacing of a guide at most
+GUIDE_BEFORE = 50e-12        # s, a guide opens this far ahead of its edge
+GUIDES = 2                   # guide sources on every bench
 
 # A value counts as captured within this share of VDD of its rail
 CAPTURED = 0.1
@@ -48,6 +61,14 @@ class Edge:
     swept: int = 0           # 1 or -1: moves with the swept gap, in that sense
 
 
+@dataclass(frozen=True)
+class Guide:
+    """Dense breakpoints from just ahead of one edge of a trial on."""
+    pin: str
+    edge: int                # index into the pin's edges
+    length: float            # s, from GUIDE_BEFORE ahead of the edge's start
+
+
 @dataclass
 class Trial:
     name: str
@@ -57,6 +78,7 @@ class Trial:
     stop: float              # s
     step: float              # s, largest time step
     windows: dict = field(default_factory=dict)   # label: (start, stop) in s
+    guides: tuple = ()       # Guide of each decisive edge, GUIDES at most
 
 
 # ----------------------------------------------------------------------------
@@ -74,6 +96,7 @@ class Bench:
         self.cell, self.corner, self.netlist = cell, corner, Path(netlist)
         self.library_path, self.slots, self.title = library_path, dict(slots), title
         self.ports = subckt_ports(netlist, cell.name)
+        self.corners = 0     # of each guide; none until guided trials are set
         for pin in cell.inputs:
             if self.slots.get(pin, 0) < 1:
                 raise SpiceError(f"{title}: input {pin} has no edge slot")
@@ -90,9 +113,52 @@ class Bench:
             out[pin] = "pwl(" + " ".join(points) + ")"
         return out
 
+    def guide(self, trials):
+        """Size the guides for every trial that the bench will run."""
+        longest = max((g.length for trial in trials for g in trial.guides), default=0.0)
+        self.corners = self.guide_count(longest) if longest else 0
+
+    def guide_sources(self):
+        """Zero-volt sources whose corners are breakpoints, each on a load of its own.
+
+        A guide uses its first g_n corners and parks the rest past the run,
+        so a short window costs no more than its own corners.
+        """
+        lines = []
+        for k in range(GUIDES if self.corners else 0):
+            points = ["0", "0"]
+            for j in range(self.corners + 1):
+                points += [f"{{g{k}_t+g{k}_g*gap+({j} <= g{k}_n ? {j}*g{k}_s : g{k}_far+{j}*{number(SPARE_RAMP)})}}", "0"]
+            lines += [f"vguide{k} guide{k} 0 pwl(" + " ".join(points) + ")", f"rguide{k} guide{k} 0 1meg"]
+        return lines
+
+    @staticmethod
+    def guide_count(length):
+        return int(np.ceil(round(length / GUIDE_STEP, 6)))
+
+    def guide_settings(self, trial):
+        if len(trial.guides) > (GUIDES if self.corners else 0):
+            raise SpiceError(f"{trial.name}: {len(trial.guides)} guides, the bench has "
+                             f"{GUIDES if self.corners else 0}")
+        out = {}
+        for k in range(GUIDES if self.corners else 0):
+            if k < len(trial.guides):
+                guide = trial.guides[k]
+                edge = trial.edges[guide.pin][guide.edge]
+                count = self.guide_count(guide.length)
+                if count > self.corners or guide.length <= 0:
+                    raise SpiceError(f"{trial.name}: guide {k} is {guide.length * 1e9:.4g} ns long, which the "
+                                     f"{self.corners} corners of the bench do not cover")
+                out.update({f"g{k}_t": edge.at - edge.ramp / 2 - GUIDE_BEFORE, f"g{k}_g": edge.swept,
+                            f"g{k}_s": guide.length / count, f"g{k}_n": count, f"g{k}_far": 2 * trial.stop})
+            else:
+                out.update({f"g{k}_t": 2 * trial.stop + SPARE, f"g{k}_g": 0, f"g{k}_s": SPARE_RAMP, f"g{k}_n": 0,
+                            f"g{k}_far": 2 * trial.stop})
+        return out
+
     def settings(self, trial):
         """Parameter values of one trial, with the swept gap at 0."""
-        out = {"cl": trial.load, "gap": 0.0}
+        out = {"cl": trial.load, "gap": 0.0, **self.guide_settings(trial)}
         for pin in self.cell.inputs:
             p, edges = pin.lower(), trial.edges.get(pin, [])
             if len(edges) > self.slots[pin]:
@@ -111,7 +177,7 @@ class Bench:
         if options:
             lines.append(f".option {options}")
         lines += combinational.circuit(self.cell, self.ports, self.sources())
-        return lines
+        return lines + self.guide_sources()
 
     def vectors(self):
         pins = [*self.cell.inputs, *self.cell.outputs]
@@ -119,7 +185,14 @@ class Bench:
 
 
 def ordered(trial, gaps=(0.0,)):
-    """Error unless every source's edges follow one another within the run at each swept gap."""
+    """Error unless every source's edges, and every guide, lie in order within the run at each swept gap."""
+    for guide in trial.guides:
+        edge = trial.edges[guide.pin][guide.edge]
+        for gap in gaps:
+            start = edge.at + edge.swept * gap - edge.ramp / 2 - GUIDE_BEFORE
+            if start <= 0 or start + guide.length >= trial.stop:
+                raise SpiceError(f"{trial.name}: the guide on edge {guide.edge} of {guide.pin} leaves the run at a "
+                                 f"gap of {gap * 1e12:.4g} ps")
     for pin, edges in trial.edges.items():
         for gap in gaps:
             end = 0.0
@@ -184,6 +257,8 @@ class Sweep:
     before: float            # s, a time when the output still shows the other value
     floor: bool = False      # the low end is a least value, not a bracket end
     guess: float = 0.0       # s, first half-width about the run's last value; 0 for the whole range
+    cell: str = ""           # name, for messages
+    latch: tuple = ()        # nets that must end every trial at a rail
 
 
 def short_of(value):
@@ -196,6 +271,20 @@ def sweep_gaps(sweep):
     return (lowest, sweep.high + ABOVE)
 
 
+def node(cell, net):
+    """ngspice node of a pin of the cell, or of a net inside the bench's instance."""
+    return net.lower() if net in (*cell.inputs, *cell.outputs) else f"xdut.{net.lower()}"
+
+
+def latch_ends(sweep, cell):
+    """Control lines that keep the last value of each latch net, and the words that echo them."""
+    lines = []
+    for k, net in enumerate(sweep.latch):
+        vector = f"v({node(cell, net)})"
+        lines.append(f"let latch_{k} = {vector}[length({vector}) - 1]")
+    return lines, "".join(f" $&latch_{k}" for k in range(len(sweep.latch)))
+
+
 # Comparisons are written gt, lt and eq, since in a let '>' redirects the
 # output to a file and leaves the left side unchanged.
 def _judge(sweep, vdd):
@@ -206,11 +295,12 @@ def _judge(sweep, vdd):
             f"let good = q_end {test}"]
 
 
-def _run(sweep, kind, vdd):
+def _run(sweep, kind, bench):
+    ends, words = latch_ends(sweep, bench.cell)
     return ["alterparam gap = $&gap", "reset",
             f"tran {number(SWEEP_STEP)} {number(sweep.trial.stop)} 0 {number(SWEEP_STEP)}",
-            *_judge(sweep, vdd),
-            f'echo "{sweep.label} {kind} $&gap $&q_from $&q_end" >> {FOUND}']
+            *_judge(sweep, bench.corner.vdd), *ends,
+            f'echo "{sweep.label} {kind} $&gap $&q_from $&q_end{words}" >> {FOUND}']
 
 
 def bisection(sweep, bench, resolution):
@@ -218,9 +308,9 @@ def bisection(sweep, bench, resolution):
 
     A sweep with a guess starts from the last value of the run, guess to
     either side, and widens that bracket fourfold at a time, never past the
-    sweep's own low and high ends.
+    sweep's own low and high ends. Every trial echoes the last value of
+    each latch net.
     """
-    vdd = bench.corner.vdd
     low, high = number(sweep.low), number(sweep.high)
     lines = [f"* {sweep.label}", *changes(None, {k: v for k, v in bench.settings(sweep.trial).items() if k != "gap"}),
              "let bracketed = 0"]
@@ -230,32 +320,42 @@ def bisection(sweep, bench, resolution):
                   f"if hi gt {high}", f"let hi = {high}", "end", f"if hi lt {low}", f"let hi = {low}", "end"]
     else:
         lines += [f"let width = {number(sweep.high - sweep.low)}", f"let lo = {low}", f"let hi = {high}"]
-    lines += ["let gap = lo", *_run(sweep, "low", vdd), "let low_good = good", "destroy all"]
+    lines += ["let gap = lo", *_run(sweep, "low", bench), "let low_good = good", "destroy all"]
     if not sweep.floor:
         lines += [f"while (low_good eq 1) & (lo gt {low})", "let hi = lo", "let width = width * 4",
                   "let lo = lo - width", f"if lo lt {low}", f"let lo = {low}", "end",
-                  "let gap = lo", *_run(sweep, "low", vdd), "let low_good = good", "destroy all", "end"]
-    lines += ["let gap = hi", *_run(sweep, "high", vdd), "let high_good = good", "destroy all",
+                  "let gap = lo", *_run(sweep, "low", bench), "let low_good = good", "destroy all", "end"]
+    lines += ["let gap = hi", *_run(sweep, "high", bench), "let high_good = good", "destroy all",
               f"while (high_good eq 0) & (low_good eq 0) & (hi lt {high})", "let lo = hi", "let width = width * 4",
               "let hi = hi + width", f"if hi gt {high}", f"let hi = {high}", "end",
-              "let gap = hi", *_run(sweep, "high", vdd), "let high_good = good", "destroy all", "end"]
+              "let gap = hi", *_run(sweep, "high", bench), "let high_good = good", "destroy all", "end"]
     if sweep.floor:
         lines += ["if (low_good eq 1) & (high_good eq 1)", "let hi = lo", "let bracketed = 1", "end"]
     lines += ["if (low_good eq 0) & (high_good eq 1)", "let bracketed = 1", "let steps = 0",
               f"while (hi - lo gt {number(resolution)}) & (steps lt {MOST_STEPS})",
-              "let gap = (lo + hi) / 2", *_run(sweep, "step", vdd),
+              "let gap = (lo + hi) / 2", *_run(sweep, "step", bench),
               "if good eq 1", "let hi = gap", "else", "let lo = gap", "end",
               "destroy all", "let steps = steps + 1", "end", "end",
               "if bracketed eq 1", "let boundary = hi",
-              f"let gap = hi + {number(ABOVE)}", *_run(sweep, "above", vdd), "destroy all",
+              f"let gap = hi + {number(ABOVE)}", *_run(sweep, "above", bench), "destroy all",
               f"let cut = {SHORT_SHARE} * abs(hi)", f"if cut lt {number(SHORT_LEAST)}", f"let cut = {number(SHORT_LEAST)}", "end",
               "let gap = hi - cut"]
     if sweep.floor:
-        lines += [f"if gap gt {low}", *_run(sweep, "short", vdd), "destroy all", "end"]
+        lines += [f"if gap gt {low}", *_run(sweep, "short", bench), "destroy all", "end"]
     else:
-        lines += [*_run(sweep, "short", vdd), "destroy all"]
+        lines += [*_run(sweep, "short", bench), "destroy all"]
     lines += ["end"]
     return lines
+
+
+def check_latch(bench, sweeps):
+    """Error unless the netlist holds every latch net that the sweeps judge."""
+    nets = subckt_nets(bench.netlist, bench.cell.name)
+    for sweep in sweeps:
+        for net in sweep.latch:
+            if net not in (*bench.cell.inputs, *bench.cell.outputs) and net.lower() not in nets:
+                raise SpiceError(f"{bench.netlist} has no net {net} in {bench.cell.name}; the latch check of "
+                                 f"{sweep.label} needs its label in the layout")
 
 
 # Vectors that live from one run to the next. A vector first made after a
@@ -270,8 +370,10 @@ def sweep_job(name, folder, bench, sweeps, resolution, after=None, weight=1.0):
 
     after(sweep) may give control lines that run once its bisection is done.
     """
+    check_latch(bench, sweeps)
     for sweep in sweeps:
         ordered(sweep.trial, sweep_gaps(sweep))
+    bench.guide([sweep.trial for sweep in sweeps])
     lines = bench.head(sweeps[0].trial, OPTIONS) + [".control", *(f"let {v} = 0" for v in KEPT)]
     for sweep in sweeps:
         lines += bisection(sweep, bench, resolution)
@@ -291,14 +393,18 @@ LINE = re.compile(r"^(\S+) ([a-z]+)((?: \S+)+)$")
 SIZES = {"low": 3, "high": 3, "step": 3, "above": 3, "short": 3, "reference": 2}
 
 
-def read_found(text, source="ngspice"):
-    """{label: [(kind, figures...)]} from the lines that a sweep job echoes."""
+def read_found(text, source="ngspice", latch=()):
+    """{label: [(kind, figures...)]} from the lines that a sweep job echoes.
+
+    Each line ends with the last values of the latch nets, in order.
+    """
     out = {}
     for line in text.splitlines():
         if not line.strip():
             continue
         match = LINE.match(line.strip())
-        if not match or len(match.group(3).split()) != SIZES.get(match.group(2)):
+        size = SIZES.get(match.group(2)) if match else None
+        if size is None or len(match.group(3).split()) != size + len(latch):
             raise SpiceError(f"{source}: can't read the line {line.strip()!r}")
         try:
             figures = tuple(float(word) for word in match.group(3).split())
@@ -310,14 +416,41 @@ def read_found(text, source="ngspice"):
     return out
 
 
+def prefix(sweep, label=None):
+    """Cell and label that open a sweep's messages."""
+    return " ".join(filter(None, (sweep.cell, label or sweep.label)))
+
+
+def latch_pairs(sweep, label, kind, gap, values):
+    """(net, V) of each latch net at the end of one trial; error unless it gave a value for each."""
+    if len(values) != len(sweep.latch):
+        raise BisectionError(f"{prefix(sweep, label)}: the {kind} trial at a gap of {gap * 1e12:.4g} ps gives "
+                             f"{len(values)} latch values for the {len(sweep.latch)} nets {', '.join(sweep.latch)}")
+    return list(zip(sweep.latch, values))
+
+
+def at_rails(sweep, label, kind, gap, pairs, vdd):
+    """Error unless every (net, V) lies within CAPTURED of a rail."""
+    for net, value in pairs:
+        if min(abs(value), abs(value - vdd)) > CAPTURED * vdd:
+            raise BisectionError(f"{prefix(sweep, label)}: in the {kind} trial at a gap of {gap * 1e12:.4g} ps, "
+                                 f"{net} ends at {value:.4g} V, more than {CAPTURED:.0%} of VDD from either rail; "
+                                 "the write had not settled by the end of the run")
+
+
 def settle(sweep, rows, vdd, resolution):
-    """Value of one sweep from its trail, checked step by step."""
-    name = sweep.label
+    """Value of one sweep from its trail, checked step by step.
+
+    Every latch net must end each trial at a rail.
+    """
+    name = prefix(sweep)
     if not rows:
         raise BisectionError(f"{name}: ngspice reported no trial")
     rail = sweep.level * vdd
     trail = []
-    for kind, gap, q_from, q_end in rows:
+    for kind, gap, q_from, q_end, *values in rows:
+        pairs = latch_pairs(sweep, sweep.label, kind, gap, values)
+        at_rails(sweep, sweep.label, kind, gap, pairs, vdd)
         if abs(q_from - (vdd - rail)) > CAPTURED * vdd:
             raise BisectionError(f"{name}: at a gap of {gap * 1e12:.4g} ps {sweep.output} is at {q_from:.4g} V before "
                                  f"the clock, not at the old value; the sequence did not set the state up")
@@ -345,7 +478,8 @@ def settle(sweep, rows, vdd, resolution):
         raise BisectionError(f"{name}: the gaps {low[1] * 1e12:.4g} ps ({'works' if low[4] else 'fails'}) and "
                              f"{high[1] * 1e12:.4g} ps ({'works' if high[4] else 'fails'}) do not bracket the boundary "
                              f"within {sweep.low * 1e12:.4g} to {sweep.high * 1e12:.4g} ps")
-    lo, hi = (low[1], low[1]) if floored else (low[1], high[1])
+    # A bracket widened upwards moves its low end to the failed high end
+    lo, hi = (low[1], low[1]) if floored else (max(fails), min(works))
 
     # Steps, then the checks
     checks = {}
@@ -401,10 +535,10 @@ class State:
 def states_job(cell, corner, netlist, library_path, folder, states):
     """One operating point of a copy of the cell for every state, each copy with its own sources."""
     ports = subckt_ports(netlist, cell.name)
-    text = Path(netlist).read_text()
+    nets = subckt_nets(netlist, cell.name)
     for state in states:
         for net in state.hints:
-            if net not in cell.outputs and not re.search(rf"(?<![\w.]){re.escape(net)}(?![\w.])", text):
+            if net not in cell.outputs and net.lower() not in nets:
                 raise SpiceError(f"{netlist} has no net {net}; the state benches need its label in the layout")
     vdd = corner.vdd
     lines = [header(f"{cell.name} leakage at {corner.name}", corner, netlist, library_path)]

@@ -7,10 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
+from apsel import library
 from apsel.characterise import combinational as comb, liberty, measure, sequence
 from apsel.characterise.combinational import Arc
 from apsel.characterise.liberty import Constraint, PinPower
-from apsel.characterise.sequence import Bench, BisectionError, Edge, State, Sweep, Trial
+from apsel.characterise.sequence import Bench, BisectionError, Edge, Guide, State, Sweep, Trial
 from apsel.characterise.spice import SpiceError, number
 
 # Constraint index: three of the kit's four constraint slews, ns
@@ -23,9 +24,14 @@ LOAD_AT = 0.1e-9             # s, clock edge that stores the old value
 HIGH = 1e-9                  # s, its high time
 DATA_AT = LOAD_AT + HIGH + 0.3e-9   # s, data edge ahead of a measured clock edge
 DATA_LEAD = 2e-9             # s, data ahead of the clock in the delay tables
-QUIET = 1e-9                 # s, between the edges of the passive sequence
-CAPTURE_WAIT = 2e-9          # s, last edge to the end of a constraint run
+# A write of aplv_dffpg takes over 1.5 ns at ss, and one cut short stalls
+# c1 for about 3 ns more (characterisation document, section 7.7)
+QUIET = 3e-9                 # s, between the edges of the passive sequence
+# Near a boundary its latch settled within 2.7 ns of the last edge at ss
+CAPTURE_WAIT = 3e-9          # s, last edge to the end of a constraint run
 SPAN = 1.5e-9                # s, constraint bracket beyond half of both ramps
+WRITE = 1.5e-9               # s, guide past a swept D ramp: the longest write
+RESOLVE = 0.5e-9             # s, guide past a clock or late D ramp
 MARGIN = 0.1e-9              # s, set-up edge to the earliest swept edge
 GUESS = 200e-12              # s, first half-width of a bracket about the last point's value
 PULSE_LEAST = 1e-12          # s, a pulse is at least its ramp and this
@@ -48,6 +54,15 @@ STORED = {"clock_fall_1": 1, "clock_rise_1": 1}     # Q at the end of a window; 
 
 def pins(cell):
     return cell.storage.clock, cell.storage.data, cell.outputs[0]
+
+
+def latch(cell):
+    """Nets that every constraint trial must leave at a rail, the output among them."""
+    output = cell.outputs[0]
+    if output not in cell.latch:
+        raise library.LibraryError(f"{cell.name} does not name {output} among its latch nets, so its constraint "
+                                   "trials can't be judged settled")
+    return tuple(cell.latch)
 
 
 def settle(cell, load):
@@ -125,8 +140,9 @@ def _setup(cell, ramp_data, ramp_clock, level, load, label, widest=None):
     stop = max(at + ramp_clock / 2, at - sequence.short_of(low) + ramp_data / 2) + CAPTURE_WAIT
     trial = Trial(label, {clock: 0, data: 1 - level},
                   {clock: [Edge(LOAD_AT, QUICK), Edge(LOAD_AT + HIGH, QUICK), Edge(at, ramp_clock)],
-                   data: [Edge(at, ramp_data, swept=-1)]}, load, stop, sequence.SWEEP_STEP)
-    return Sweep(label, trial, low, high, output, level, at - ramp_clock / 2)
+                   data: [Edge(at, ramp_data, swept=-1)]}, load, stop, sequence.SWEEP_STEP,
+                  guides=(Guide(data, 0, ramp_data + WRITE), Guide(clock, 2, ramp_clock + RESOLVE)))
+    return Sweep(label, trial, low, high, output, level, at - ramp_clock / 2, cell=cell.name, latch=latch(cell))
 
 
 def hold_sweep(cell, i, j, rising):
@@ -142,8 +158,9 @@ def hold_sweep(cell, i, j, rising):
     label = f"hold_{edge_name(rising)}_{i}_{j}"
     trial = Trial(label, {clock: 0, data: 1 - level},
                   {clock: [Edge(LOAD_AT, QUICK), Edge(LOAD_AT + HIGH, QUICK), Edge(at, ramp_clock)],
-                   data: [Edge(DATA_AT, QUICK), Edge(at, ramp_data, swept=1)]}, light(cell), stop, sequence.SWEEP_STEP)
-    return Sweep(label, trial, low, high, output, level, at - ramp_clock / 2)
+                   data: [Edge(DATA_AT, QUICK), Edge(at, ramp_data, swept=1)]}, light(cell), stop, sequence.SWEEP_STEP,
+                  guides=(Guide(clock, 2, ramp_clock + RESOLVE), Guide(data, 1, ramp_data + RESOLVE)))
+    return Sweep(label, trial, low, high, output, level, at - ramp_clock / 2, cell=cell.name, latch=latch(cell))
 
 
 def width_sweep(cell, i, high_pulse, level):
@@ -162,9 +179,12 @@ def width_sweep(cell, i, high_pulse, level):
         data_edges = [Edge(data_at, QUICK)]
     stop = at + high + sequence.ABOVE + ramp / 2 + CAPTURE_WAIT
     label = f"width_{'high' if high_pulse else 'low'}_{i}_{level}"
+    first = len(clock_edges) - 2
     trial = Trial(label, {clock: 0, data: 1 - level}, {clock: clock_edges, data: data_edges},
-                  light(cell), stop, sequence.SWEEP_STEP)
-    return Sweep(label, trial, low, high, output, level, at - ramp / 2, floor=True)
+                  light(cell), stop, sequence.SWEEP_STEP,
+                  guides=(Guide(clock, first, ramp + RESOLVE), Guide(clock, first + 1, ramp + RESOLVE)))
+    return Sweep(label, trial, low, high, output, level, at - ramp / 2, floor=True, cell=cell.name,
+                 latch=latch(cell))
 
 
 def states(cell):
@@ -173,8 +193,8 @@ def states(cell):
     out = []
     for clock_level, data_level, stored in ((c, d, q) for c in (0, 1) for d in (0, 1) for q in (0, 1)):
         master = data_level if clock_level == 0 else stored
-        nets = {"ckn": 1 - clock_level, "ckp": clock_level, "m1": 1 - master, "m2": master, "dl": master,
-                "gd": master, "c1": 1 - master, "s1": stored, "s2": 1 - stored, output: stored}
+        nets = {"ckn": 1 - clock_level, "ckp": clock_level, "m1": 1 - master, "m2": master, "dl": 1 - master,
+                "gd": 1 - master, "c1": master, "s1": stored, "s2": 1 - stored, output: stored}
         shown = {output: stored, "m1": 1 - master, "s1": stored}
         out.append(State({clock: clock_level, data: data_level}, shown, nets))
     return out
@@ -239,6 +259,7 @@ def pushout_job(cell, corner, netlist, library_path, folder):
     half = number(vdd / 2)
 
     def after(sweep):
+        ends, words = sequence.latch_ends(sweep, cell)
         prompt = sweep.label + "_prompt"
         edge = "rise" if sweep.level else "fall"
         start = number(sweep.before)
@@ -251,23 +272,23 @@ def pushout_job(cell, corner, netlist, library_path, folder):
                     else f"lt {number(sequence.CAPTURED * vdd)}")
         judge = [f"meas tran q_late find v({output.lower()}) at=$&late",
                  f"let q_end = v({output.lower()})[length(v({output.lower()})) - 1]",
-                 f"let good = (q_late {test}) & (q_end {captured})"]
+                 f"let good = (q_late {test}) & (q_end {captured})", *ends]
         lines = ["let boundary = hi"]
         for kind, gap in (("reference", DATA_LEAD), ("far", 2 * DATA_LEAD)):
-            lines += [f"let gap = {number(gap)}", *run, delay,
-                      f'echo "{sweep.label}_{kind} reference $&gap $&clock_q" >> {sequence.FOUND}']
+            lines += [f"let gap = {number(gap)}", *run, delay, *ends,
+                      f'echo "{sweep.label}_{kind} reference $&gap $&clock_q{words}" >> {sequence.FOUND}']
             lines += ["let reference = clock_q"] if kind == "reference" else []
             lines += ["destroy all"]
         lines += [f"let late = {start} + {number(sweep.trial.edges[clock][-1].ramp / 2)} + {1 + PUSHOUT} * reference",
                   "let lo = boundary", f"let hi = {number(DATA_LEAD)}"]
         for kind, gap in (("low", "lo"), ("high", "hi")):
             lines += [f"let gap = {gap}", *run, *judge,
-                      f'echo "{prompt} {kind} $&gap $&q_late $&q_end" >> {sequence.FOUND}',
+                      f'echo "{prompt} {kind} $&gap $&q_late $&q_end{words}" >> {sequence.FOUND}',
                       f"let {kind}_good = good", "destroy all"]
         lines += ["if (low_good eq 0) & (high_good eq 1)", "let steps = 0",
                   f"while (hi - lo gt {number(RESOLUTION)}) & (steps lt {sequence.MOST_STEPS})",
                   "let gap = (lo + hi) / 2", *run, *judge,
-                  f'echo "{prompt} step $&gap $&q_late $&q_end" >> {sequence.FOUND}',
+                  f'echo "{prompt} step $&gap $&q_late $&q_end{words}" >> {sequence.FOUND}',
                   "if good eq 1", "let hi = gap", "else", "let lo = gap", "end",
                   "destroy all", "let steps = steps + 1", "end", "end"]
         return lines
@@ -368,7 +389,10 @@ def pushout_figures(cell, vdd, found, table_delay):
             rows = found.get(f"{sweep.label}_{kind}", [])
             if len(rows) != 1:
                 raise SpiceError(f"{sweep.label}: ngspice gave {len(rows)} {kind} delays, not one")
-            delays[kind] = rows[0][2]
+            _, gap, delays[kind], *values = rows[0]
+            label = f"{sweep.label}_{kind}"
+            pairs = sequence.latch_pairs(sweep, label, kind, gap, values)
+            sequence.at_rails(sweep, label, kind, gap, pairs, vdd)
         share, least = FAR_AGREEMENT
         if abs(delays["reference"] - delays["far"]) > max(share * delays["far"], least):
             raise measure.MeasureError(f"{sweep.label}: CLK to Q is {delays['reference'] * 1e12:.4g} ps with D "
@@ -385,19 +409,31 @@ def pushout_figures(cell, vdd, found, table_delay):
 
 
 def prompt_value(sweep, rows, vdd, boundary):
-    """Least gap at which Q is past half by the late time, from its trail."""
-    name = sweep.label + "_prompt"
+    """Least gap at which Q is past half by the late time, from its trail.
+
+    Every latch net must end each trial at a rail.
+    """
+    label = sweep.label + "_prompt"
+    name = sequence.prefix(sweep, label)
     rail = sweep.level * vdd
     judged = []
-    for kind, gap, q_late, q_end in rows:
+    for kind, gap, q_late, q_end, *values in rows:
+        pairs = sequence.latch_pairs(sweep, label, kind, gap, values)
+        sequence.at_rails(sweep, label, kind, gap, pairs, vdd)
         past = q_late > vdd / 2 if sweep.level else q_late < vdd / 2
         judged.append((kind, gap, past and abs(q_end - rail) <= sequence.CAPTURED * vdd))
     if [row[0] for row in judged[:2]] != ["low", "high"]:
         raise BisectionError(f"{name}: the trail does not start with both bracket ends")
     (_, lo, low_good), (_, hi, high_good) = judged[:2]
-    if abs(lo - boundary) > 1e-5 * max(abs(boundary), 1e-12) or low_good or not high_good:
+    if abs(lo - boundary) > 1e-5 * max(abs(boundary), 1e-12) or not high_good:
         raise BisectionError(f"{name}: the gaps {lo * 1e12:.4g} and {hi * 1e12:.4g} ps do not bracket the "
                              f"{PUSHOUT:.0%} push-out point above the setup boundary {boundary * 1e12:.4g} ps")
+
+    # Prompt already at the boundary: no pad
+    if low_good:
+        if len(judged) > 2:
+            raise BisectionError(f"{name}: Q is prompt at the setup boundary, yet the bisection went on")
+        return lo
     for kind, gap, good in judged[2:]:
         if kind != "step" or not lo < gap < hi:
             raise BisectionError(f"{name}: a {kind} at {gap * 1e12:.4g} ps lies outside the bracket")
@@ -460,7 +496,8 @@ def reduce(cell, corner, results):
     }
 
     # Constraints
-    found = {table: sequence.read_found(results[f"{name}/{table}"][sequence.FOUND], f"{name}/{table}")
+    nets = latch(cell)
+    found = {table: sequence.read_found(results[f"{name}/{table}"][sequence.FOUND], f"{name}/{table}", nets)
              for table in ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "width_high", "width_low", "pushout")}
     setup_rise, setup_fall, setup_results = constraint_tables(cell, vdd, {**found["setup_rise"], **found["setup_fall"]}, "setup")
     hold_rise, hold_fall, hold_results = constraint_tables(cell, vdd, {**found["hold_rise"], **found["hold_fall"]}, "hold")

@@ -50,6 +50,31 @@ def subckt_ports(netlist, cell):
     raise SpiceError(f"{netlist} has no subcircuit {cell}")
 
 
+def subckt_nets(netlist, cell):
+    """Nets of a subcircuit in lower case: its ports and every word of its element lines past the name."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise SpiceError(f"the netlist {netlist} is missing")
+    lines, body, nets = [], False, set()
+    for line in netlist.read_text().splitlines():
+        # Inline comments open with ';', or with '$' after white space
+        line = re.sub(r"(;|\s\$(\s|$)).*", "", line).strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            body = True
+            nets |= {w.lower() for w in words[2:] if "=" not in w}
+        elif body and words[0].lower() == ".ends":
+            return nets
+        elif body and not words[0].startswith("."):
+            nets |= {w.lower() for w in words[1:] if "=" not in w}
+    raise SpiceError(f"{netlist} has no complete subcircuit {cell}")
+
+
 def header(title, corner, netlist, library, params=None):
     """Title, models, corner and the cell's netlist."""
     params = {"vdd": corner.vdd, **(params or {})}
