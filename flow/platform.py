@@ -146,10 +146,12 @@ add_pdn_connect -grid core -layers {{Metal4 Metal5}}
 
 def tapcell_tcl(template, tap):
     # tapcell's distance is half the pitch within one row: the rows take
-    # their taps in a checkerboard
-    return f"""# Taps every {template.tap_pitch:g} um in a row, in a checkerboard
+    # their taps in a checkerboard. The tap also ends every row, because a
+    # logic cell's pMOS diffusion sits closer to its side than NW.c and
+    # pSD.c allow at a row end.
+    return f"""# Taps every {template.tap_pitch:g} um in a row, in a checkerboard, and at both row ends
 cut_rows
-tapcell -distance {template.tap_pitch / 2:g} -tapcell_master {tap}
+tapcell -distance {template.tap_pitch / 2:g} -tapcell_master {tap} -endcap_master {tap}
 """
 
 

@@ -72,7 +72,7 @@ def test_missing_or_cut_abstract_fails(tmp_path):
 
 def test_tap_distance_is_half_the_row_pitch(kit_template):
     # 38.94 um between taps of one row, rows offset by half of it
-    assert "tapcell -distance 19.47 -tapcell_master aplv_tap" in platform.tapcell_tcl(kit_template, "aplv_tap")
+    assert "tapcell -distance 19.47 -tapcell_master aplv_tap -endcap_master aplv_tap" in platform.tapcell_tcl(kit_template, "aplv_tap")
 
 
 def arguments(tmp_path, **change):

@@ -41,6 +41,7 @@ The constraints put 20 % of the period on the inputs and outputs, 0.1 ns of cloc
 | Metal2 tracks | vertical, 0.48 um pitch, on the site centres | apsel.template, held against the technology LEF |
 | Metal3 to Metal5 tracks | the technology LEF's pitch, aligned like Metal1 and Metal2 | technology LEF |
 | Tap cell | aplv_tap, 38.94 um apart in a row, rows offset by half of it (`tapcell -distance 19.47`) | tap pitch of apsel.template from LU.a and LU.b |
+| End cell | aplv_tap at both ends of every row (`tapcell -endcap_master`) | Apsel Architecture, section 1.3 |
 | Fill cell | aplv_fill_1 only | |
 | Supply grid | Metal1 rails 0.28 um wide, Metal4 and Metal5 straps 1.2 um wide every 14.4 um | |
 | Routing layers | Metal2 to Metal5 | |
@@ -55,25 +56,25 @@ The library has no buffer, tie or antenna diode yet, so the steps that insert th
 
 ## 4. Results
 
-The figures below come from one `make block timing` run on 2026-12-19, on the views committed with the block. Slack is from OpenSTA (`flow/timing.tcl`) on the final database with the extracted parasitics and propagated clocks, at each corner with its own Liberty.
+The figures below come from one `make block timing` run on 2026-12-20, on the views committed with the redrawn aplv_dffpg (38 sites). Slack is from OpenSTA (`flow/timing.tcl`) on the final database with the extracted parasitics and propagated clocks, at each corner with its own Liberty.
 
 | Figure | Value |
 |---|---|
 | Logic instances | 24 (12 aplv_dffpg, 8 aplv_inv_s1, 4 aplv_celem) |
-| Taps and fillers | 14 aplv_tap, 550 aplv_fill_1 |
-| Instances in all | 588 |
-| Core utilisation | 49 % (748 um² of cells and taps) |
+| Taps and fillers | 14 aplv_tap as taps, 24 as end cells, 454 aplv_fill_1 |
+| Instances in all | 516 |
+| Core utilisation | 58 % (883 um² of cells, taps and end cells) |
 | Detailed routing | 0 violations, 0 antenna violations |
-| Setup slack, tt | 3.390 ns |
-| Hold slack, tt | 0.527 ns |
-| Setup slack, ss | 3.124 ns |
-| Hold slack, ss | 0.894 ns |
-| signoff routed | DRC clean in the kit's decks, LVS matches 504 devices |
+| Setup slack, tt | 3.380 ns |
+| Hold slack, tt | 0.913 ns |
+| Setup slack, ss | 2.947 ns |
+| Hold slack, ss | 1.594 ns |
+| signoff routed | DRC clean in the kit's decks, LVS matches 528 devices |
 
-The worst setup path at tt runs from retime0 to q[0]. The Liberty's CLK to Q fall table, interpolated by hand at a CLK slew of 0.30 ns and the 10.9 fF of q[0] (10 fF of load and 0.91 fF of wire in the parasitics), gives 0.506 ns. The slack is then 5.0 - 0.1 - 1.0 - 0.002 - 0.506 = 3.392 ns, against 3.390 ns from OpenSTA.
+The worst setup path at tt runs from retime3 to q[3]. The Liberty's CLK to Q fall table, interpolated by hand at a CLK slew of 0.304 ns and the 10.8 fF on retime3/Q (10 fF of load and the wire in the parasitics), gives 0.517 ns. The slack is then 5.0 - 0.1 - 1.0 - 0.002 - 0.517 - 0.001 (wire) = 3.380 ns, against 3.380 ns from OpenSTA.
 
 ## 5. Limits
 
-The kit's deck runs LU.a (well ties) but holds no LU.b, so the distance from the block's nMOS to a substrate tie rests on the tap placement. OpenROAD's checkerboard puts the taps of a row 38.94 um apart and offsets neighbouring rows by half of it, so some row ends lie 38.9 um from their own row's tap. A reading of the DEF of section 4 found every point of every row within 19.2 um, along the row, of a tap in a row that shares its rail (VSS for the substrate tie, VDD for the well tie), and the ties lie within about 1.5 um of that rail, which keeps both under the 20 um of LU.a and LU.b.
+The kit's deck runs LU.a (well ties) but holds no LU.b, so the distance from the block's nMOS to a substrate tie rests on the tap placement. OpenROAD's checkerboard puts the taps of a row 38.94 um apart and offsets neighbouring rows by half of it, and every row also begins and ends with aplv_tap. A reading of the DEF of section 4 found that every row starts and ends with aplv_tap, and every point of every row lies within 19.44 um, along the row, of the centre of an aplv_tap in the same row, whose ties share both of its rails. The ties lie within about 1.5 um of their rail, which keeps both under the 20 um of LU.a and LU.b.
 
 The block is the first of the central cells alone. It has no clock tree, and its clock net is driven by the port directly. Antennas are not repaired, and signoff's routed check judges neither the block's timing nor its antennas or density. The flow's own `make lvs` is not used, because LVS is signoff's.
