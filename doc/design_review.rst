@@ -196,3 +196,73 @@ The case came back when aplv_celem and aplv_dffpg were added: signoff's abutment
 The case closed with aplv_fill_1. A one-site filler lets signoff's abutment check place taps one site apart in flipped rows, and it failed on pSD.a and pSD.b at the VDD edge as the probe had shown. The routed block met the same offset too: OpenROAD's tapcell put the taps of two rows that share a VDD rail at 24.00 and 23.52 um. The well tie's cut in the pSD band now stops pSD.a (0.31 um) below the row edge, with the tie 0.34 um below it, so the band runs on above the cut whatever lies in the row above. NWell now ends NW.c past the highest pMOS (0.01 um past the row edge), because the tie no longer sets it. With that change the abutment check passes with the filler among the cells, the routed block passes the kit's decks, and a unit test merges the pSD of a tap row and a flipped copy shifted by 0 to 6 sites and finds no pSD.a or pSD.b error in any of them (the earlier cut fails it at one and two sites). The placement rule of the template (aligned taps or three sites apart) is no longer needed by the cells, and the row ``todo:case:tap_row_offset`` is removed.
 
 A second case came with the block. OpenROAD's router found no access point on the input pin A of aplv_inv_s1 (DRT-0073). The pin held a point on a Metal1 and a Metal2 track, as the template asks, but a Via1 pad there (0.21 by 0.29 um in the kit's technology LEF) came 0.175 um from the output strap, under M1.b (0.18 um). The pin now has an arm along the contact's track to the first Metal2 track, between the rail straps, and aplv_celem's input B, whose pad below left no room, climbs to the next Metal1 track. A unit test asks every signal pin of every cell for a Via1 landing on a Metal2 track that keeps M1.b to every other net, with cases 5 nm either side of the limit. The CLK pin of aplv_dffpg lands only at its own centre height, off the Metal1 tracks, which the router accepted.
+
+5. Review of the change to the recovery latch
+=============================================
+
+The primary latch of aplv_dffpg was redrawn as a feedback-recovery latch after probes showed that the transmission gate from ``c1`` to ``m1`` filtered nothing (Design review of the architecture, section 4). The C-element now takes ``m1`` and ``gd``, and a clocked tristate inverter from ``c1``, with its clock devices next to ``m1``, drives ``m1`` while CLK is high. Each finding of that review is named below by its ID, with the part that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-13
+     - A length found on the schematic puts guard_margin at zero by construction, so the grid snap, the bisection and the move to the extracted netlist fail the row on some builds.
+     - high
+     - Each length is sized to the target plus 5 %, rounded up to the grid, and the margin is measured again on the extracted netlist before the size table is written.
+     - This part: MN7 and MP7 are entries of their own in the size table, and the chain engine draws each network's gate at its own length. A scratch build with MN7 at 0.80 um and MP7 at 0.36 um (40 sites) passed signoff's drc, lvs and lef checks. Later part: the sizing and the guard_margin row (pending ``todo:study:pass_sizing`` and ``apsel:spec:guard_margin``).
+   * - DR-14
+     - Labelling the cases by Q while the pass devices pair with the value on ``m1`` would size the wrong device or find no bracket.
+     - medium
+     - The stored value is named by ``m1`` in the bench, the size table and every report, and a test doubles one length and checks that its own value's rejection moves.
+     - This part: the rejection bench (``apsel.studies.rejection``) takes and reports the stored value of ``m1``. Later part: the pairing test of the sizing (pending ``todo:study:pass_sizing``).
+   * - DR-15
+     - A scan over the whole length range reaches rejections past 3 ns, and an error on any undecided pair within 5 ns stopped the sizing before ``brentq``.
+     - medium
+     - The scan runs upward and stops at the first crossing. A latch that rejects 5 ns has a decided width of at least 5 ns.
+     - Later part: the sizing tests (pending ``todo:study:pass_sizing``).
+   * - DR-16
+     - Taps of neighbouring rows at any offset once met along 0.16 um of implant.
+     - medium
+     - None needed: the tap is clean against a flipped row of taps at any offset.
+     - The tap offset unit test (offsets of 0 to 6 sites), and signoff's abutment and routed checks.
+   * - DR-17
+     - A current pulse strong enough to take ``m1`` to the rail in 20 ps drives it past the rail into forward-biased junctions, so the rejection width reads short.
+     - low
+     - The pulse is a switch from ``m1`` to the far rail, 100 ohm when closed.
+     - This part: the rejection bench closes a 100 ohm switch with 5 ps conductance ramps, and its regression test on the extracted cell at tt rejects 100 ps and flips at 2 ns for each stored value of ``m1``. Later part: the bisection of the width and its second simulation with a current pulse (pending ``todo:study:rejection_width``).
+
+6. Cases found while characterising the recovery latch
+======================================================
+
+Three cases came up when the redrawn aplv_dffpg was characterised on its extracted netlist. None changes the plan, and the last is left open for the lead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 32 20
+
+   * - No.
+     - Case
+     - Severity
+     - What was done
+     - Covered by
+   * - 1
+     - The setup boundary of the recovery latch moves with the simulator's time step: 271 ps with a 50 ps largest step, 282 ps with 10 ps and 290 to 291 ps with 0.5 ps, at one point at tt. signoff's arcs check failed the first Liberty on that point.
+     - high
+     - Every bisection trial carries guides, sources with a breakpoint every 20 ps or less over the swept D ramp and the clock ramp and the time after them (characterisation document, section 5.2). The Liberty then gave 291.4 and 460.5 ps at the two points compared, against 290 to 291 ps and 460 to 470 ps from 0.5 ps runs, and signoff's arcs check passed at tt and ss. The characterisation takes about 45 core-minutes, over its share of the CI budget.
+     - signoff's arcs check; the setup second simulation of the unit tests, now at the fastest slews with a 1 % band.
+   * - 2
+     - A write at ss can take over 1.5 ns, and a trial can end with the latch between the rails.
+     - medium
+     - Every trial echoes the last level of ``m1``, ``c1``, ``s1`` and Q, and a level between the rails is an error. Trials run 3 ns past their last edge, and the edges of the passive sequence are 3 ns apart.
+     - Unit tests of the echo and of levels 10 % of the supply either side of the band.
+   * - 3
+     - A D pulse that ends while ``c1`` is midway leaves both pass devices partly on, and ``gd`` can't pass the C-element's threshold until leakage moves it. A clock edge three times the Liberty setup later then stores the pulse's value (825 and 850 ps pulses at tt, 1.5 to 1.55 ns pulses at ss).
+     - high
+     - None yet: the Liberty's setup holds only after a write that was allowed to finish. The case is stated in the characterisation document, section 7.7, for the lead.
+     - A listed miss in the unit tests and the pending row ``todo:case:cut_write``.

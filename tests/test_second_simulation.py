@@ -292,10 +292,11 @@ FLOP_PORTS = ["CLK", "D", "Q", "VDD", "VSS"]
 DELAY_POINT = (2, 0)
 DELAY_TOLERANCE = 0.02
 
-# Setup point: the middle of the three by three table. The deck must
-# capture a little above the value and miss a little below it.
-SETUP_POINT = (1, 1)
-SETUP_SHARE = 0.05
+# Setup point: the fastest slews, where the rise and fall entries lie
+# furthest apart. The deck must capture a little above the value and miss
+# a little below it; a swapped entry lies outside that band.
+SETUP_POINT = (0, 0)
+SETUP_SHARE = 0.01
 SETUP_LEAST = 2e-3                  # ns
 
 
@@ -329,11 +330,11 @@ def flop_delay(cell):
     return slews[i], loads[j], rise[i][j], fall[i][j]
 
 
-def flop_setup(cell):
+def flop_setup(cell, point=SETUP_POINT):
     timing = flop_timing(cell, "D", "CLK", "setup_rising")
     data, clock, rise = table(timing, "rise_constraint")
     _, _, fall = table(timing, "fall_constraint")
-    i, j = SETUP_POINT
+    i, j = point
     if data[i] != clock[j]:
         pytest.fail(f"the setup point has a D slew of {data[i]} ns and a clock slew of {clock[j]} ns; the deck takes one")
     return data[i], rise[i][j], fall[i][j]
@@ -361,7 +362,7 @@ def setup_margin(value):
 
 def test_flop_setup_matches_liberty(tmp_path):
     slew, rise, fall = flop_setup(flop_cell())
-    if abs(rise - fall) <= 2 * (setup_margin(rise) + setup_margin(fall)):
+    if abs(rise - fall) <= setup_margin(rise) + setup_margin(fall):
         pytest.fail(f"Liberty setup rise {rise} and fall {fall} lie too close to catch a swap")
     for name, gap, captured in (("above", rise + setup_margin(rise), True), ("below", rise - setup_margin(rise), False)):
         figures = run_deck(FLOP_SETUP_DECK, tmp_path / name, ("q_before", "q_end"), netlist=FLOP_NETLIST,
@@ -379,12 +380,52 @@ def test_flop_reader_on_a_small_case():
     cell (aplv_dffpg) {
       pin (D) { timing () { related_pin : "CLK"; timing_type : hold_rising; }
                 timing () { related_pin : "CLK"; timing_type : setup_rising;
-        rise_constraint (t) { index_1 ("1, 2, 3"); index_2 ("1, 2, 3"); values ("0, 0, 0", "0, 7, 0", "0, 0, 0"); }
-        fall_constraint (t) { index_1 ("1, 2, 3"); index_2 ("1, 2, 3"); values ("0, 0, 0", "0, 8, 0", "0, 0, 0"); } } } }
+        rise_constraint (t) { index_1 ("1, 2, 3"); index_2 ("1, 2, 3"); values ("7, 0, 0", "0, 5, 0", "0, 0, 0"); }
+        fall_constraint (t) { index_1 ("1, 2, 3"); index_2 ("1, 2, 3"); values ("8, 0, 0", "0, 6, 0", "0, 0, 0"); } } } }
     """
-    assert flop_setup(group(text, "cell", FLOP)) == (2.0, 7.0, 8.0)
+    assert flop_setup(group(text, "cell", FLOP)) == (1.0, 7.0, 8.0)
     with pytest.raises(pytest.fail.Exception, match="0 groups pin \\(Q\\)"):
         flop_delay(group(text, "cell", FLOP))
+
+
+# ----------------------------------------------------------------------------
+# aplv_dffpg: a write cut short by a D pulse
+# ----------------------------------------------------------------------------
+
+# D pulses high for a width and falls three times the Liberty setup ahead
+# of the clock, so the flip-flop, which stored 1, must store 0. A pulse that
+# ends while c1 is midway leaves the pass pair's gates there, gd can't pass
+# the C-element's threshold, and the write stalls for nanoseconds.
+FLOP_CUT_DECK = CASES / "dffpg_cut_write.sp"
+CUT_SETUPS = 3
+CUT_POINT = (1, 1)
+CUT_WIDTHS = [round(0.6e-9 + 25e-12 * k, 15) for k in range(25)]
+CUT_CONTROL = [0.5e-9, 2e-9]
+
+
+def cut_write(tmp_path, widths):
+    """[(width, Q before the clock, Q at the end)] from one ngspice run of the deck."""
+    slew, _, fall = flop_setup(flop_cell(), CUT_POINT)
+    names = [f"q_{kind}_{k}" for k in range(len(widths)) for kind in ("before", "end")]
+    figures = run_deck(FLOP_CUT_DECK, tmp_path, names, netlist=FLOP_NETLIST, SLEW=slew,
+                       GAP=f"{CUT_SETUPS * fall:.6f}", WIDTHS=" ".join(f"{w:.6g}" for w in widths))
+    out = []
+    for k, width in enumerate(widths):
+        if figures[f"q_before_{k}"] < 0.9 * SUPPLY:
+            pytest.fail(f"a {width * 1e12:.4g} ps pulse: Q is at {figures[f'q_before_{k}']} V before the clock, not 1")
+        out.append((width, figures[f"q_before_{k}"], figures[f"q_end_{k}"]))
+    return out
+
+
+def test_flop_stores_after_a_pulse_that_does_not_cut_a_write(tmp_path):
+    assert all(end < 0.1 * SUPPLY for _, _, end in cut_write(tmp_path, CUT_CONTROL))
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss todo:case:cut_write: a D pulse that ends while c1 is midway stalls the filter")
+def test_flop_stores_after_a_pulse_that_cuts_a_write(tmp_path):
+    wrong = [(w, end) for w, _, end in cut_write(tmp_path, CUT_WIDTHS) if not end < 0.1 * SUPPLY]
+    assert not wrong, "Q ends at " + ", ".join(f"{end:.3g} V after a {w * 1e12:.4g} ps pulse" for w, end in wrong)
 
 
 # ----------------------------------------------------------------------------
@@ -421,9 +462,10 @@ def middle_delay(cell):
 def test_flop_pushout_matches_its_table(tmp_path):
     # D at the boundary plus the published pad must give CLK to Q within
     # 1.1 times the Liberty delay, and at the boundary plus half the pad it
-    # must not, so a pad off by a factor of 2 fails. This deck's fixed step
-    # put the pad about 2 ps above the characteriser's (60.7 against 58.8 ps
-    # at tt on 2026-12-19), so the first point has PUSHOUT_SLACK added.
+    # must not, so a pad off by a factor of 2 fails. On the first drawing of
+    # the cell this deck's fixed step put the pad about 2 ps above the
+    # characteriser's (60.7 against 58.8 ps at tt on 2026-12-19), so the
+    # first point has PUSHOUT_SLACK added.
     boundary, pad = published_pushout()
     reference, load = middle_delay(flop_cell())
     delays = {}

@@ -35,9 +35,9 @@ module aplv_dffpg (CLK, D, Q);
   aplv_dffpg_state state (Q, notifier, CLK, D);
 
   specify
-    (posedge CLK => (Q : D)) = (0.607, 0.637);
-    $setuphold (posedge CLK, posedge D, 0.208, -0.207, notifier);
-    $setuphold (posedge CLK, negedge D, 0.095, -0.091, notifier);
+    (posedge CLK => (Q : D)) = (0.612, 0.647);
+    $setuphold (posedge CLK, posedge D, 0.451, -0.436, notifier);
+    $setuphold (posedge CLK, negedge D, 0.468, -0.459, notifier);
     $width (posedge CLK, 0.862, 0, notifier);
     $width (negedge CLK, 0.862, 0, notifier);
   endspecify

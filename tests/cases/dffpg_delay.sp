@@ -39,8 +39,10 @@ CF q_fall 0 {load}
 * breakpoint at 3.7255 ns half a step late and ngspice stopped there.
 .tran 1p 7n 0 0.8p
 
-* Delays, clock 50 % to Q 50 %, after the second clock rise
-.meas tran cell_rise trig v(clk) val={supply / 2} rise=2 targ v(q_rise) val={supply / 2} rise=1
-.meas tran cell_fall trig v(clk) val={supply / 2} rise=2 targ v(q_fall) val={supply / 2} fall=1
+* Delays, clock 50 % to Q 50 %, after the second clock rise. The
+* operating point can leave the secondary latch between the rails, so Q
+* crosses 50 % at the first pulse too and is read only from the edge on.
+.meas tran cell_rise trig v(clk) val={supply / 2} rise=2 targ v(q_rise) val={supply / 2} td={edge - ramp / 2} rise=1
+.meas tran cell_fall trig v(clk) val={supply / 2} rise=2 targ v(q_fall) val={supply / 2} td={edge - ramp / 2} fall=1
 
 .end

@@ -34,6 +34,6 @@ C1 q 0 {load}
 
 * Clock 50 % to Q 50 %, after the second clock rise
 .meas tran q_before find v(q) at={edge - ramp / 2}
-.meas tran clk_to_q trig v(clk) val={supply / 2} rise=2 targ v(q) val={supply / 2} rise=1
+.meas tran clk_to_q trig v(clk) val={supply / 2} rise=2 targ v(q) val={supply / 2} td={edge - ramp / 2} rise=1
 
 .end
