@@ -330,14 +330,19 @@ def test_latch_net_on_a_continued_line_counts(tmp_path):
         sequence.subckt_nets(netlist, "aplv_dffpg")
 
 
-def test_every_trial_echoes_the_latch_nets(tmp_path):
+def setup_and_pushout_lines(tmp_path):
+    """Control lines of one setup bisection and of the push-out deck."""
     netlist = tmp_path / "aplv_dffpg.spice"
     netlist.write_text(FLOP_NETLIST)
     bench = seq.bench(FLOP, TT, netlist, "models.lib", "t")
     one = seq.setup_sweep(FLOP, 1, 1, 1)
     bench.guide([one.trial])
     lines = sequence.bisection(one, bench, seq.RESOLUTION)
-    lines += seq.pushout_job(FLOP, TT, netlist, "models.lib", tmp_path).deck.splitlines()
+    return lines + seq.pushout_job(FLOP, TT, netlist, "models.lib", tmp_path).deck.splitlines()
+
+
+def test_every_trial_echoes_the_latch_nets(tmp_path):
+    lines = setup_and_pushout_lines(tmp_path)
     assert "let latch_0 = v(xdut.m1)[length(v(xdut.m1)) - 1]" in lines
     assert "let latch_3 = v(q)[length(v(q)) - 1]" in lines
     echoes = [line for line in lines if line.startswith("echo")]
@@ -382,13 +387,7 @@ def test_spare_slots_lie_past_the_run(tmp_path):
 
 def test_control_lines_compare_without_redirection(tmp_path):
     # In a let, '>' would write the value to a file instead of comparing
-    netlist = tmp_path / "aplv_dffpg.spice"
-    netlist.write_text(FLOP_NETLIST)
-    bench = seq.bench(FLOP, TT, netlist, "models.lib", "t")
-    one = seq.setup_sweep(FLOP, 1, 1, 1)
-    bench.guide([one.trial])
-    lines = sequence.bisection(one, bench, seq.RESOLUTION)
-    lines += seq.pushout_job(FLOP, TT, netlist, "models.lib", tmp_path).deck.splitlines()
+    lines = setup_and_pushout_lines(tmp_path)
     control = [line for line in lines if line.split()[:1] in (["let"], ["if"], ["while"])]
     assert control and not [line for line in control if ">" in line or "<" in line]
 
@@ -714,3 +713,64 @@ def test_setup_table_from_trails():
     del found[seq.setup_sweep(FLOP, 0, 0, 1).label]
     with pytest.raises(BisectionError, match="no trial"):
         seq.constraint_tables(FLOP, VDD, found, "setup")
+
+
+# ----------------------------------------------------------------------------
+# Guides of the time step
+# ----------------------------------------------------------------------------
+
+def guided_bench(tmp_path, length):
+    netlist = tmp_path / "aplv_dffpg.spice"
+    netlist.write_text(FLOP_NETLIST)
+    bench = seq.bench(FLOP, TT, netlist, "models.lib", "t")
+    trial = Trial("g", {"CLK": 0, "D": 0}, {"D": [Edge(1e-9, 10 * PS, swept=-1)]}, 1e-15, 6e-9, 50 * PS,
+                  guides=(sequence.Guide("D", 0, length),))
+    bench.guide([trial])
+    return bench, trial
+
+
+@pytest.mark.parametrize("length, corners", [(2e-9, 100), (2.001e-9, 101), (19e-12, 1)])
+def test_guide_corners_keep_the_spacing(tmp_path, length, corners):
+    bench, trial = guided_bench(tmp_path, length)
+    assert bench.corners == corners
+    settings = bench.settings(trial)
+    assert settings["g0_s"] <= sequence.GUIDE_STEP * (1 + 1e-9) and settings["g0_n"] == corners
+    assert settings["g0_t"] == pytest.approx(1e-9 - 5 * PS - sequence.GUIDE_BEFORE)
+    # The unused guide lies past the run
+    assert settings["g1_t"] > trial.stop and settings["g1_n"] == 0
+
+
+def test_guide_sources_park_unused_corners(tmp_path):
+    bench, _ = guided_bench(tmp_path, 0.1e-9)
+    lines = bench.guide_sources()
+    assert len(lines) == 2 * sequence.GUIDES
+    assert "{g0_t+g0_g*gap+(5 <= g0_n ? 5*g0_s : g0_far+5*1e-12)} 0)" in lines[0]
+
+
+def test_guide_past_the_bench_fails(tmp_path):
+    bench, trial = guided_bench(tmp_path, 1e-9)
+    trial.guides = (sequence.Guide("D", 0, 1.001e-9),)
+    with pytest.raises(SpiceError, match="do not cover"):
+        bench.settings(trial)
+    trial.guides = (sequence.Guide("D", 0, 1e-9),) * 3
+    with pytest.raises(SpiceError, match="3 guides, the bench has 2"):
+        bench.settings(trial)
+
+
+def test_guide_that_leaves_the_run_fails():
+    trial = Trial("g", {"D": 0}, {"D": [Edge(1e-9, 10 * PS, swept=-1)]}, 1e-15, 3e-9, 50 * PS,
+                  guides=(sequence.Guide("D", 0, 1.9e-9),))
+    # Its window runs from 55 ps ahead of the edge's middle to 1.845 ns after
+    sequence.ordered(trial, (-0.15e-9, 0.94e-9))
+    with pytest.raises(SpiceError, match="leaves the run"):
+        sequence.ordered(trial, (-0.16e-9,))
+    with pytest.raises(SpiceError, match="leaves the run"):
+        sequence.ordered(trial, (0.95e-9,))
+
+
+def test_every_constraint_sweep_is_guided():
+    for i in range(3):
+        for j in range(3):
+            for one in (seq.setup_sweep(FLOP, i, j, 1), seq.hold_sweep(FLOP, i, j, False), seq.width_sweep(FLOP, i, True, 1)):
+                assert len(one.trial.guides) == 2
+                sequence.ordered(one.trial, sequence.sweep_gaps(one))
