@@ -41,13 +41,13 @@ CELEM = {
 }
 
 # Pass-transistor guard-gate flip-flop. Latch devices are as narrow as the
-# three-row channel allows. The pass pair MN7 and MP7 are entries of their
-# own, because the SET study sizes each length on its own stored value of m1.
+# three-row channel allows. The pass pair has an entry a device, because the
+# SET study sizes each length on the stored value of m1 that it governs.
 N, P = 0.40, 0.60
 DFFPG = {name: Device(NMOS, N, 0.13) for name in (f"MN{k}" for k in range(1, 19))}
 DFFPG.update({name: Device(PMOS, P, 0.13) for name in (f"MP{k}" for k in range(1, 19))})
-DFFPG["MN7"] = Device(NMOS, N, 0.13)
-DFFPG["MP7"] = Device(PMOS, P, 0.13)
+DFFPG["MN7"] = Device(NMOS, N, 0.13)     # a stored 0 on m1
+DFFPG["MP7"] = Device(PMOS, P, 0.13)     # a stored 1 on m1
 # Output inverter: the pMOS stops short of the channel row that carries s2
 DFFPG["MN19"] = Device(NMOS, 0.54, 0.13)
 DFFPG["MP19"] = Device(PMOS, 0.80, 0.13)
