@@ -259,7 +259,7 @@ Three cases came up when the redrawn aplv_dffpg was characterised on its extract
    * - 2
      - A write at ss can take over 1.5 ns, and a trial can end with the latch between the rails.
      - medium
-     - Every trial echoes the last level of ``m1``, ``c1``, ``s1`` and Q, and a level between the rails is an error. Trials run 3 ns past their last edge, and the edges of the passive sequence are 3 ns apart.
+     - Every trial echoes the last level of ``m1``, ``c1``, ``s1`` and Q, and a level between the rails is an error. Trials run 3 ns past their last edge, and the edges of the flip-flop's passive sequence are 3 ns apart.
      - Unit tests of the echo and of levels 10 % of the supply either side of the band.
    * - 3
      - A D pulse that ends while ``c1`` is midway leaves both pass devices partly on, and ``gd`` can't pass the C-element's threshold until leakage moves it. A clock edge three times the Liberty setup later then stores the pulse's value (825 and 850 ps pulses at tt, 1.5 to 1.55 ns pulses at ss).

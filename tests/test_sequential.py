@@ -564,7 +564,7 @@ def test_arc_whose_q_does_not_move_fails():
 def test_passive_window_whose_q_moved_fails():
     trial = seq.passive_trial(FLOP, 0)
     time = np.linspace(0, trial.stop, 20001)
-    q = np.where(time > trial.windows["clock_fall_1"][0] - seq.QUIET / 2, VDD, 0.0)
+    q = np.where(time > trial.windows["clock_fall_1"][0] - seq.FLOP_QUIET / 2, VDD, 0.0)
     wave = Vectors("hand", {"time": time, "v(q)": q, "i(vvdd)": 0 * time, "i(vclk)": 0 * time, "i(vd)": 0 * time})
     figures = seq.passive_figures(wave, FLOP, TT, trial)
     assert set(figures) == set(trial.windows)

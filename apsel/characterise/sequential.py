@@ -24,9 +24,10 @@ LOAD_AT = 0.1e-9             # s, clock edge that stores the old value
 HIGH = 1e-9                  # s, its high time
 DATA_AT = LOAD_AT + HIGH + 0.3e-9   # s, data edge ahead of a measured clock edge
 DATA_LEAD = 2e-9             # s, data ahead of the clock in the delay tables
-# A write of aplv_dffpg takes over 1.5 ns at ss, and one cut short stalls
+QUIET = 1e-9                 # s, between the edges of a passive sequence
+# A write of a flip-flop takes over 1.5 ns at ss, and one cut short stalls
 # c1 for about 3 ns more (characterisation document, section 7.7)
-QUIET = 3e-9                 # s, between the edges of the passive sequence
+FLOP_QUIET = 3e-9            # s, between the flip-flop's passive edges
 # Near a boundary its latch settled within 2.7 ns of the last edge at ss
 CAPTURE_WAIT = 3e-9          # s, last edge to the end of a constraint run
 SPAN = 1.5e-9                # s, constraint bracket beyond half of both ramps
@@ -98,8 +99,8 @@ def arc_trial(cell, case, level):
                  case.capacitance, stop, sequence.STEP, {"edge": (at - case.ramp / 2, stop)})
 
 
-def quiet_edges(order, roles, ramp):
-    """Edges one after another, each followed by QUIET: (edges, windows, end).
+def quiet_edges(order, roles, ramp, quiet=QUIET):
+    """Edges one after another, each followed by quiet: (edges, windows, end).
 
     order holds (role, label) pairs; a labelled edge has the measured ramp
     and a window of its own, the others set a state up quickly.
@@ -110,15 +111,16 @@ def quiet_edges(order, roles, ramp):
         length = ramp if label else QUICK
         edges[roles[role]].append(Edge(start + length / 2, length))
         if label:
-            windows[label] = (start, start + length + QUIET)
-        start += length + QUIET
+            windows[label] = (start, start + length + quiet)
+        start += length + quiet
     return edges, windows, start
 
 
 def passive_trial(cell, index):
     """Edges of D and CLK that leave Q alone, each in a window of its own."""
     clock, data, _ = pins(cell)
-    edges, windows, end = quiet_edges(PASSIVE, {"clock": clock, "data": data}, comb.ramp(comb.SLEWS[index]))
+    edges, windows, end = quiet_edges(PASSIVE, {"clock": clock, "data": data}, comb.ramp(comb.SLEWS[index]),
+                                      FLOP_QUIET)
     return Trial(f"passive_{index}", {clock: 0, data: 0}, edges, light(cell), end, sequence.STEP, windows)
 
 

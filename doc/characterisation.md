@@ -111,7 +111,7 @@ The push-out pad is the gap beyond the setup boundary at which CLK to Q is back 
 
 ### 7.5 Capacitance and energy
 
-One sequence for each slew index runs the edges that leave Q alone, each in a window of 3 ns after its ramp. The windows are longer than a write through the filter takes, and longer than the stall of section 7.7, which a 1 ns window met at ss. These are D rising and falling with CLK low and with CLK high, CLK rising and falling with D and Q low, and CLK falling and rising with D and Q high. Q is checked at the end of every window. Pin capacitance at the middle slew is the greatest over these edges, and for CLK also over the two switching edges of the middle delay case.
+One sequence for each slew index runs the edges that leave Q alone, each in a window of 3 ns after its ramp (1 ns for aplv_celem, section 6). The windows are longer than a write through the filter takes, and longer than the stall of section 7.7, which a 1 ns window met at ss. These are D rising and falling with CLK low and with CLK high, CLK rising and falling with D and Q low, and CLK falling and rising with D and Q high. Q is checked at the end of every window. Pin capacitance at the middle slew is the greatest over these edges, and for CLK also over the two switching edges of the middle delay case.
 
 CLK's internal power is the greater energy of its quiet edges over the two stored values. D has one internal power group `when` CLK is low and one `when` it is high. Q's internal power from CLK is the internal energy of the switching clock edge less the load's C V² on a rising Q and less CLK's own rise energy at the same slew, because a power tool adds CLK's entry on every clock edge.
 
@@ -125,14 +125,14 @@ A write reaches `c1` through the pass pair, whose gates are `c1` itself. When a 
 
 ## 8. Run time
 
-Each ngspice process runs one table on one thread in its own folder under `build/characterise`, and `python -m apsel.characterise` prints the CPU time of each corner's processes. The run of section 10 took the following CPU time on 8 cores, with 348 s of wall time.
+Each ngspice process runs one table on one thread in its own folder under `build/characterise`, and `python -m apsel.characterise` prints the CPU time of each corner's processes. The run of section 10 took the following CPU time on 8 cores, with 344 s of wall time.
 
 | Corner | Processes | CPU (s) |
 |---|---|---|
-| tt | 19 | 1287 |
-| ss | 19 | 1388 |
+| tt | 19 | 1253 |
+| ss | 19 | 1366 |
 
-Both corners together took about 45 core-minutes, over the 30 of the characterisation's share of the CI budget. The redrawn flip-flop's constraint tables take most of it: its writes are slower, its runs end 3 ns after the last edge, and its bisection trials carry the guides of section 5.2.
+Both corners together took about 44 core-minutes, over the 30 of the characterisation's share of the CI budget. The redrawn flip-flop's constraint tables take most of it: its writes are slower, its runs end 3 ns after the last edge, and its bisection trials carry the guides of section 5.2.
 
 ## 9. aplv_inv_s1 beside sg13g2_inv_1
 
@@ -172,7 +172,7 @@ The figures below were read from lib/apsel_tt.lib and lib/apsel_ss.lib as writte
 | Hold, D rise and fall (ps) | ss | | -828.3 and -945.2 |
 | Least high and low pulse at 0.0186 ns (ps) | tt | | 156.8 and 601.4 |
 | Least high and low pulse at 0.0186 ns (ps) | ss | | 254.9 and 1146.4 |
-| Input capacitance, A and B or CLK and D (fF) | tt | 1.83 and 1.59 | 2.04 and 1.99 |
+| Input capacitance, A and B or CLK and D (fF) | tt | 1.83 and 1.58 | 2.04 and 1.99 |
 | Leakage over the states (pW) | tt | 41.4 to 64.4 | 318 to 401 |
 | Leakage over the states (pW) | ss | 136 to 389 | 1128 to 1898 |
 
