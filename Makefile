@@ -29,7 +29,7 @@ FINAL     := odb gds def v sdc spef
 export PYTHONPATH := $(CURDIR)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all venv layouts lefs extracted libs verilog views platform block timing test signoff check clean
+.PHONY: all venv layouts lefs extracted libs verilog views platform block timing studies test signoff check clean
 
 all: venv layouts lefs extracted libs verilog block timing
 
@@ -126,6 +126,27 @@ $(BLOCK)/timing.rpt: $(BLOCK)/6_final.odb flow/timing.tcl lib/apsel_tt.lib lib/a
 	APSEL_ROOT=$(CURDIR) openroad -exit -no_init flow/timing.tcl > $@.part 2>&1 || { cat $@.part; exit 1; }
 	mv $@.part $@
 	grep '^apsel:' $@
+
+# ----------------------------------------------------------------------------
+# Studies, outside CI
+# ----------------------------------------------------------------------------
+
+# Full sweeps and the pass-transistor sizing, reports in build/studies. The
+# sizing runs one ngspice process at a time, and from a 0.13 um pair it took
+# half an hour.
+STUDIES := build/studies
+WORKERS ?= 2
+
+studies: .SHELLFLAGS := -o pipefail -c
+studies: $(EXTRACTED)
+	mkdir -p $(STUDIES)
+	$(PYTHON) -m apsel.studies.crosssection | tee $(STUDIES)/crosssection.txt
+	$(PYTHON) -m apsel.studies.setwidth --corner $(CORNERS) --sweep --workers $(WORKERS) \
+		--work $(STUDIES)/setwidth | tee $(STUDIES)/setwidth.txt
+	$(PYTHON) -m apsel.studies.setwidth --corner $(CORNERS) --work $(STUDIES)/target | tee $(STUDIES)/target.txt
+	for corner in $(CORNERS); do $(PYTHON) -m apsel.studies.rejection --netlist build/extracted/aplv_dffpg.spice \
+		--corner $$corner --search --work $(STUDIES)/rejection || exit 1; done | tee $(STUDIES)/rejection.txt
+	$(PYTHON) -m apsel.studies.sizing --device both --work $(STUDIES)/sizing | tee $(STUDIES)/sizing.txt
 
 # ----------------------------------------------------------------------------
 # Checks

@@ -10,6 +10,7 @@ The two commands below start from a fresh clone. They create a Python environmen
 |---|---|
 | `make` | builds the environment, the cell layouts (`build/gds`), their LEF abstracts (`build/lef`), the extracted netlists (`build/extracted`), the Liberty of each corner (`build/lib`), the Verilog models (`build/verilog`) and the routed demonstration block (`build/block`) with its timing report |
 | `make check` | runs the unit tests, then `signoff run signoff/apsel.toml` |
+| `make studies` | runs the full SET sweep, the rejection searches and the pass-transistor sizing outside CI, with reports in `build/studies` (about 15 minutes on two cores) |
 
 The block is placed and routed by OpenROAD-flow-scripts from `$FLOW_HOME` (default `/opt/orfs/flow`) with a platform that `flow/platform.py` writes into `build/platform` from the library's views (`make platform`). `make block` runs the flow from the netlist to the merged GDS, and `make timing` reports its setup and hold slack at tt and ss with OpenSTA. doc/block.md describes the block.
 
@@ -25,7 +26,7 @@ The project needs the following tools on PATH, as the `chip` machines have them.
 | KLayout, Magic, Netgen | called by `signoff` |
 | ngspice | called by `signoff` and by the characteriser |
 | OpenROAD, Yosys, OpenROAD-flow-scripts | the demonstration block |
-| Python 3.11 or newer, GNU make, GNU time | the build |
+| Python 3.11 or newer, GNU make, GNU time | the build; the studies use scipy from `requirements.txt` |
 
 The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`. Only the last line `SIGNOFF PASS` of a signoff run signs a part off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, with its reason.
 
@@ -37,10 +38,10 @@ The repository is laid out as follows.
 |---|---|
 | apsel/ | template, size table, cell functions, PCells, diffusion chains, LEF and Verilog writers, CDL reader |
 | apsel/characterise/ | ngspice runs, measurements and the Liberty writer |
-| apsel/studies/ | benches that signoff runs for the specification rows |
+| apsel/studies/ | cross-section model, SET widths, rejection width, pass-transistor sizing, and the benches that signoff runs for the specification rows |
 | cells/CELL/ | schematic (CDL), layout generator, LEF and Verilog of one leaf cell |
 | lib/ | Liberty, one file per corner |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | flow/ | platform generator, block netlist and constraints, flow configuration and OpenROAD scripts |
-| doc/ | design review, characterisation, demonstration block, CI budget |
+| doc/ | design review, characterisation, studies, demonstration block, CI budget |
 | tests/ | unit tests, cases/ (inputs written here), fixtures/ (inputs from elsewhere), faults/ (deliberate test bugs) |
