@@ -2,6 +2,7 @@
 # chain.py    Gate columns, diffusion chains and channel wiring
 # ----------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass
 
 from apsel.pcells import Box, contact_column
@@ -13,6 +14,7 @@ N_MAX = 0.40
 P_MAX = 0.60
 
 CONTACTED = 0.30     # least Activ height that holds a contact
+GRID = 0.005         # drawing grid
 VIA = 0.19
 VIA_PAD = (0.29, 0.21)      # Metal1 and Metal2 around a Via1, endcaps along x
 TALL_PAD = (0.29, 0.32)     # Metal1 of a via on a lone gate contact, for M1.d
@@ -47,6 +49,16 @@ class End:
     """One side's diffusion next to a gate: a net, contacted or not."""
     net: str
     contacted: bool
+
+
+def across(x, length):
+    """Left and right edge of a gate of length centred near x, both on the grid.
+
+    A length that is an odd number of grid steps can't be centred on a grid
+    point, so such a gate sits half a step west of x.
+    """
+    left = round(math.floor(round((x - length / 2) / GRID, 6)) * GRID, 3)
+    return left, round(left + length, 3)
 
 
 def parse(text):
@@ -210,7 +222,6 @@ class Chains:
         r = self.r
         x = self.x_gate[k]
         joined = g.joined if g.joined is not None else (g.n is not None and g.n == g.p)
-        half_n, half_p = g.length("n") / 2, g.length("p") / 2
 
         # Diffusion under the whole column, so a shorter gate has source and
         # drain reaching past its poly
@@ -228,16 +239,18 @@ class Chains:
 
         # A joined column of two lengths crosses the channel at the shorter
         if joined and g.n and g.p:
-            half = min(half_n, half_p)
-            self.b.box("GatPoly", Box(round(x - half, 3), n_high, round(x + half, 3), p_low))
+            left, right = across(x, min(g.length("n"), g.length("p")))
+            self.b.box("GatPoly", Box(left, n_high, right, p_low))
         elif joined:
-            half = half_n if g.n else half_p
-            self.b.box("GatPoly", Box(round(x - half, 3), n_low if g.n else p_low, round(x + half, 3), p_high if g.p else n_high))
+            left, right = across(x, g.length("n" if g.n else "p"))
+            self.b.box("GatPoly", Box(left, n_low if g.n else p_low, right, p_high if g.p else n_high))
             return
         if g.n:
-            self.b.box("GatPoly", Box(round(x - half_n, 3), n_low, round(x + half_n, 3), n_high))
+            left, right = across(x, g.length("n"))
+            self.b.box("GatPoly", Box(left, n_low, right, n_high))
         if g.p:
-            self.b.box("GatPoly", Box(round(x - half_p, 3), p_low, round(x + half_p, 3), p_high))
+            left, right = across(x, g.length("p"))
+            self.b.box("GatPoly", Box(left, p_low, right, p_high))
 
     def _ends(self, k, side):
         """(east end of slot k, west end of slot k + 1) on one side, each an End or None."""
@@ -368,15 +381,17 @@ def pad(builder, chains, column, row, dx=0.0, side=None):
     gx = chains.x_gate[column]
     if side in (None, "n") and g.n:
         low = round(chains.n_y + g.wn, 3)
-        half = g.length("n") / 2
-        builder.box("GatPoly", Box(round(gx - half, 3), low, round(gx + half, 3), round(y + reach, 3)))
+        left, right = across(gx, g.length("n"))
+        builder.box("GatPoly", Box(left, low, right, round(y + reach, 3)))
     if side in (None, "p") and g.p:
         high = round(chains.p_y - g.wp, 3)
-        half = g.length("p") / 2
-        builder.box("GatPoly", Box(round(gx - half, 3), round(y - reach, 3), round(gx + half, 3), high))
-    half = min(g.length(s) for s in ("n", "p") if getattr(g, s)) / 2
+        left, right = across(gx, g.length("p"))
+        builder.box("GatPoly", Box(left, round(y - reach, 3), right, high))
     if dx:
-        builder.box("GatPoly", Box(round(min(gx, x) - half, 3), round(y - reach, 3), round(max(gx, x) + half, 3), round(y + reach, 3)))
+        left, right = across(gx, min(g.length(s) for s in ("n", "p") if getattr(g, s)))
+        width = round(right - left, 3)
+        builder.box("GatPoly", Box(round(min(left, x - width / 2), 3), round(y - reach, 3),
+                                   round(max(right, x + width / 2), 3), round(y + reach, 3)))
     return x, y
 
 

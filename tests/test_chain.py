@@ -170,3 +170,21 @@ def test_bad_diffusion_past_an_empty_side_fails(builder, east, west, problem):
     chains = Chains(builder, slots, gates, 0.3)
     with pytest.raises(ChainError, match=problem):
         chains.draw()
+
+
+# ----------------------------------------------------------------------------
+# Gate edges on the grid
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("x, length, left, right", [
+    (1.33, 0.13, 1.265, 1.395),      # even steps, centred
+    (1.33, 0.195, 1.23, 1.425),      # odd steps, half a step west
+    (1.33, 0.74, 0.96, 1.70),        # even steps, centred, long
+    (1.3325, 0.20, 1.23, 1.43),      # centre off the grid
+])
+def test_gate_edges_sit_on_the_grid(x, length, left, right):
+    found = chain.across(x, length)
+    assert found == (pytest.approx(left, abs=1e-9), pytest.approx(right, abs=1e-9))
+    for edge in found:
+        assert abs(edge / chain.GRID - round(edge / chain.GRID)) < 1e-6
+    assert abs((found[0] + found[1]) / 2 - x) <= chain.GRID / 2 + 1e-9
