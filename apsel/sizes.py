@@ -46,8 +46,8 @@ CELEM = {
 N, P = 0.40, 0.60
 DFFPG = {name: Device(NMOS, N, 0.13) for name in (f"MN{k}" for k in range(1, 19))}
 DFFPG.update({name: Device(PMOS, P, 0.13) for name in (f"MP{k}" for k in range(1, 19))})
-DFFPG["MN7"] = Device(NMOS, N, 0.13)     # a stored 0 on m1
-DFFPG["MP7"] = Device(PMOS, P, 0.13)     # a stored 1 on m1
+DFFPG["MN7"] = Device(NMOS, N, 0.740)    # a stored 0 on m1, sized by the SET study
+DFFPG["MP7"] = Device(PMOS, P, 0.195)    # a stored 1 on m1, sized by the SET study
 # Output inverter: the pMOS stops short of the channel row that carries s2
 DFFPG["MN19"] = Device(NMOS, 0.54, 0.13)
 DFFPG["MP19"] = Device(PMOS, 0.80, 0.13)

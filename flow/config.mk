@@ -12,8 +12,8 @@ export SYNTH_NETLIST_FILES = $(APSEL_ROOT)/flow/apsel_demo.v
 export SDC_FILE            = $(APSEL_ROOT)/flow/apsel_demo.sdc
 
 # Twelve rows of 90 sites
-export DIE_AREA  = 0 0 52.8 47.04
-export CORE_AREA = 4.8 5.88 48.0 41.16
+export DIE_AREA  = 0 0 57.6 52.92
+export CORE_AREA = 4.8 5.88 52.8 47.04
 
 export OR_SEED = 1
 

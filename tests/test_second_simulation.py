@@ -392,12 +392,14 @@ def test_flop_reader_on_a_small_case():
 # aplv_dffpg: a write cut short by a D pulse
 # ----------------------------------------------------------------------------
 
-# D pulses high for a width and falls three times the Liberty setup ahead
-# of the clock, so the flip-flop, which stored 1, must store 0. A pulse that
-# ends while c1 is midway leaves the pass pair's gates there, gd can't pass
-# the C-element's threshold, and the write stalls for nanoseconds.
+# D pulses high for a width and falls twice the Liberty setup ahead of the
+# clock, so the flip-flop, which stored 1, must store 0. A pulse that ends
+# while c1 is midway leaves the pass pair's gates there, gd can't pass the
+# C-element's threshold, and the write stalls for nanoseconds. With the
+# sized pass pair the stall ends between two and 2.5 times the setup; three
+# times, as the case first stood, stored every width right.
 FLOP_CUT_DECK = CASES / "dffpg_cut_write.sp"
-CUT_SETUPS = 3
+CUT_SETUPS = 2
 CUT_POINT = (1, 1)
 CUT_WIDTHS = [round(0.6e-9 + 25e-12 * k, 15) for k in range(25)]
 CUT_CONTROL = [0.5e-9, 2e-9]

@@ -491,6 +491,10 @@ def test_constraint_sweeps_are_ordered_over_their_range():
 
 def test_hold_edge_leaves_the_captured_value():
     rising = seq.hold_sweep(FLOP, 1, 1, True)
+    # The set-up write finishes before the earliest swept edge
+    first, swept = rising.trial.edges["D"]
+    earliest = swept.at + sequence.short_of(rising.low) - swept.ramp / 2
+    assert earliest - (first.at + first.ramp / 2) == pytest.approx(seq.WRITTEN)
     assert rising.level == 0 and rising.trial.start["D"] == 1 and len(rising.trial.edges["D"]) == 2
     assert rising.trial.edges["D"][1].swept == 1
     setup = seq.setup_sweep(FLOP, 1, 1, 1)
@@ -687,7 +691,7 @@ def test_pushout_trial_left_between_the_rails_fails():
     found = pushout_found()
     kind, gap, delay, *ends = found[one.label + "_far"][0]
     found[one.label + "_far"][0] = (kind, gap, delay, *ends[:3], 0.2 * VDD)
-    with pytest.raises(BisectionError, match="pushout_rise_far: in the far trial at a gap of 4000 ps, Q ends at 0.24"):
+    with pytest.raises(BisectionError, match="pushout_rise_far: in the far trial at a gap of 6000 ps, Q ends at 0.24"):
         seq.pushout_figures(FLOP, VDD, found, {1: 600 * PS, 0: 600 * PS})
     found[one.label + "_far"][0] = (kind, gap, delay, *ends[:3])
     with pytest.raises(BisectionError, match="3 latch values"):

@@ -23,17 +23,27 @@ QUICK = comb.ramp(comb.SLEWS[0])    # s, ramp of the edges that set a state up
 LOAD_AT = 0.1e-9             # s, clock edge that stores the old value
 HIGH = 1e-9                  # s, its high time
 DATA_AT = LOAD_AT + HIGH + 0.3e-9   # s, data edge ahead of a measured clock edge
-DATA_LEAD = 2e-9             # s, data ahead of the clock in the delay tables
+# A write through the sized pass pair settles c1 2.2 ns after D at ss, and a
+# clock edge inside it moved the Liberty's Q energy by half (section 7.1 of
+# the characterisation document)
+DATA_LEAD = 3e-9             # s, data ahead of the clock in the delay tables
 QUIET = 1e-9                 # s, between the edges of a passive sequence
 # A write of a flip-flop takes over 1.5 ns at ss, and one cut short stalls
 # c1 for about 3 ns more (characterisation document, section 7.7)
 FLOP_QUIET = 3e-9            # s, between the flip-flop's passive edges
 # Near a boundary its latch settled within 2.7 ns of the last edge at ss
 CAPTURE_WAIT = 3e-9          # s, last edge to the end of a constraint run
+# A clock pulse at the width boundary that cuts a write short left m1 at
+# 0.67 V 3 ns after the last edge at ss (characterisation document, section 5.3)
+PULSE_WAIT = 6e-9            # s, last edge to the end of a pulse-width run
 SPAN = 1.5e-9                # s, constraint bracket beyond half of both ramps
-WRITE = 1.5e-9               # s, guide past a swept D ramp: the longest write
+# A write through the sized pass pair takes 1.6 ns to c1's midpoint at ss
+WRITE = 2.5e-9               # s, guide past a swept D ramp: the longest write
 RESOLVE = 0.5e-9             # s, guide past a clock or late D ramp
 MARGIN = 0.1e-9              # s, set-up edge to the earliest swept edge
+# A hold sweep's first D edge is a write that must finish before the swept
+# edge, or the swept write stalls (characterisation document, section 7.7)
+WRITTEN = 3e-9               # s, hold: set-up D edge to the earliest swept edge
 GUESS = 200e-12              # s, first half-width of a bracket about the last point's value
 PULSE_LEAST = 1e-12          # s, a pulse is at least its ramp and this
 
@@ -154,7 +164,7 @@ def hold_sweep(cell, i, j, rising):
     ramp_data, ramp_clock = comb.ramp(CONSTRAINT_SLEWS[i]), comb.ramp(CONSTRAINT_SLEWS[j])
     high = SPAN + (ramp_data + ramp_clock) / 2
     low = -high
-    at = DATA_AT + QUICK / 2 + MARGIN - sequence.short_of(low) + ramp_data / 2
+    at = DATA_AT + QUICK / 2 + WRITTEN - sequence.short_of(low) + ramp_data / 2
     at = max(at, DATA_AT + DATA_LEAD + ramp_clock / 2)
     stop = max(at + ramp_clock / 2, at + high + sequence.ABOVE + ramp_data / 2) + CAPTURE_WAIT
     label = f"hold_{edge_name(rising)}_{i}_{j}"
@@ -179,7 +189,7 @@ def width_sweep(cell, i, high_pulse, level):
         at = max(LOAD_AT + settle(cell, light(cell)), data_at + DATA_LEAD) + ramp / 2
         clock_edges = [Edge(LOAD_AT, QUICK), Edge(at, ramp), Edge(at, ramp, swept=1)]
         data_edges = [Edge(data_at, QUICK)]
-    stop = at + high + sequence.ABOVE + ramp / 2 + CAPTURE_WAIT
+    stop = at + high + sequence.ABOVE + ramp / 2 + PULSE_WAIT
     label = f"width_{'high' if high_pulse else 'low'}_{i}_{level}"
     first = len(clock_edges) - 2
     trial = Trial(label, {clock: 0, data: 1 - level}, {clock: clock_edges, data: data_edges},

@@ -19,8 +19,8 @@ MN5 m2 m1 VSS VSS sg13_lv_nmos m=1 w=400n l=130n ng=1
 MP5 m2 m1 VDD VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
 MN6 dl m2 VSS VSS sg13_lv_nmos m=1 w=400n l=130n ng=1
 MP6 dl m2 VDD VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
-MN7 gd c1 dl VSS sg13_lv_nmos m=1 w=400n l=130n ng=1
-MP7 gd c1 dl VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
+MN7 gd c1 dl VSS sg13_lv_nmos m=1 w=400n l=740n ng=1
+MP7 gd c1 dl VDD sg13_lv_pmos m=1 w=600n l=195n ng=1
 * C-element of m1 and gd
 MN8 c1 m1 nc1 VSS sg13_lv_nmos m=1 w=400n l=130n ng=1
 MN9 nc1 gd VSS VSS sg13_lv_nmos m=1 w=400n l=130n ng=1

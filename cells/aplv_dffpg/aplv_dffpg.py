@@ -11,7 +11,7 @@ from apsel.pcells import Box
 from apsel.sizes import SIZES
 
 NAME = "aplv_dffpg"
-SITES = 38
+SITES = 40
 
 # The three channel rows can't carry both clocks and the long nets past the
 # drain straps, so those ride on Metal2: the clocks over rows t2 and t3 in
@@ -32,6 +32,11 @@ RECOVERY = 0.15  # recovery nMOS pad, east of a VDD strap
 def build(template=None):
     b = CellBuilder(NAME, SITES, template)
     size = SIZES[NAME]
+
+    # The pins east of the pass pair were placed for a 0.13 um pair, so the
+    # columns there move by whole sites, or D and Q lose their Metal2 tracks
+    grown = max(size["MN7"].l, size["MP7"].l) - 0.13
+    realign = round(-grown % b.t.site, 3)
 
     def gate(n, p, net):
         dn, dp = size[n], size[p]
@@ -71,7 +76,7 @@ def build(template=None):
     ]
     slots = [
         slot("c:gd", "c:gd", CLEAR),
-        slot("c:dl", "c:dl", CLEAR),
+        slot("c:dl", "c:dl", CLEAR + realign),
         slot("c:VSS", "c:VDD", CLEAR),
         slot("c:m2|c:c1", "c:m2|c:c1"),
         slot("u:nc1", "u:pc1", PADS),

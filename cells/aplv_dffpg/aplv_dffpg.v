@@ -36,8 +36,8 @@ module aplv_dffpg (CLK, D, Q);
 
   specify
     (posedge CLK => (Q : D)) = (0.612, 0.647);
-    $setuphold (posedge CLK, posedge D, 0.451, -0.436, notifier);
-    $setuphold (posedge CLK, negedge D, 0.468, -0.459, notifier);
+    $setuphold (posedge CLK, posedge D, 0.622, -0.606, notifier);
+    $setuphold (posedge CLK, negedge D, 0.519, -0.502, notifier);
     $width (posedge CLK, 0.862, 0, notifier);
     $width (negedge CLK, 0.862, 0, notifier);
   endspecify

@@ -50,31 +50,31 @@ The constraints put 20 % of the period on the inputs and outputs, 0.1 ns of cloc
 
 ## 3. Flow
 
-`make block` runs the flow from the netlist to the merged GDS in `build/block/work`, and copies the final database, GDS, DEF, netlist, constraints and parasitics up to `build/block`, where signoff's routed check reads `6_final.odb` and `6_final.gds`. The flow configuration is `flow/config.mk`. The die is 52.8 by 47.04 um, and the core holds twelve rows of 90 sites from (4.8, 5.88) um.
+`make block` runs the flow from the netlist to the merged GDS in `build/block/work`, and copies the final database, GDS, DEF, netlist, constraints and parasitics up to `build/block`, where signoff's routed check reads `6_final.odb` and `6_final.gds`. The flow configuration is `flow/config.mk`. The die is 57.6 by 52.92 um, and the core holds fourteen rows of 100 sites from (4.8, 5.88) um. A row segment between taps is at most 78 sites long, so it holds one aplv_dffpg of 40 sites, and the core has a row for each of the twelve flip-flops and two to spare. The twelve rows of 90 sites that held the 38-site drawing left two flip-flops unplaced (DPL-0036).
 
 The library has no buffer, tie or antenna diode yet, so the steps that insert them are left out. `flow/no_buffer.tcl` stands in for repair_design and for clock tree synthesis, both of which stop for want of a buffer (RSZ-0022 and RSZ-0110), and the clock reaches the twelve flip-flops as one routed net. Tie fanout repair, port buffering, incremental repair after global routing and antenna repair are switched off. The router's own antenna check found no violation.
 
 ## 4. Results
 
-The figures below come from one `make block timing` run on 2026-12-20, on the views committed with the redrawn aplv_dffpg (38 sites). Slack is from OpenSTA (`flow/timing.tcl`) on the final database with the extracted parasitics and propagated clocks, at each corner with its own Liberty.
+The figures below come from one `make block timing` run on 2026-12-20, on the views committed with aplv_dffpg's sized pass pair (40 sites). Slack is from OpenSTA (`flow/timing.tcl`) on the final database with the extracted parasitics and propagated clocks, at each corner with its own Liberty.
 
 | Figure | Value |
 |---|---|
 | Logic instances | 24 (12 aplv_dffpg, 8 aplv_inv_s1, 4 aplv_celem) |
-| Taps and fillers | 14 aplv_tap as taps, 24 as end cells, 454 aplv_fill_1 |
-| Instances in all | 516 |
-| Core utilisation | 58 % (883 um² of cells, taps and end cells) |
+| Taps and fillers | 16 aplv_tap as taps, 28 as end cells, 732 aplv_fill_1 |
+| Instances in all | 800 |
+| Core utilisation | 48 % (943 um² of cells, taps and end cells) |
 | Detailed routing | 0 violations, 0 antenna violations |
-| Setup slack, tt | 3.380 ns |
-| Hold slack, tt | 0.913 ns |
-| Setup slack, ss | 2.947 ns |
-| Hold slack, ss | 1.594 ns |
+| Setup slack, tt | 3.299 ns |
+| Hold slack, tt | 0.952 ns |
+| Setup slack, ss | 2.774 ns |
+| Hold slack, ss | 1.593 ns |
 | signoff routed | DRC clean in the kit's decks, LVS matches 528 devices |
 
-The worst setup path at tt runs from retime3 to q[3]. The Liberty's CLK to Q fall table, interpolated by hand at a CLK slew of 0.304 ns and the 10.8 fF on retime3/Q (10 fF of load and the wire in the parasitics), gives 0.517 ns. The slack is then 5.0 - 0.1 - 1.0 - 0.002 - 0.517 - 0.001 (wire) = 3.380 ns, against 3.380 ns from OpenSTA.
+The worst setup path at tt now runs from d[1] to capture_b1, because the sized pass pair lengthened the flip-flop's setup. The Liberty's setup table for a rising D, interpolated by hand at the D slew of 0.102 ns and the CLK slew of 0.305 ns that OpenSTA reports at the pins, gives 0.5373 ns. The slack is then 5.0 + 0.0025 (clock wire) - 0.1 - 0.5373 - 1.0 - 0.0664 (input drive) = 3.2988 ns, against 3.2988 ns from OpenSTA.
 
 ## 5. Limits
 
-The kit's deck runs LU.a (well ties) but holds no LU.b, so the distance from the block's nMOS to a substrate tie rests on the tap placement. OpenROAD's checkerboard puts the taps of a row 38.94 um apart and offsets neighbouring rows by half of it, and every row also begins and ends with aplv_tap. A reading of the DEF of section 4 found that every row starts and ends with aplv_tap, and every point of every row lies within 19.44 um, along the row, of the centre of an aplv_tap in the same row, whose ties share both of its rails. The ties lie within about 1.5 um of their rail, which keeps both under the 20 um of LU.a and LU.b.
+The kit's deck runs LU.a (well ties) but holds no LU.b, so the distance from the block's nMOS to a substrate tie rests on the tap placement. OpenROAD's checkerboard puts the taps of a row 38.94 um apart and offsets neighbouring rows by half of it, and every row also begins and ends with aplv_tap. A reading of the DEF of section 4 found that every row starts and ends with aplv_tap, and every point of every row lies within 19.44 um, along the row, of the centre of an aplv_tap in the same row, whose ties share both of its rails. The taps of one row stand 38.88 um (81 sites) apart where the checkerboard places two. The ties lie within about 1.5 um of their rail, which keeps both under the 20 um of LU.a and LU.b.
 
 The block is the first of the central cells alone. It has no clock tree, and its clock net is driven by the port directly. Antennas are not repaired, and signoff's routed check judges neither the block's timing nor its antennas or density. The flow's own `make lvs` is not used, because LVS is signoff's.

@@ -53,13 +53,13 @@ Edges that only set a state up have the ramp of the first slew index (0.0186 ns,
 
 The runs of these cells set the truncation error tolerance `trtol` to 0.3 and bound the time step at 10 ps for measured edges. ngspice then takes fine steps only around the edges. On the CDL-derived netlist of the first drawing of aplv_dffpg at tt, on 2026-12-19, the CLK to Q delays of these settings and of a 0.25 ps largest step agreed within 0.3 ps and their slews within 0.5 ps. The combinational rule of section 2 (largest step 2 % of the ramp, with the default `trtol`) differed from the 0.25 ps run by up to 2.0 ps in slew on the flip-flop's fastest outputs, which is why it is not used for these cells. That comparison was not repeated on the redrawn flip-flop, whose CLK to Q is held by the second simulation of the unit tests (a fixed 0.8 ps step, within 2 %).
 
-Bisection trials need more. The feedback-recovery latch of aplv_dffpg decides a setup trial by a slow race between a write through the weak pass pair and the clock edge, and the boundary moves with the time step. On the extracted netlist at tt, on 2026-12-20, the setup of a falling D at a D slew of 0.0186 ns and a CLK slew of 0.51636 ns read 271 ps with a 50 ps largest step, 282 ps with 10 ps and 290 to 291 ps with 0.5 ps, and at both slews 0.0186 ns it read 444 ps with 50 ps against 460 to 470 ps with 0.5 ps. Each bisection trial therefore carries two guides. A guide is a 0 V source with a corner every 20 ps or less, so ngspice places a breakpoint there, over a window that opens 50 ps ahead of a decisive edge. For setup the windows cover the swept D ramp and 1.5 ns after it, and the clock ramp and 0.5 ns after it. For hold they cover the clock ramp and the late D ramp, each with 0.5 ns after it, and for pulse width both clock edges of the pulse. A corner that a short window does not need is parked past the end of the run. With the guides the two points above read 291.4 ps and 460.5 ps, the largest step elsewhere is 100 ps, and the whole setup table at tt moved by 0.4 ps at most against a 50 ps step elsewhere. The guides cost about twice the CPU time of the unguided tables.
+Bisection trials need more. The feedback-recovery latch of aplv_dffpg decides a setup trial by a slow race between a write through the weak pass pair and the clock edge, and the boundary moves with the time step. On the extracted netlist at tt, on 2026-12-20, the setup of a falling D at a D slew of 0.0186 ns and a CLK slew of 0.51636 ns read 271 ps with a 50 ps largest step, 282 ps with 10 ps and 290 to 291 ps with 0.5 ps, and at both slews 0.0186 ns it read 444 ps with 50 ps against 460 to 470 ps with 0.5 ps. Each bisection trial therefore carries two guides. A guide is a 0 V source with a corner every 20 ps or less, so ngspice places a breakpoint there, over a window that opens 50 ps ahead of a decisive edge. For setup the windows cover the swept D ramp and 2.5 ns after it, and the clock ramp and 0.5 ns after it. The write through the sized pass pair takes 1.6 ns to the midpoint of `c1` at ss, which the 1.5 ns of the first window no longer covered. For hold they cover the clock ramp and the late D ramp, each with 0.5 ns after it, and for pulse width both clock edges of the pulse. A corner that a short window does not need is parked past the end of the run. With the guides the two points above read 291.4 ps and 460.5 ps, the largest step elsewhere is 100 ps, and the whole setup table at tt moved by 0.4 ps at most against a 50 ps step elsewhere. The guides cost about twice the CPU time of the unguided tables.
 
 ### 5.3 Bisection
 
 Setup, hold and minimum pulse width are found by bisection on whether the cell stores the intended value. A trial passes when the output ends within 10 % of the supply of the intended rail, and every trial must show the output at the old value just before the measured clock edge, or the sequence is an error. All bisection steps of one table run inside one ngspice process, in a `.control` loop that echoes each trial's gap and output levels to a file.
 
-Each trial also echoes the last level of every latch net that the cell's description names (`m1`, `c1`, `s1` and Q for aplv_dffpg). A trial in which one of them ends more than 10 % of the supply from both rails is an error, never a pass or a fail, because the write had not settled. A netlist that lacks one of these nets is refused before any run. A trial runs 3 ns past its last edge. On the CDL-derived netlist at ss the latch settled within 2.3 ns of the last edge in trials at least 0.1 ps from a boundary of six sweeps, and within 2.7 ns at least 0.01 ps from it, so a trial that lands closer than that to a boundary can still stop the run.
+Each trial also echoes the last level of every latch net that the cell's description names (`m1`, `c1`, `s1` and Q for aplv_dffpg). A trial in which one of them ends more than 10 % of the supply from both rails is an error, never a pass or a fail, because the write had not settled. A netlist that lacks one of these nets is refused before any run. A setup or hold trial runs 3 ns past its last edge, and a pulse-width trial 6 ns. On the CDL-derived netlist at ss the latch settled within 2.3 ns of the last edge in trials at least 0.1 ps from a boundary of six sweeps, and within 2.7 ns at least 0.01 ps from it, so a trial that lands closer than that to a boundary can still stop the run. With the sized pass pair a low clock pulse at its boundary at ss (1097.7 ps, 0.4 ps from it) left `m1` at 0.67 V 3 ns after the last edge and stopped the run of 2026-12-20, hence the longer window for pulse width. A hold sweep's first D edge is a whole write that must finish before the earliest swept edge, so it leads that edge by 3 ns. With 0.1 ns the write was still running at ss when the swept edge came, the swept write stalled as in section 7.7, and the cell still worked 30 % short of the hold boundary.
 
 The first point of a table starts from its whole bracket. Every further point starts from the last point's value, 200 ps to either side, and widens that bracket fourfold at a time, never beyond the whole bracket. A bracket widened upwards bisects from its last failing end, not from the first low end. The bisection stops when the bracket is 0.5 ps wide, and the Liberty value is its passing end. The same process then runs two checks. The cell must still work 2 ps above the value and must fail 30 % short of it, or 2 ps short where that is more. Short of a negative value means further below it, so a hold of -50 ps is checked at -65 ps.
 
@@ -89,7 +89,7 @@ Leakage is given for six states. These are both equal input states and each uneq
 
 The flip-flop's Liberty has an `ff (IQ, IQN)` group with `clocked_on : "CLK"` and `next_state : "D"`, `function : "IQ"` on Q, and a `rising_edge` arc from CLK to Q. The output inverter (0.54 um nMOS, 0.80 um pMOS) has about 0.7 of the widths of the kit's sg13g2_inv_1, so the loads are the kit's scaled by 0.7.
 
-Each table case is one sequence. A first clock pulse (rising at 0.1 ns, 1 ns high) stores the old value with D at the old value. D then moves to the new value at 1.4 ns, and the measured clock edge comes at least 2 ns after it, and late enough for Q to have settled with the case's load. Delay, slew and the settling check follow section 2 from the start of the measured clock ramp. The push-out run of section 7.4 checks that a 2 ns data lead is long enough, since CLK to Q with twice that lead must agree within 0.2 % or 0.5 ps.
+Each table case is one sequence. A first clock pulse (rising at 0.1 ns, 1 ns high) stores the old value with D at the old value. D then moves to the new value at 1.4 ns, and the measured clock edge comes at least 3 ns after it, and late enough for Q to have settled with the case's load. Delay, slew and the settling check follow section 2 from the start of the measured clock ramp. The push-out run of section 7.4 checks that a 3 ns data lead is long enough, since CLK to Q with twice that lead must agree within 0.2 % or 0.5 ps. The lead was 2 ns until the pass pair was sized. A write through the sized pair then settled `c1` about 2.2 ns after a rising D at ss, so the measured clock edge came inside the write, and signoff's arcs check found the Liberty's CLK to Q energy at ss (rise and fall power summed, at a slew of 18.6 ps and 0.7 fF) at 14.78 fJ against 35.79 fJ from its own run with a longer lead. With the 3 ns lead the same entries sum to 19.93 fJ and the check passes.
 
 ### 7.2 Setup and hold
 
@@ -97,17 +97,17 @@ Setup and hold of D are tabled against the rising CLK for D rising and falling, 
 
 For setup, a clock pulse stores the old value, and D then moves to the new value a swept gap ahead of the measured clock edge (50 % to 50 %). The trial passes when Q stores the new value. For hold, D holds the new value over the clock edge and moves back a swept gap after it, and the trial passes when Q keeps the new value. A hold of rising D therefore keeps a low value. Every sequence starts with Q opposite to the value that it must store, so that Q switches, as in the case that signoff's arcs check simulates. Each bracket covers 1.5 ns plus half of both ramps to either side of zero.
 
-Because both limits sit at a pass or fail boundary, the setup of one D edge and the hold of the same edge add up to little. Over the tables of the run of section 10 the sums lie between -0.4 ps and 19.8 ps at tt and between 3.1 ps and 198.9 ps at ss, and at the middle point they are 15.1 ps for a rising D and 9.4 ps for a falling D at tt. The setup and hold sequences start from opposite stored values, and a negative sum shows how far their two boundaries for the same D edge can lie apart. Near a boundary CLK to Q grows far beyond its table value, which section 7.4 puts a figure on.
+Because both limits sit at a pass or fail boundary, the setup of one D edge and the hold of the same edge add up to little. Over the tables of the run of section 10 the sums lie between 9.1 ps and 23.3 ps at tt and between 20.9 ps and 58.7 ps at ss, and at the middle point they are 15.8 ps for a rising D and 17.1 ps for a falling D at tt. The setup and hold sequences start from opposite stored values, and a negative sum, which an earlier run found, shows how far their two boundaries for the same D edge can lie apart. Near a boundary CLK to Q grows far beyond its table value, which section 7.4 puts a figure on.
 
 ### 7.3 Minimum pulse width
 
-The `min_pulse_width` arc on CLK has a high pulse as `rise_constraint` and a low pulse as `fall_constraint`, over the same three slews. A high pulse must store a new D that has been in place for 2 ns, and a low pulse must let the primary latch take a D that changed while CLK was high. Each is found for both stored values and the greater is tabled.
+The `min_pulse_width` arc on CLK has a high pulse as `rise_constraint` and a low pulse as `fall_constraint`, over the same three slews. A high pulse must store a new D that has been in place for 3 ns, and a low pulse must let the primary latch take a D that changed while CLK was high. Each is found for both stored values and the greater is tabled.
 
 The width is measured 50 % to 50 %. A pulse is never shorter than its own ramp plus 1 ps, since a shorter one does not reach the rail. Where the cell already works at that least width the table gives it, as the kit's tables do at slow slews, and the check short of the value is left out where it would fall below the least width. Signoff checks the pulse width only at the first slew index.
 
 ### 7.4 Push-out pad
 
-The push-out pad is the gap beyond the setup boundary at which CLK to Q is back within 10 % of its table value, at a D and CLK slew of 0.3294 ns and the middle load (0.04536 pF at a drive of 0.7), for each D edge. One ngspice process finds the setup boundary at that point by the bisection of section 5.3, takes the reference CLK to Q with a data lead of 2 ns and of 4 ns, and then bisects between the boundary and 2 ns for the least gap at which Q has passed 50 % by the clock edge plus 1.1 times the reference. The reference must agree with the delay table within 1 % or 1 ps. Where Q has already passed 50 % by that time at the boundary itself, the pad is 0, and a bisection step after that is an error. The pad is printed by `python -m apsel.characterise` and tabled in section 10. It is margin that the block's timing adds, not a Liberty entry.
+The push-out pad is the gap beyond the setup boundary at which CLK to Q is back within 10 % of its table value, at a D and CLK slew of 0.3294 ns and the middle load (0.04536 pF at a drive of 0.7), for each D edge. One ngspice process finds the setup boundary at that point by the bisection of section 5.3, takes the reference CLK to Q with a data lead of 3 ns and of 6 ns, and then bisects between the boundary and 3 ns for the least gap at which Q has passed 50 % by the clock edge plus 1.1 times the reference. The reference must agree with the delay table within 1 % or 1 ps. Where Q has already passed 50 % by that time at the boundary itself, the pad is 0, and a bisection step after that is an error. The pad is printed by `python -m apsel.characterise` and tabled in section 10. It is margin that the block's timing adds, not a Liberty entry.
 
 ### 7.5 Capacitance and energy
 
@@ -121,18 +121,18 @@ Leakage is given in all eight (CLK, D, Q) states, each a `when` condition that n
 
 ### 7.7 Writes cut short
 
-A write reaches `c1` through the pass pair, whose gates are `c1` itself. When a D pulse ends while `c1` is midway, both pass devices are partly on, `gd` settles near the threshold of the C-element's input, and the next write stalls until leakage moves it. A clock edge then stores the pulse's value even though D has been steady for several times its setup. On the extracted netlist at tt, with D and CLK slews of 0.51636 ns, a stored 1, and D falling three times the Liberty setup (1.40 ns) ahead of the clock after a high pulse, Q stayed at 1 after pulses of 825 and 850 ps and went to 0 after every other width from 600 ps to 1200 ps in 25 ps steps. A probe at ss with slews of 0.3294 ns, starting from the operating point, found the same for pulses of 1.5 to 1.55 ns with the clock 3 ns after the pulse, and the right value with it 3.5 ns after. The Liberty's setup therefore holds only after a write that was allowed to finish. The unit tests keep the tt case as a listed miss, and the pending list holds it as `todo:case:cut_write`.
+A write reaches `c1` through the pass pair, whose gates are `c1` itself. When a D pulse ends while `c1` is midway, both pass devices are partly on, `gd` settles near the threshold of the C-element's input, and the next write stalls until leakage moves it. A clock edge then stores the pulse's value even though D has been steady for several times its setup. On the extracted netlist of the drawing with both pass devices at 0.13 um, at tt, with D and CLK slews of 0.51636 ns, a stored 1, and D falling three times the Liberty setup (1.40 ns) ahead of the clock after a high pulse, Q stayed at 1 after pulses of 825 and 850 ps and went to 0 after every other width from 600 ps to 1200 ps in 25 ps steps. A probe at ss with slews of 0.3294 ns, starting from the operating point, found the same for pulses of 1.5 to 1.55 ns with the clock 3 ns after the pulse, and the right value with it 3.5 ns after. With the sized pass pair the same scan at tt, on 2026-12-20, stored every width from 600 ps to 1600 ps right with D falling three times the setup (1.56 ns) ahead of the clock, and every width from 600 ps to 1400 ps at 2.5 times. At twice the setup (1.04 ns) Q stayed at 1 after pulses of 950 to 1000 ps, and at 1.5 times after 950 to 1050 ps. The Liberty's setup therefore holds only after a write that was allowed to finish. The unit tests keep the tt case at twice the setup as a listed miss, and the pending list holds it as `todo:case:cut_write`.
 
 ## 8. Run time
 
-Each ngspice process runs one table on one thread in its own folder under `build/characterise`, and `python -m apsel.characterise` prints the CPU time of each corner's processes. The run of section 10 took the following CPU time on 8 cores, with 344 s of wall time.
+Each ngspice process runs one table on one thread in its own folder under `build/characterise`, and `python -m apsel.characterise` prints the CPU time of each corner's processes. The run of section 10 took the following CPU time on 8 cores, with 291 s of wall time.
 
 | Corner | Processes | CPU (s) |
 |---|---|---|
-| tt | 19 | 1253 |
-| ss | 19 | 1366 |
+| tt | 19 | 1047 |
+| ss | 19 | 1154 |
 
-Both corners together took about 44 core-minutes, over the 30 of the characterisation's share of the CI budget. The redrawn flip-flop's constraint tables take most of it: its writes are slower, its runs end 3 ns after the last edge, and its bisection trials carry the guides of section 5.2.
+Both corners together took about 37 core-minutes, over the 30 of the characterisation's share of the CI budget. The flip-flop's constraint tables take most of it: its writes are slow, its runs end 3 ns (6 ns for pulse width) after the last edge, and its bisection trials carry the guides of section 5.2.
 
 ## 9. aplv_inv_s1 beside sg13g2_inv_1
 
@@ -155,39 +155,39 @@ At the same load the stacked inverter is 1.4 to 1.5 times slower than the kit's 
 
 ## 10. aplv_celem and aplv_dffpg
 
-The figures below were read from lib/apsel_tt.lib and lib/apsel_ss.lib as written by `make libs` on 2026-12-20 from the extracted netlists of that day, after aplv_dffpg was redrawn with its feedback-recovery primary latch, and from the push-out lines that it printed. Delays are at a slew of 0.3294 ns and the middle load of each cell, and constraints at the middle entry of their tables (D and CLK slew 0.51636 ns).
+The figures below were read from lib/apsel_tt.lib and lib/apsel_ss.lib as written by `make libs` on 2026-12-20 from the extracted netlists of that day, after aplv_dffpg's pass pair was sized (MN7 0.740 um, MP7 0.195 um, 40 sites), and from the push-out lines that it printed. Delays are at a slew of 0.3294 ns and the middle load of each cell, and constraints at the middle entry of their tables (D and CLK slew 0.51636 ns).
 
 | Figure | Corner | aplv_celem | aplv_dffpg |
 |---|---|---|---|
 | Transistors | | 10 | 38 |
-| Area (um²) | | 11.29 | 53.63 |
+| Area (um²) | | 11.29 | 56.45 |
 | Middle load (fF) | | 19.44 | 45.36 |
 | Rise delay, from A or CLK (ps) | tt | 769 | 612 |
 | Fall delay, from A or CLK (ps) | tt | 369 | 647 |
-| Rise delay, from A or CLK (ps) | ss | 1030 | 928 |
+| Rise delay, from A or CLK (ps) | ss | 1030 | 922 |
 | Fall delay, from A or CLK (ps) | ss | 523 | 997 |
-| Setup, D rise and fall (ps) | tt | | 451.1 and 467.9 |
-| Hold, D rise and fall (ps) | tt | | -436.0 and -458.5 |
-| Setup, D rise and fall (ps) | ss | | 852.2 and 956.1 |
-| Hold, D rise and fall (ps) | ss | | -828.3 and -945.2 |
-| Least high and low pulse at 0.0186 ns (ps) | tt | | 156.8 and 601.4 |
-| Least high and low pulse at 0.0186 ns (ps) | ss | | 254.9 and 1146.4 |
+| Setup, D rise and fall (ps) | tt | | 622.2 and 519.1 |
+| Hold, D rise and fall (ps) | tt | | -606.5 and -502.1 |
+| Setup, D rise and fall (ps) | ss | | 1069.8 and 922.5 |
+| Hold, D rise and fall (ps) | ss | | -1044.1 and -893.5 |
+| Least high and low pulse at 0.0186 ns (ps) | tt | | 156.8 and 654.9 |
+| Least high and low pulse at 0.0186 ns (ps) | ss | | 250.8 and 1142.3 |
 | Input capacitance, A and B or CLK and D (fF) | tt | 1.83 and 1.58 | 2.04 and 1.99 |
-| Leakage over the states (pW) | tt | 41.4 to 64.4 | 318 to 401 |
-| Leakage over the states (pW) | ss | 136 to 389 | 1128 to 1898 |
+| Leakage over the states (pW) | tt | 41.4 to 64.4 | 323 to 604 |
+| Leakage over the states (pW) | ss | 136 to 389 | 1129 to 1947 |
 
 The push-out pad of section 7.4 came out as follows in the same run.
 
 | Corner | D edge | Setup boundary (ps) | Pad (ps) |
 |---|---|---|---|
-| tt | rise | 439.0 | 36.2 |
-| tt | fall | 460.7 | 0.0 |
-| ss | rise | 833.9 | 67.8 |
-| ss | fall | 945.0 | 0.0 |
+| tt | rise | 612.5 | 57.7 |
+| tt | fall | 514.3 | 0.0 |
+| ss | rise | 1052.3 | 103.7 |
+| ss | fall | 918.2 | 0.0 |
 
 At the middle point the setup of one D edge and the hold of the same edge nearly cancel, since both sit at a boundary of section 7.2. A block that times aplv_dffpg on its Liberty alone may therefore let D arrive just ahead of the boundary, where CLK to Q is pushed out, so it adds the pad as margin. For a falling D the recovery latch either takes the new value or restores the old one, and CLK to Q is within 10 % of its table value at the boundary itself.
 
-Setup grew from 207.5 and 95.1 ps at tt in the first drawing to 451.1 and 467.9 ps, because a write must now pass the filter before the clock edge, and the least low pulse grew for the same reason. CLK to Q and the least high pulse hardly moved.
+Setup grew from 207.5 and 95.1 ps at tt in the first drawing to 451.1 and 467.9 ps with the feedback-recovery latch at 0.13 um, and to 622.2 and 519.1 ps with the sized pass pair, because a write must pass the filter before the clock edge, and the least low pulse grew for the same reason. CLK to Q and the least high pulse hardly moved. The four states with `m1` at 0 leak 186 to 204 pW more than before at tt and 48 to 49 pW more at ss, and the other four hardly moved. In those states `c1` is high and the nMOS pass device is on, and its gate is 5.7 times larger at 0.74 um. That gate current is the likely cause, read from which states rose and not simulated apart.
 
 ## 11. aplv_dffpg beside sg13g2_dfrbp_1
 
@@ -196,14 +196,14 @@ The kit's sg13g2_dfrbp_1 is the nearest flip-flop of the kit. It has a reset and
 | Figure | Corner | aplv_dffpg | sg13g2_dfrbp_1 |
 |---|---|---|---|
 | Transistors | | 38 | 34 |
-| Area (um²) | | 53.63 | 52.62 |
+| Area (um²) | | 56.45 | 52.62 |
 | CLK to Q rise, 45.36 fF (ps) | tt | 612 | 412 |
 | CLK to Q fall, 45.36 fF (ps) | tt | 647 | 373 |
-| CLK to Q rise, 45.36 fF (ps) | ss | 928 | 613 |
+| CLK to Q rise, 45.36 fF (ps) | ss | 922 | 613 |
 | CLK to Q fall, 45.36 fF (ps) | ss | 997 | 567 |
-| Setup, D rise and fall (ps) | tt | 451.1 and 467.9 | 185.9 and 170.6 |
-| Hold, D rise and fall (ps) | tt | -436.0 and -458.5 | -137.5 and -94.2 |
-| Setup, D rise and fall (ps) | ss | 852.2 and 956.1 | 285.2 and 236.8 |
-| Hold, D rise and fall (ps) | ss | -828.3 and -945.2 | -191.0 and -101.9 |
+| Setup, D rise and fall (ps) | tt | 622.2 and 519.1 | 185.9 and 170.6 |
+| Hold, D rise and fall (ps) | tt | -606.5 and -502.1 | -137.5 and -94.2 |
+| Setup, D rise and fall (ps) | ss | 1069.8 and 922.5 | 285.2 and 236.8 |
+| Hold, D rise and fall (ps) | ss | -1044.1 and -893.5 | -191.0 and -101.9 |
 
-CLK to Q of aplv_dffpg is 1.5 to 1.8 times the kit's. Its secondary latch is stacked, its Q leaves through an RSR stage and an output inverter of about 0.7 of the kit inverter's widths, and its 0.40 um and 0.60 um latch devices are narrower than the kit's. Its setup is 2.4 to 4.0 times the kit's, because a write must pass the guard-gate filter before the clock edge, as the recovery-path study also reports for its guard-gate flip-flops. Its hold is as far below zero, so the window in which D must be steady is about as narrow as the kit's, but it sits earlier, and section 7.7 adds the case of a write cut short.
+CLK to Q of aplv_dffpg is 1.5 to 1.8 times the kit's. Its secondary latch is stacked, its Q leaves through an RSR stage and an output inverter of about 0.7 of the kit inverter's widths, and its 0.40 um and 0.60 um latch devices are narrower than the kit's. Its setup is 3.0 to 3.9 times the kit's, because a write must pass the guard-gate filter before the clock edge, as the recovery-path study also reports for its guard-gate flip-flops. Its hold is as far below zero, so the window in which D must be steady is about as narrow as the kit's, but it sits earlier, and section 7.7 adds the case of a write cut short.
