@@ -24,7 +24,7 @@ The plan was reviewed once before any cell was drawn (Design review of the archi
      - The guard-gate target taken over every drain node is unbounded, because 50 fC upsets a latch or ``c1`` at ss and an upset node never returns, so ``brentq`` has no bracket. The delay from ``m2`` to ``gd`` is not monotonic in the pass-transistor length.
      - high
      - The target is taken over transient nodes upstream of a guard-gate input only. An upset goes to the critical-charge study, never into a width. The length is scanned from 0.13 to 4 um before ``brentq`` refines the first bracket, and a range with no bracket is an error.
-     - Later parts: the guard_margin row at ss (pending ``apsel:spec:guard_margin``), a SET bench test in which a latch node upsets and the target stays, and a sizing test with no bracket that must fail (pending ``todo:study:set_widths`` and ``todo:study:pass_sizing``).
+     - The guard_margin row at tt and ss (``apsel.studies.guard``, run by signoff on the extracted cell), the SET bench test in which a latch node upsets and the target stays (``tests/test_setwidth.py``), and the sizing tests whose range brackets no root and must fail (``tests/test_sizing.py``).
    * - DR-2
      - A layout fault leaves the extracted netlist's inner nets without schematic names, so a bench probe of ``m2`` or ``gd`` makes ngspice fail, and a crash is no catch.
      - high
@@ -59,7 +59,7 @@ The plan was reviewed once before any cell was drawn (Design review of the archi
 2. Cases of the second review
 =============================
 
-Six cases were found later by reading the plan and the specification. Each holds for the plan as written, and each concerns a part that is not built yet, so none could be run on project cells. Stand-in runs on kit cells for section 3 showed cases 1, 2 and 5 in ngspice; cases 3, 4 and 6 rest on reasoning. The table gives each case, the rule that the part will be built to (as amended by section 3), and its pending row.
+Six cases were found later by reading the plan and the specification. Each holds for the plan as written, and each concerns a part that is not built yet, so none could be run on project cells. Stand-in runs on kit cells for section 3 showed cases 1, 2 and 5 in ngspice; cases 3, 4 and 6 rest on reasoning. The table gives each case, the rule that the part is built to as the plan now states it, and its pending rows. Section 3 records the first form of the rules and what its reviewer found, and section 4 the review of the change that replaced rules 1 to 4 in part. The keeper figure of rule 6 was changed later (Design review of the architecture, section 5).
 
 .. list-table::
    :header-rows: 1
@@ -71,28 +71,28 @@ Six cases were found later by reading the plan and the specification. Each holds
      - Pending row
    * - 1
      - A strike on the column clock buffer or on a flip-flop's local clock inverter, while CK is low and the primary latches are transparent, opens the secondary latches and overwrites a stored word. No row strikes clock nodes.
-     - The local clock inverter outputs join the struck nodes of qcrit_dffpg with D opposite Q, and pass means that no stored bit changes. The column buffer's nodes get a row of the macro's own on the extracted column at tt, ss and ff and at V_RET, with the rest of the column as a lumped extracted load checked once against the whole column. CK is filtered at the macro input, or section 9 requires each CK driver to meet the same figure.
-     - ``todo:case:clock_node_strike``
+     - The local clock nodes of every flip-flop are struck with its storage nodes in the critical-charge study, in all four (Q, CLK) states with D opposite to Q, so that a clock pulse that opens a latch shows as an upset (Apsel Architecture, section 5.3). The macro's bit, aplv_dffpgi, takes CKA from the CK pin and CKB from CK through aplv_dly, each through a column buffer of its own. Each write port is two series devices, one gated from CKA and one from CKB, and the input stage opens only while both are low, so a strike on a single clock node opens no port and reopens no primary latch. The qcrit_bit row of the macro's configuration strikes the local clock inverters of CKA and CKB and the nodes of both column buffers at tt, ss and ff, with CK low and D opposite to Q, and with CK high and D opposite to the value being written. The rest of the column is a lumped load checked once against the whole extracted column, and pass means that no stored bit changes. The qcrit_retention row strikes the same nodes at V_RET (case 2). CKA and CKB are both high only for a CK pulse longer than the filter delay, and the filter_capture row strikes the block-side CK driver with the extracted column attached (case 3).
+     - ``todo:case:clock_node_strike``, ``todo:spec:qcrit_bit``, ``todo:spec:qcrit_retention`` and ``todo:spec:filter_capture``
    * - 2
      - In standby every bit sits in the unguarded secondary latch at V_RET = 0.6 V, where restoring current is small, and no row judges critical charge there.
-     - A critical-charge figure at V_RET with CLK low, at least 50 fC, at tt, ss and ff and at ss at -40 C, judged after a window shown to be long enough, with the clock nodes of case 1 included. Stand-in runs show that sizing a stacked latch or raising V_RET can't meet it within the macro_standby bound, so the secondary latch needs another topology (for example redundant storage nodes). That is a change to the plan for the lead.
-     - ``todo:case:retention_qcrit``
+     - Each bit of the macro is an aplv_dffpgi, whose secondary latch is a DICE of minimum-width devices with four write ports. A single-node strike of up to 1 pC is restored there at every corner at 0.6 V (Apsel Architecture, section 1.2). The qcrit_retention row of the macro's configuration asks for a least critical charge of 50 fC over the bit's storage nodes and the clock nodes of case 1, at V_RET with CK low, at tt, ss and ff and at ss at -40 C. Its window is 200 ns, and a second run at 1000 ns agrees at one point. A strike that collects on two nodes of one DICE pair is bounded by the pair spacing, which the node-spacing study tables. Section 3 records why a stacked latch could not meet the figure. The four study flip-flops keep the study's secondary latches, whose limits at V_RET are measured, not designed out.
+     - ``todo:case:retention_qcrit``, ``todo:spec:qcrit_retention`` and ``todo:cell:aplv_dffpgi``
    * - 3
      - The guard gate is the primary latch's keeper, so a logic pulse on D that is present at the rising clock edge is latched whatever the guard delay, and guard_margin does not see it.
-     - The input stage is a clocked C-element of D and a copy of D delayed by at least the target. guard_margin stays as it is. A row of its own takes the filter delay less the widest SET at D, with a capture check over strike times swept across the clock edge. The delayed-copy nodes stay out of the target and are struck separately. One delayed copy serves each row of the macro, drawn stacked, and its leakage is counted.
-     - ``todo:case:input_pulse_at_edge``
+     - The input stage of aplv_dffpgi is a clocked C-element of D and DD, where DD is D through the aplv_dly at the head of the bit's row, so a pulse shorter than the filter delay on either input is not captured at any time across the edge. aplv_dly is drawn stacked, its delay is longer than the widest SET at Q_SET at every corner, and its leakage is counted in macro_standby. guard_margin stays the guard gate's own row and holds at tt and ss. The filter_margin row of the macro's configuration takes aplv_dly's delay, the lesser of both edges into the load of a whole row, less the widest SET at Q_SET, at tt, ss and ff. The filter_capture row strikes the driving cell of D and each drain node of the data and clock aplv_dly at Q_SET, at strike times swept across the rising edge of CK in steps of a tenth of the target, with D opposite to Q, and counts the wrong values captured. The nodes of aplv_dly stay out of the target. The four study flip-flops keep the study's input stage, and their capture of such a pulse is measured.
+     - ``todo:case:input_pulse_at_edge``, ``todo:spec:filter_margin``, ``todo:spec:filter_capture`` and ``todo:cell:aplv_dly``
    * - 4
      - In standby each Q that stores 1 puts 0.6 V on a gate of the block at 1.2 V, and its crowbar current is counted nowhere.
-     - Each Q is gated at the block's supply by an AND (a NAND and an inverter, so the polarity stays) whose enable is low in standby. The gating row lies inside the macro on the block supply, with its NWell at least NW.b1 from the macro's, new supply and enable ports on gates only, and its current in the macro_standby bench, which states whether it compares power or current per supply. The enable falls before VDD leaves 1.2 V and rises after it is back.
-     - ``todo:case:q_standby_gating``
+     - Each Q leaves the macro through a minimum-width aplv_nand2 of the bit's QN and the enable QEN, with QEN on the device next to VSS, so Q keeps its sense while QEN is high and reads 1 while it is low. The gating cells sit in a row of their own inside the macro on the block's supply VDDB, with their NWell at least NW.b1 (1.8 um) from the macro's. With QEN low the off QEN device cuts the only path across VDDB, so a QN at V_RET draws no crowbar current. QEN and VDDB are ports of the macro, and every input lands on gates only. macro_standby compares power, summed over VDD at V_RET and VDDB at the corner supply with QEN low, so the gating row is counted. Standby is entered by holding every CK low, lowering QEN and then lowering VDD to V_RET. It is left by raising VDD to 1.2 V, waiting for it to settle and then raising QEN.
+     - ``todo:case:q_standby_gating``, ``todo:cell:aplv_nand2`` and ``todo:spec:macro_standby``
    * - 5
      - Near the setup boundary the latch resolves slowly, so CLK to Q grows well past its Liberty value while timing analysis reports zero slack.
-     - Setup and hold stay at the capture boundary in Liberty, because a 10 % push-out definition makes hold fail signoff's 30 % check. The characteriser also measures the push-out pad (the offset at which CLK to Q is within 10 % of its Liberty delay, at a named load) and publishes it as a figure that the block's timing adds as margin.
-     - None: the characteriser finds the pad at the middle load for each D edge, and the characterisation document tables it (for example 58.8 ps for a rising D at tt, in the `make libs` run of 2026-12-19). A second simulation in the unit tests checks one entry.
+     - Setup and hold stay at the capture boundary in Liberty, because a 10 % push-out definition makes hold fail signoff's 30 % check. The characteriser also finds the push-out pad, the offset beyond the boundary at which CLK to Q is within 10 % of its table value at the middle load, and the datasheet gives it as margin that the block's timing adds.
+     - None: the characteriser finds the pad at the middle load for each D edge, and the characterisation document tables it in section 10. A second simulation in the unit tests checks one entry. The datasheet that gives it is a later part (pending ``todo:view:datasheet``).
    * - 6
      - aplv_celem has no keeper, so Y floats when A and B differ and drifts on leakage within microseconds at 125 C.
-     - aplv_celem gets a weak keeper on Y: a narrow sense inverter and a narrower stacked feedback inverter, because a longer channel leaks more in this kit (Apsel Architecture, section 1.2). Its bench takes the DC operating point at 125 C for both unequal input states and both values of Y, sweeps a source that opposes the held value in the keeper loop, and reports the largest source at which Y stays within 10 % of its rail. The celem_hold row of the project's configuration asks for at least 50 mV.
-     - None: the celem_hold row covers it (504 mV at ss and 527 mV at tt, both at 125 C, in the signoff run of the spec check that closed this case).
+     - aplv_celem gets a weak keeper on Y: a narrow sense inverter and a narrower stacked feedback inverter, because a longer channel leaks more in this kit (Apsel Architecture, section 1.2). Its bench takes the DC operating point at 125 C for both unequal input states and both values of Y, with a DC current at Y that pulls it toward the opposite rail, and reports the largest current at which Y stays within 10 % of its rail. A point at which Y lies outside the rails is an error. The celem_hold row (``celem.hold_ua``) asks for at least 1 uA at tt and ss (Apsel Architecture, section 5.4). This figure replaced a source of at least 50 mV in the keeper loop, which passed a cell whose keeper pull-up was removed (Design review of the architecture, section 5).
+     - None yet for the current figure, which a later part builds. Until it lands, the celem_hold row of the project's configuration still measures the source in the keeper loop against 50 mV (504 mV at ss and 527 mV at tt, both at 125 C, in the signoff run of the spec check that closed this case).
 
 3. Review of the change
 =======================
@@ -122,7 +122,7 @@ The rules of section 2, in their first form, were given with the plan alone to a
      - 1
      - At 1.2 V a strike on the buffer's internal node gave a 185 ps (tt) or 268 ps (ss) clock pulse and overwrote the word, and a CK pulse from the block would do the same.
      - medium
-     - CK filter at the macro input, or a driver requirement in section 9 (case 1).
+     - CK filter at the macro input, or a driver requirement among the limits of the plan (case 1).
    * - 4
      - 1
      - Benching the whole column for every clock node would take about 32 core-minutes (extrapolated).
@@ -186,7 +186,51 @@ The rules of section 2, in their first form, were given with the plan alone to a
 
 No fault was found in rule 6. The reviewer noted that its DC check had no opposing source, unlike the retention criterion, so a keeper that is only just bistable would pass. The source was added (case 6).
 
-4. Cases found while drawing
+Outcomes 3, 5 and 10 and the source of rule 6 were replaced later. Section 4 gives the review of the change that replaced the first three, and section 2 gives the rules as they now stand.
+
+4. Review of the change for the second review's cases
+=====================================================
+
+The rule that section 3 left open, a secondary latch that holds Q_SET at V_RET, led to a change of the plan (Design review of the architecture, section 3). Each macro bit is stored in aplv_dffpgi, with a DICE secondary latch, a filtered data input and split clocks, and Q is gated by a row on the block supply. The four study flip-flops stay as the study draws them. One fresh reviewer worked cases through the changed plan with ngspice stand-ins of kit cells, in about 3 CPU-minutes. Each of its findings is named below by its ID, with the part that covers it. None of these parts is built yet, so each row names its pending rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-8
+     - CKA and CKB both came from the CK pin, so a 50 fC strike on the block's CK driver raised both for 185 ps at tt and 268 ps at ss, longer than a write through two series port devices takes (148 ps at tt, 258 ps at ss), and overwrote a stored word.
+     - high
+     - CKB is CK through aplv_dly, so CKA and CKB overlap only for a CK pulse longer than the filter delay. The capture bench strikes the block-side CK driver with the extracted column attached.
+     - Later parts: the filter_capture row of the macro's configuration at tt, ss and ff (pending ``todo:spec:filter_capture``), on aplv_dly, aplv_dffpgi and the macro (pending ``todo:cell:aplv_dly``, ``todo:cell:aplv_dffpgi`` and ``todo:macro:apsel_macro``).
+   * - DR-9
+     - The filter was sized and judged at ss only. A stand-in delay that just meets the widest SET at ss passes pulses by 61 ps at tt and 66 ps at ff, and guard_margin had the same gap.
+     - medium
+     - filter_margin and filter_capture are rows of the macro's configuration at tt, ss and ff, with delays taken into a whole row's load. guard_margin holds at tt and ss.
+     - In part, the library's guard_margin row at tt and ss, whose bench is being built. The row stays pending (``apsel:spec:guard_margin``) until it lands. Later part: the filter_margin row of the macro's configuration at tt, ss and ff (pending ``todo:spec:filter_margin`` and ``todo:cell:aplv_dly``).
+   * - DR-10
+     - An AND per Q at the block supply leaks through its off output pMOS with QEN low. The kit's and2_1 takes 0.83 to 1.00 of a bit's whole share, so macro_standby could not fall below about 0.3.
+     - medium
+     - Q is a minimum-width NAND (aplv_nand2) of the bit's QN and QEN, with QEN on the device next to VSS. In standby the off QEN device cuts the only path across VDDB, a QN at V_RET draws no crowbar current, and Q reads 1.
+     - Later parts: the macro_standby row, which counts VDDB with QEN low (pending ``todo:spec:macro_standby``), on aplv_nand2 and the macro (pending ``todo:cell:aplv_nand2`` and ``todo:macro:apsel_macro``).
+   * - DR-11
+     - With the primary latch clocked from CKA alone, a strike on the CKA buffer during a write dropped CKA for 185 to 268 ps. The primary latch reopened and took the next word's D, and the ports wrote it when CKA returned while CKB was still high.
+     - medium
+     - The input stage opens only while CKA and CKB are both low, and the keeper holds while either is high. Clock nodes are struck in the CK-high phase too.
+     - Later part: the qcrit_bit row at the macro's supply, with clock nodes in both phases (pending ``todo:spec:qcrit_bit`` and ``todo:cell:aplv_dffpgi``).
+   * - DR-12
+     - The macro's Liberty added the other words' load on D only. The weak aplv_dly that drives DD took 364 ps into one bit but 1194 ps into a row at ss, so the setup of D was 0.8 to 1.8 ns optimistic.
+     - low
+     - The one-column build adds the row load on DD as on D, and the setup of D at ss is always among the points compared with the whole macro.
+     - Later part: the macro's own Liberty comparison test (pending ``todo:macro:apsel_macro`` and ``todo:cell:aplv_dly``).
+
+The reviewer found no fault in a minimum-width DICE held in DC at 0.6, 0.3 and 0.2 V with the primary latch opposite through off ports, at every corner. It did not check the layout budgets of the gating row, the CI time of the new benches, charge sharing within a DICE pair, or how OpenSTA reads a flip-flop with two clock pins. OpenSTA and Yosys were later found to read an ``ff`` group clocked on CKA and CKB with no warning.
+
+5. Cases found while drawing
 ============================
 
 One case was found while the template was drawn, by reasoning, and shown with the kit's DRC deck (``run_drc.py``) on a probe layout of aplv_tap pairs in flipped rows at offsets of 0 to 3 sites. Every offset was clean but two sites. There the substrate-tie implants of the two taps meet along 0.16 um only, and the deck reports one pSD.a error. No inset of the implant serves every offset, so the rule went to placement.
@@ -197,7 +241,7 @@ The case closed with aplv_fill_1. A one-site filler lets signoff's abutment chec
 
 A second case came with the block. OpenROAD's router found no access point on the input pin A of aplv_inv_s1 (DRT-0073). The pin held a point on a Metal1 and a Metal2 track, as the template asks, but a Via1 pad there (0.21 by 0.29 um in the kit's technology LEF) came 0.175 um from the output strap, under M1.b (0.18 um). The pin now has an arm along the contact's track to the first Metal2 track, between the rail straps, and aplv_celem's input B, whose pad below left no room, climbs to the next Metal1 track. A unit test asks every signal pin of every cell for a Via1 landing on a Metal2 track that keeps M1.b to every other net, with cases 5 nm either side of the limit. The CLK pin of aplv_dffpg lands only at its own centre height, off the Metal1 tracks, which the router accepted.
 
-5. Review of the change to the recovery latch
+6. Review of the change to the recovery latch
 =============================================
 
 The primary latch of aplv_dffpg was redrawn as a feedback-recovery latch after probes showed that the transmission gate from ``c1`` to ``m1`` filtered nothing (Design review of the architecture, section 4). The C-element now takes ``m1`` and ``gd``, and a clocked tristate inverter from ``c1``, with its clock devices next to ``m1``, drives ``m1`` while CLK is high. Each finding of that review is named below by its ID, with the part that covers it.
@@ -215,19 +259,19 @@ The primary latch of aplv_dffpg was redrawn as a feedback-recovery latch after p
      - A length found on the schematic puts guard_margin at zero by construction, so the grid snap, the bisection and the move to the extracted netlist fail the row on some builds.
      - high
      - Each length is sized to the target plus 5 %, rounded up to the grid, and the margin is measured again on the extracted netlist before the size table is written.
-     - This part: MN7 and MP7 are entries of their own in the size table, and the chain engine draws each network's gate at its own length. A scratch build with MN7 at 0.80 um and MP7 at 0.36 um (40 sites) passed signoff's drc, lvs and lef checks. Later part: the sizing and the guard_margin row (pending ``todo:study:pass_sizing`` and ``apsel:spec:guard_margin``).
+     - The sizing of ``apsel.studies.sizing`` (both lengths set by the tt check, 5 % guard band, rounded up to the 5 nm grid) and the guard_margin row at tt and ss, measured again on the extracted netlist of the redrawn cell before the size table was written (margins of 39.9 ps at tt and 248.2 ps at ss, studies report, section 3).
    * - DR-14
      - Labelling the cases by Q while the pass devices pair with the value on ``m1`` would size the wrong device or find no bracket.
      - medium
      - The stored value is named by ``m1`` in the bench, the size table and every report, and a test doubles one length and checks that its own value's rejection moves.
-     - This part: the rejection bench (``apsel.studies.rejection``) takes and reports the stored value of ``m1``. Later part: the pairing test of the sizing (pending ``todo:study:pass_sizing``).
+     - The rejection bench takes and reports the stored value of ``m1``. The pairing test of ``tests/test_sizing.py`` lengthens each pass device in turn from 0.13 um to 0.26 um and checks that its own value's rejection moves, and a test of ``tests/test_rejection.py`` reads the runs' own waveforms for the stored value and checks at ss that the two stored values give opposite results at one width.
    * - DR-15
      - A scan over the whole length range reaches rejections past 3 ns, and an error on any undecided pair within 5 ns stopped the sizing before ``brentq``.
      - medium
-     - The scan runs upward and stops at the first crossing. A latch that rejects 5 ns has a decided width of at least 5 ns.
-     - Later part: the sizing tests (pending ``todo:study:pass_sizing``).
+     - The scan runs upward and stops at the first crossing. A latch that rejects 5 ns has a decided width of at least 5 ns, and only a latch that upsets at the shortest width tried is an error.
+     - The sizing tests of ``tests/test_sizing.py``: a scan that crosses at its first point, and a range that brackets no root, which must fail.
    * - DR-16
-     - Taps of neighbouring rows at any offset once met along 0.16 um of implant.
+     - Without the rule that taps of neighbouring rows are aligned or three sites apart, tapcell may leave an end cell at any offset from a tap of the row that shares its rail, and at two sites their implants once met along 0.16 um (pSD.a).
      - medium
      - None needed: the tap is clean against a flipped row of taps at any offset.
      - The tap offset unit test (offsets of 0 to 6 sites), and signoff's abutment and routed checks.
@@ -235,9 +279,9 @@ The primary latch of aplv_dffpg was redrawn as a feedback-recovery latch after p
      - A current pulse strong enough to take ``m1`` to the rail in 20 ps drives it past the rail into forward-biased junctions, so the rejection width reads short.
      - low
      - The pulse is a switch from ``m1`` to the far rail, 100 ohm when closed.
-     - This part: the rejection bench closes a 100 ohm switch with 5 ps conductance ramps, and its regression test on the extracted cell at tt rejects 100 ps and flips at 2 ns for each stored value of ``m1``. Later part: the bisection of the width and its second simulation with a current pulse (pending ``todo:study:rejection_width``).
+     - The rejection bench closes a 100 ohm switch with 5 ps conductance ramps and bisects the width to 2 ps. Its second simulation, a current pulse that falls to zero within 10 mV of the far rail, rejects and upsets within 6 ps of the switch's bracket at tt (``tests/test_rejection.py``).
 
-6. Cases found while characterising the recovery latch
+7. Cases found while characterising the recovery latch
 ======================================================
 
 Three cases came up when the redrawn aplv_dffpg was characterised on its extracted netlist. None changes the plan, and the last is left open for the lead.

@@ -1,0 +1,156 @@
+# Studies
+
+The hardening studies size and judge aplv_dffpg's guard-gate filter against the single-event transients (SETs) of the library's own cells. Each study is product code under `apsel/studies`. The part that a specification row needs runs in every CI run as a signoff bench on the extracted netlists, and the full sweeps run outside CI with `make studies`, which writes its reports into `build/studies`. Every figure below names the run that made it.
+
+## 1. Cross-section model
+
+The recovery-path study fits its measured cross-sections with a sigmoid in the guard-gate delay d (section II, "Analysis and Design Target for Guard-Gate Delay", Eq. 1).
+
+CS(d) = 3.27e-10 / (1 + exp(0.07 (d - 63.8))) cm² per bit, d in ps
+
+`apsel.studies.crosssection` gives the model and its inverse. The study sets its design target at 2e-12 cm² per bit and scales the delay by 1.2 for the heavier Xe ion. The table compares the model, recomputed by `python -m apsel.studies.crosssection` in the `make studies` run of 2026-12-20, with the study's own figures and with the SG13G2 target of section 2.4.
+
+| Figure | Model | Study | SG13G2 target, tt | SG13G2 target, ss |
+|---|---|---|---|---|
+| Delay at 2e-12 cm² per bit (ps) | 136.5 | 137 | | |
+| The same times 1.2 (ps) | 163.8 | about 165 | 364.1 | 493.8 |
+
+The model's delays at other cross-sections are listed below.
+
+| Cross-section (cm² per bit) | 1e-10 | 1e-11 | 1e-12 | 1e-13 |
+|---|---|---|---|---|
+| Delay (ps) | 75.5 | 113.2 | 146.5 | 179.4 |
+
+The study scaled its rounded 137 ps, so its 165 ps sits 1.2 ps above the model's own product. These figures belong to 65 nm FD-SOI and are compared only, never used as pass marks. In SG13G2 bulk the widest SET at Q_SET is 2.2 times the study's delay at tt and 3.0 times at ss.
+
+## 2. SET widths
+
+### 2.1 Bench
+
+`apsel.studies.setwidth` injects a double-exponential current at a drain node, I(t) = Q / (tau_f - tau_r) (exp(-t/tau_f) - exp(-t/tau_r)) with tau_r = 5 ps and tau_f = 50 ps, written as an ngspice `exp` current source. A strike on an nMOS drain pulls a high node toward VSS, and one on a pMOS drain pulls a low node toward VDD. The width is the time the node spends past 50 % of the supply, read between the two interpolated crossings. The window runs 6 ns after the strike plus 20 ns per pC. A node that is not back within 10 % of its rail at the end of the window has upset, and it is reported for the critical-charge study and never counted as a width. A node that has neither come back nor settled within 10 % of the opposite rail over the last 1 ns is an error.
+
+Each logic cell's output drives the D input of an extracted aplv_dffpg with CLK low, so the struck node is loaded as a node upstream of a guard-gate input is. aplv_dffpg is struck with CLK low, its primary latch open and the input stage driving `m1`. The flip-flop's secondary latch would sit between the rails at the DC operating point, so it starts from a stored 0. One ngspice process runs every case of one cell, and the largest time step is 5 ps. Against a 1 ps largest step the target widths moved by 0.3 % or less.
+
+A node is struck only with the sense that opposes its level, and only where a drain of that kind sits on it. The inner nodes of the stacks (`nmid`, `pmid` of both cells) and of the keeper (`kn`, `kp`) carry drains of one kind only, and where such a node sits at a rail the opposing strike would need a drain of the other kind, so they are listed as not struck. A node that sits between the rails in a state is not struck in that state.
+
+### 2.2 Widths at Q_SET
+
+The target nodes are the outputs of the logic cells in their driven states and `m1` and `m2` of aplv_dffpg with CLK low (Apsel Architecture, section 5.2). aplv_celem's Y with unequal inputs is a storage node and is judged by critical charge, as are `gd` and the holding latches. The table gives each target case at Q_SET = 50 fC from the `make studies` run of 2026-12-20 (`build/studies/target.txt`, on the extracted netlists of that day). No target case upset.
+
+The widths are in ps.
+
+| Cell | Node | State | Strike | tt | ss |
+|---|---|---|---|---|---|
+| aplv_inv_s1 | Y | A = 0 | nMOS | 188.7 | 245.0 |
+| aplv_inv_s1 | Y | A = 1 | pMOS | 162.0 | 218.6 |
+| aplv_celem | Y | A = B = 0 | nMOS | 364.1 | 440.4 |
+| aplv_celem | Y | A = B = 1 | pMOS | 230.5 | 308.2 |
+| aplv_dffpg | `m1` | CLK = 0, D = 0 | nMOS | 354.7 | 494.0 |
+| aplv_dffpg | `m1` | CLK = 0, D = 1 | pMOS | 302.3 | 434.3 |
+| aplv_dffpg | `m2` | CLK = 0, D = 1 | nMOS | 168.0 | 218.8 |
+| aplv_dffpg | `m2` | CLK = 0, D = 0 | pMOS | 153.4 | 208.4 |
+
+### 2.3 Width against charge
+
+The sweep strikes every node of section 2.1 at 5, 10, 20, 50, 100, 200, 500 and 1000 fC. The table gives the widest width of each node kind at each charge, from the same run (`build/studies/setwidth.txt`, 144 strikes a corner). A held node that upsets at a charge is marked as such and counted in no width.
+
+The widths are in ps.
+
+| Node | Corner | 5 fC | 10 fC | 20 fC | 50 fC | 100 fC | 200 fC | 500 fC | 1000 fC |
+|---|---|---|---|---|---|---|---|---|---|
+| aplv_inv_s1 Y | tt | 0 | 27 | 134 | 189 | 227 | 264 | 311 | 346 |
+| aplv_inv_s1 Y | ss | 0 | 115 | 192 | 245 | 282 | 319 | 367 | 402 |
+| aplv_celem Y, driven | tt | 0 | 34 | 300 | 364 | 402 | 439 | 486 | 521 |
+| aplv_celem Y, driven | ss | 0 | 207 | 380 | 440 | 482 | 520 | 569 | 604 |
+| aplv_celem `yk`, inputs equal | tt | 0 | 144 | 386 | 439 | 474 | 510 | 559 | 597 |
+| aplv_celem `yk`, inputs equal | ss | 70 | 461 | 523 | 574 | 611 | 648 | 693 | 727 |
+| aplv_dffpg `m1`, CLK low | tt | 0 | 0 | 228 | 355 | 390 | 425 | 472 | 507 |
+| aplv_dffpg `m1`, CLK low | ss | 0 | 111 | 410 | 494 | 531 | 566 | 611 | 644 |
+| aplv_dffpg `m2`, CLK low | tt | 0 | 0 | 114 | 168 | 205 | 241 | 287 | 322 |
+| aplv_dffpg `m2`, CLK low | ss | 0 | 88 | 168 | 219 | 255 | 291 | 338 | 373 |
+| aplv_celem Y, held | tt | 0 | upset | upset | upset | upset | upset | upset | upset |
+| aplv_celem Y, held | ss | 400 | upset | upset | upset | upset | upset | upset | upset |
+| aplv_celem `yk`, held | tt | 0 | 165 | upset | upset | upset | upset | upset | upset |
+| aplv_celem `yk`, held | ss | 54 | upset | upset | upset | upset | upset | upset | upset |
+
+A width of 0 means that the node never crossed 50 % of the supply. Each row takes the widest of its states and senses, and "upset" means that every struck case of the row upset. The sweep used 304 CPU seconds at tt and 258 at ss.
+
+The keeper's sense node `yk` gives wider pulses than Y, but it drives only the keeper's feedback gates and is no input of a guard gate, so it stays out of the target. aplv_celem's Y held with unequal inputs upsets from 10 fC and its `yk` from 10 to 20 fC, which the critical-charge study takes up.
+
+### 2.4 Target
+
+The guard-gate target is the widest width at Q_SET over the target cases of section 2.2, at each corner.
+
+| Corner | Target (ps) | Set by |
+|---|---|---|
+| tt | 364.1 | aplv_celem Y, A = B = 0, nMOS strike |
+| ss | 493.8 | aplv_dffpg `m1`, CLK = 0, D = 0, nMOS strike |
+
+## 3. Guard-gate rejection and the pass pair
+
+### 3.1 Rejection width
+
+`apsel.studies.rejection` measures the filter's rejection width as Apsel Architecture, section 5.2 defines it. With CLK high, a switch from `m1` to the far rail (100 ohm closed, 5 ps conductance ramps) closes for T, and the latch rejects the pulse when `c1`, `m1` and Q are back within 20 % of their rails at the end of a window that ends 6 ns after the pulse. A level between the rails, or one that moves during the last 1 ns, is an error. The stored value is named by the level of `m1`. One ngspice process scans 16, 32, 64 ps and so on to 4096 ps and then 5 ns, and bisection between the widest rejected and the narrowest upset width follows, one run a step, until the bracket is 2 ps wide. A latch that rejects 5 ns has a width of at least 5 ns, and one that upsets at 16 ps is an error.
+
+### 3.2 Sizing of the pass pair
+
+The nMOS pass device (MN7) governs the rejection of a stored 0 on `m1` and the pMOS (MP7) that of a stored 1. `apsel.studies.sizing` sizes each on its own stored value as Apsel Architecture, section 5.2 states: a scan of the length upward from 0.13 um at ss to the first length whose rejection reaches 1.05 times the target, `scipy.optimize.brentq` within that bracket, a check of the margin at tt, the same search on the lesser of the two guarded margins where that check fails, and rounding up to the 5 nm grid. It runs on a copy of the extracted netlist with the device's length changed, the other device kept as drawn.
+
+The lengths of the size table came from a run on the extracted netlist of the 38-site drawing with both devices at 0.13 um (`python -m apsel.studies.sizing --target tt=363.4p ss=489.9p --device both`, 2026-12-20, 28 CPU minutes). At ss both devices reach the target at 0.13 um, so the tt check set both lengths. The points it evaluated follow.
+
+| Device, stored value of `m1` | Corner | 0.13 um | 0.18 um | 0.26 um | 0.36 um | 0.50 um | 0.70 um | 1.0 um |
+|---|---|---|---|---|---|---|---|---|
+| MN7, 0 | ss | 664 | 518 | 464 | 476 | 538 | 672 | 956 |
+| MN7, 0 | tt | 316 | 262 | 242 | 252 | 288 | 364 | 526 |
+| MP7, 1 | ss | 606 | 672 | 780 | | | | |
+| MP7, 1 | tt | 312 | 372 | 444 | | | | |
+
+Rejection widths are in ps. The nMOS rejection falls from 0.13 to 0.26 um before it rises, because the device's threshold is lower at those lengths, so the first crossing of the scan and not the first length past a dip is the answer. brentq ended near 0.738 um and 0.191 um, rounded up to 0.740 um and 0.195 um, with margins at tt of 18.6 ps and 20.6 ps on that netlist, each device sized with the other at 0.13 um.
+
+Run again by `make studies` on the extracted netlist of the sized drawing, with the other device at its drawn length, the same rule stops at 0.13 um for each device, because the tt check then passes: MN7 at 0.13 um rejects 370 ps at tt (margin 5.9 ps) with MP7 at 0.195 um, and MP7 at 0.13 um rejects 382 ps (margin 17.9 ps) with MN7 at 0.74 um. The two lengths therefore interact, and each search holds the other device where it finds it. The size table keeps the pair found from the 0.13 um baseline, which meets the row on the drawn cell with the margins of section 3.4. A search of both lengths together is not written.
+
+### 3.3 Figures against the two lengths
+
+The cell was redrawn with the two lengths. MN7's 0.74 um takes two more sites (40 in all), because the columns east of the pass pair move by whole sites to keep the pins of D and Q on their Metal2 tracks. The table sets the drawing with both devices at 0.13 um beside the sized one. The rejection widths come from the guard bench (section 3.4), setup, hold and CLK to Q from the Liberty of each drawing at its middle entries (characterisation document, section 10).
+
+| Figure | Corner | MN7 and MP7 at 0.13 um (38 sites) | MN7 0.740 um, MP7 0.195 um (40 sites) |
+|---|---|---|---|
+| Rejection width, `m1` = 0 and `m1` = 1 (ps) | tt | 316 and 312 | 420 and 466 |
+| Rejection width, `m1` = 0 and `m1` = 1 (ps) | ss | 664 and 606 | 770 and 822 |
+| Setup, D rise and fall (ps) | tt | 451.1 and 467.9 | 622.2 and 519.1 |
+| Setup, D rise and fall (ps) | ss | 852.2 and 956.1 | 1069.8 and 922.5 |
+| Hold, D rise and fall (ps) | tt | -436.0 and -458.5 | -606.5 and -502.1 |
+| Hold, D rise and fall (ps) | ss | -828.3 and -945.2 | -1044.1 and -893.5 |
+| CLK to Q rise and fall (ps) | tt | 612 and 647 | 612 and 647 |
+| CLK to Q rise and fall (ps) | ss | 928 and 997 | 922 and 997 |
+| Area (um²) | | 53.63 | 56.45 |
+
+The rejection widths of the first drawing come from the guard bench run by `signoff sim` on 2026-12-20, and those of the sized one from the `make studies` run of the same day (`build/studies/rejection.txt`). The Liberty of the first drawing is the one committed with it. The sized pass pair raises the setup of a rising D by 171 ps at tt and 218 ps at ss, moves that of a falling D by 51 ps and -34 ps, costs 2.8 um² of area, and leaves CLK to Q as it was.
+
+The critical charges of `m1` and `c1` against the two lengths wait for the critical-charge study, and the pending list says so.
+
+### 3.4 The guard_margin row
+
+`apsel.studies.guard` is the signoff bench of the guard_margin row. It runs the target cases of section 2.2 at Q_SET, with the flip-flop's netlist from signoff and the logic cells' netlists from `make extracted`, and the rejection search of section 3.1 for both stored values, and prints `guard.margin_ps`, the lesser rejection width less the target at the same corner. A run at one corner took 71 CPU seconds at tt and 78 at ss (`signoff sim` of 2026-12-20 on the 39-site drawing, signoff's own extraction included).
+
+The signoff run of 2026-12-20 on the sized drawing gave the figures below, in ps.
+
+| Corner | Target | Rejection, `m1` = 0 | Rejection, `m1` = 1 | guard.margin_ps |
+|---|---|---|---|---|
+| tt | 364.1 | 420 | 466 | 55.9 |
+| ss | 494.0 | 770 | 822 | 276.0 |
+
+The stored 0, which the 0.74 um nMOS governs, sets the margin at both corners. Each search took 8 or 9 ngspice runs.
+
+The planted fault pass_gate_off_celem moves the pass pair's gates from `c1` to `m2`. The signoff run of the fault, on signoff's extraction of the faulty layout, gave the figures below, so the row fails because the filter is lost.
+
+| Corner | Target | Rejection, `m1` = 0 | Rejection, `m1` = 1 | guard.margin_ps |
+|---|---|---|---|---|
+| tt | 362.2 | 224 | 210 | -152.2 |
+| ss | 489.5 | 356 | 360 | -133.5 |
+
+With its gates on `m2` the pass pair follows a strike through the forward and delay inverters, so the C-element's two inputs agree within a few gate delays and the rejection falls to about half of the clean cell's. The target moves by a few ps, because `m1`'s own width with CLK low sees the changed load of the pass pair.
+
+### 3.5 Second simulations
+
+One SET width and one rejection width are each found again by a second deck in the unit tests. A B-source written with the double exponential as a time expression gives aplv_inv_s1's Y at 50 fC at tt 188.20 and 161.55 ps for the two senses, against 188.74 and 162.03 ps from the bench. A current pulse of 2 mA toward the far rail that falls to zero over the last 10 mV before it (so it holds `m1` at the rail and never drives it past) rejects 6 ps short of the switch's rejected width and upsets 6 ps past its upset width, for both stored values at tt. At ss one pulse between the two stored values' widths is rejected by one and upsets the other, with the switch and with the current, so a swapped stored value fails the test.
