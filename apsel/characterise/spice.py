@@ -50,20 +50,26 @@ def subckt_ports(netlist, cell):
     raise SpiceError(f"{netlist} has no subcircuit {cell}")
 
 
-def subckt_nets(netlist, cell):
-    """Nets of a subcircuit in lower case: its ports and every word of its element lines past the name."""
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise SpiceError(f"the netlist {netlist} is missing")
-    lines, body, nets = [], False, set()
-    for line in netlist.read_text().splitlines():
+def statements(text):
+    """Lines of a netlist with continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
         # Inline comments open with ';', or with '$' after white space
         line = re.sub(r"(;|\s\$(\s|$)).*", "", line).strip()
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         elif line and not line.startswith("*"):
             lines.append(line)
-    for line in lines:
+    return lines
+
+
+def subckt_nets(netlist, cell):
+    """Nets of a subcircuit in lower case: its ports and every word of its element lines past the name."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise SpiceError(f"the netlist {netlist} is missing")
+    body, nets = False, set()
+    for line in statements(netlist.read_text()):
         words = line.split()
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
             body = True

@@ -4,7 +4,6 @@
 
 import argparse
 import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -225,13 +224,7 @@ def body(netlist, cell):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise SetError(f"the netlist {netlist} is missing")
-    lines = []
-    for line in netlist.read_text().splitlines():
-        line = re.sub(r"(;|\s\$(\s|$)).*", "", line).strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
+    lines = spice.statements(netlist.read_text())
     start = next((k for k, line in enumerate(lines)
                   if line.split()[0].lower() == ".subckt" and len(line.split()) > 1 and line.split()[1] == cell), None)
     if start is None:
