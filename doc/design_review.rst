@@ -259,7 +259,7 @@ The primary latch of aplv_dffpg was redrawn as a feedback-recovery latch after p
      - A length found on the schematic puts guard_margin at zero by construction, so the grid snap, the bisection and the move to the extracted netlist fail the row on some builds.
      - high
      - Each length is sized to the target plus 5 %, rounded up to the grid, and the margin is measured again on the extracted netlist before the size table is written.
-     - The sizing of ``apsel.studies.sizing`` (both lengths set by the tt check, 5 % guard band, rounded up to the 5 nm grid) and the guard_margin row at tt and ss, measured again on the extracted netlist of the redrawn cell before the size table was written (margins of 39.9 ps at tt and 248.2 ps at ss, studies report, section 3).
+     - The sizing of ``apsel.studies.sizing`` (both lengths set by the tt check, 5 % guard band, rounded up to the 5 nm grid) and the guard_margin row at tt and ss, measured again on the extracted netlist of the redrawn cell before the size table was committed (margins of 55.9 ps at tt and 276.0 ps at ss in the signoff run, Studies, section 3.4).
    * - DR-14
      - Labelling the cases by Q while the pass devices pair with the value on ``m1`` would size the wrong device or find no bracket.
      - medium

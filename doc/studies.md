@@ -35,9 +35,7 @@ A node is struck only with the sense that opposes its level, and only where a dr
 
 ### 2.2 Widths at Q_SET
 
-The target nodes are the outputs of the logic cells in their driven states and `m1` and `m2` of aplv_dffpg with CLK low (Apsel Architecture, section 5.2). aplv_celem's Y with unequal inputs is a storage node and is judged by critical charge, as are `gd` and the holding latches. The table gives each target case at Q_SET = 50 fC from the `make studies` run of 2026-12-20 (`build/studies/target.txt`, on the extracted netlists of that day). No target case upset.
-
-The widths are in ps.
+The target nodes are the outputs of the logic cells in their driven states and `m1` and `m2` of aplv_dffpg with CLK low (Apsel Architecture, section 5.2). aplv_celem's Y with unequal inputs is a storage node and is judged by critical charge, as are `gd` and the holding latches. The table gives each target case at Q_SET = 50 fC from the `make studies` run of 2026-12-20 (`build/studies/target.txt`, on the extracted netlists of that day). No target case upset. The widths are in ps.
 
 | Cell | Node | State | Strike | tt | ss |
 |---|---|---|---|---|---|
@@ -52,9 +50,7 @@ The widths are in ps.
 
 ### 2.3 Width against charge
 
-The sweep strikes every node of section 2.1 at 5, 10, 20, 50, 100, 200, 500 and 1000 fC. The table gives the widest width of each node kind at each charge, from the same run (`build/studies/setwidth.txt`, 144 strikes a corner). A held node that upsets at a charge is marked as such and counted in no width.
-
-The widths are in ps.
+The sweep strikes every node of section 2.1 at 5, 10, 20, 50, 100, 200, 500 and 1000 fC. The table gives the widest width of each node kind at each charge, from the same run (`build/studies/setwidth.txt`, 144 strikes a corner). A held node that upsets at a charge is marked as such and counted in no width. The widths are in ps.
 
 | Node | Corner | 5 fC | 10 fC | 20 fC | 50 fC | 100 fC | 200 fC | 500 fC | 1000 fC |
 |---|---|---|---|---|---|---|---|---|---|
@@ -105,13 +101,13 @@ The lengths of the size table came from a run on the extracted netlist of the 38
 | MP7, 1 | ss | 606 | 672 | 780 | | | | |
 | MP7, 1 | tt | 312 | 372 | 444 | | | | |
 
-Rejection widths are in ps. The nMOS rejection falls from 0.13 to 0.26 um before it rises, because the device's threshold is lower at those lengths, so the first crossing of the scan and not the first length past a dip is the answer. brentq ended near 0.738 um and 0.191 um, rounded up to 0.740 um and 0.195 um, with margins at tt of 18.6 ps and 20.6 ps on that netlist, each device sized with the other at 0.13 um.
+Rejection widths are in ps. The nMOS rejection dips between 0.18 and 0.36 um, where the threshold of an `sg13_lv_nmos` is lower than at 0.13 um, and rises after it. brentq ended near 0.738 um and 0.191 um, rounded up to 0.740 um and 0.195 um, with margins at tt of 18.6 ps and 20.6 ps on that netlist, each device sized with the other at 0.13 um.
 
 Run again by `make studies` on the extracted netlist of the sized drawing, with the other device at its drawn length, the same rule stops at 0.13 um for each device, because the tt check then passes: MN7 at 0.13 um rejects 370 ps at tt (margin 5.9 ps) with MP7 at 0.195 um, and MP7 at 0.13 um rejects 382 ps (margin 17.9 ps) with MN7 at 0.74 um. The two lengths therefore interact, and each search holds the other device where it finds it. The size table keeps the pair found from the 0.13 um baseline, which meets the row on the drawn cell with the margins of section 3.4. A search of both lengths together is not written.
 
 ### 3.3 Figures against the two lengths
 
-The cell was redrawn with the two lengths. MN7's 0.74 um takes two more sites (40 in all), because the columns east of the pass pair move by whole sites to keep the pins of D and Q on their Metal2 tracks. The table sets the drawing with both devices at 0.13 um beside the sized one. The rejection widths come from the guard bench (section 3.4), setup, hold and CLK to Q from the Liberty of each drawing at its middle entries (characterisation document, section 10).
+The cell was redrawn with the two lengths. MN7's 0.74 um takes two more sites (40 in all), because the columns east of the pass pair move by whole sites to keep the pins of D and Q on their Metal2 tracks. The table sets the drawing with both devices at 0.13 um beside the sized one. The rejection widths come from the search of section 3.1, and setup, hold and CLK to Q from the Liberty of each drawing at its middle entries (characterisation document, section 10).
 
 | Figure | Corner | MN7 and MP7 at 0.13 um (38 sites) | MN7 0.740 um, MP7 0.195 um (40 sites) |
 |---|---|---|---|
@@ -131,7 +127,7 @@ The critical charges of `m1` and `c1` against the two lengths wait for the criti
 
 ### 3.4 The guard_margin row
 
-`apsel.studies.guard` is the signoff bench of the guard_margin row. It runs the target cases of section 2.2 at Q_SET, with the flip-flop's netlist from signoff and the logic cells' netlists from `make extracted`, and the rejection search of section 3.1 for both stored values, and prints `guard.margin_ps`, the lesser rejection width less the target at the same corner. A run at one corner took 71 CPU seconds at tt and 78 at ss (`signoff sim` of 2026-12-20 on the 39-site drawing, signoff's own extraction included).
+`apsel.studies.guard` is the signoff bench of the guard_margin row. It runs the target cases of section 2.2 at Q_SET, with the flip-flop's netlist from signoff and the logic cells' netlists from `make extracted`, and the rejection search of section 3.1 for both stored values, and prints `guard.margin_ps`, the lesser rejection width less the target at the same corner. A run at one corner took 71 CPU seconds at tt and 78 at ss (`signoff sim` of 2026-12-20 on an intermediate drawing of 39 sites with the same lengths, signoff's own extraction included).
 
 The signoff run of 2026-12-20 on the sized drawing gave the figures below, in ps.
 
@@ -149,7 +145,7 @@ The planted fault pass_gate_off_celem moves the pass pair's gates from `c1` to `
 | tt | 362.2 | 224 | 210 | -152.2 |
 | ss | 489.5 | 356 | 360 | -133.5 |
 
-With its gates on `m2` the pass pair follows a strike through the forward and delay inverters, so the C-element's two inputs agree within a few gate delays and the rejection falls to about half of the clean cell's. The target moves by a few ps, because `m1`'s own width with CLK low sees the changed load of the pass pair.
+With its gates on `m2` the pass pair follows a strike through the forward and delay inverters, so the C-element's two inputs agree within a few gate delays and the rejection falls to about half of the clean cell's. The target also moves by 2 to 5 ps, because `m1` of the faulty cell is one of the target nodes.
 
 ### 3.5 Second simulations
 
