@@ -15,21 +15,25 @@ CI may run on a machine of two cores, so the budget is kept in core-minutes. The
 
 ## 2. Last full run
 
-The figures below are the stage times that `.ci/run` printed on fresh clones with an empty HOME on 2026-12-20, for the library of aplv_inv_s1, aplv_tap, aplv_fill_1, aplv_celem and aplv_dffpg (redrawn with its feedback-recovery primary latch) with its Liberty at tt and ss, and the demonstration block routed from it. The first run had the machine's 8 cores. The second was the same run confined to 2 cores with `taskset -c 0,1`, which stands in for a 2-core machine, one commit earlier, before aplv_celem's passive sequences were given back their 1 ns spacing. Both had the locked specification beside the clone, so the lock check ran and passed. CPU time counts the stage's own processes and every child that it waited for. The whole run was not timed apart from its stages.
+The figures below are the stage times that `.ci/run` printed on fresh clones with an empty HOME on 2026-12-20, for the library of aplv_inv_s1, aplv_tap, aplv_fill_1, aplv_celem and aplv_dffpg (its pass pair sized by the SET study, 40 sites) with its Liberty at tt and ss, the demonstration block routed from it, and the guard bench of the guard_margin row. The first run had the machine's 8 cores, on the commit before the one that merged the two netlist statement readers, whose code is otherwise the same. The second was the run of the following commit confined to 2 cores with `taskset -c 0,1`, which stands in for a 2-core machine. Both had the locked specification beside the clone, so the lock check ran and passed. CPU time counts the stage's own processes and every child that it waited for. The whole run was not timed apart from its stages.
 
 | Stage | Wall, 8 cores (s) | CPU, 8 cores (s) | Wall, 2 cores (s) | CPU, 2 cores (s) |
 |---|---|---|---|---|
-| environment | 29.8 | 28.1 | 26.2 | 25.6 |
-| layouts | 4.9 | 4.8 | 4.1 | 4.1 |
-| extraction | 12.0 | 13.6 | 11.2 | 11.4 |
-| block | 75.5 | 89.0 | 67.0 | 74.4 |
-| characterise | 351.5 | 2695.8 | 1224.3 | 2437.8 |
-| tests | 112.3 | 113.1 | 101.2 | 101.0 |
-| signoff | 45.3 | 194.0 | 128.3 | 242.5 |
-| sum of the stages | 631.3 | 3138.4 | 1562.3 | 2896.8 |
+| environment | 27.4 | 26.9 | 31.1 | 30.3 |
+| layouts | 3.8 | 3.8 | 3.7 | 3.6 |
+| extraction | 8.1 | 12.5 | 9.5 | 9.9 |
+| block | 56.6 | 64.2 | 60.8 | 66.9 |
+| characterise | 303.5 | 2292.2 | 1262.0 | 2509.9 |
+| tests | 279.4 | 427.8 | 284.2 | 416.0 |
+| signoff | 103.2 | 579.2 | 259.2 | 486.0 |
+| sum of the stages | 782.0 | 3406.6 | 1910.5 | 3522.6 |
 
-The 2-core run ended in about 26 minutes, inside the 60 of CI.
+The 2-core run ended in about 32 minutes, inside the 60 of CI.
 
-The block stage runs OpenROAD-flow-scripts from the netlist to the merged GDS and then OpenSTA at both corners, about 1.2 to 1.5 core-minutes of the 15 in the share of the macro and the block.
+The block stage runs OpenROAD-flow-scripts from the netlist to the merged GDS and then OpenSTA at both corners, about 1.1 core-minutes of the 15 in the share of the macro and the block.
 
-The characterisation ran 38 ngspice processes at the two corners and used 41 to 45 core-minutes, over the 30 of its share. aplv_dffpg's constraint tables take most of it. Its writes through the guard-gate filter are slow, its bisection trials run 3 ns past their last edge, and each trial carries the time-step guides of the characterisation document, section 5.2, which about double the CPU time of those tables. The overrun stands on the pending list as `todo:budget:characterise`. The tests include the rejection bench's regression test on the extracted flip-flop, the scan of D pulses that cut a write short (about 50 CPU seconds), and second simulations of the flip-flop and the keeper, about 2 core-minutes in all. The signoff stage includes the routed check of the block, the keeper bench of the celem_hold row at both corners and the two faults, and used about 3 to 4 core-minutes. The whole run used about 48 to 52 core-minutes, inside the 120 of a 2-core hour.
+The characterisation ran 38 ngspice processes at the two corners and used 38 to 42 core-minutes, over the 30 of its share. aplv_dffpg's constraint tables take most of it. Its writes through the sized pass pair take up to 2.2 ns at ss, its sequences give a write 3 ns to finish, its bisection trials run 3 ns (6 ns for pulse width) past their last edge, and each trial carries the time-step guides of the characterisation document, section 5.2. The overrun stands on the pending list as `todo:budget:characterise`.
+
+The environment and the tests used about 7.4 to 7.6 core-minutes, over the 5 of their share. The real width searches of the rejection and sizing tests take most of it: the search at tt for both stored values, the clamped current pulse and the check at ss (about 1.7 core-minutes), and the pairing test of finding DR-14, which searches six widths (about 3.3 core-minutes). The scan of D pulses that cut a write short and the other second simulations add about 2 core-minutes. The overrun stands on the pending list as `todo:budget:tests`.
+
+The signoff stage includes the routed check of the block, the guard bench at both corners (about 71 to 78 CPU seconds a corner), the keeper bench, and the three faults, of which the guard fault runs the guard bench again on the faulty layout at both corners. It used about 8 to 10 core-minutes of its 60. The whole run used about 57 to 59 core-minutes, inside the 120 of a 2-core hour.
