@@ -121,3 +121,12 @@ def test_bad_limits_file_fails(tmp_path, text, message):
 def test_missing_limits_file_fails(tmp_path):
     with pytest.raises(corners.CornerError, match="can't read"):
         corners.load(tmp_path / "none.toml")
+
+
+def test_a_header_file_keeps_its_own_seed(tmp_path):
+    text = spice.header_file("t", tmp_path / "header.spice", tmp_path / "cell.spice", {"vdd": 1.08, "width": 1e-10})
+    lines = text.splitlines()
+    assert lines[1] == f'.include "{(tmp_path / "header.spice").resolve()}"'
+    assert "seed=" not in text and lines[2] == ".option method=gear reltol=1e-4"
+    assert lines[3] == ".param vdd=1.08 width=1e-10"
+    assert lines[4] == f'.include "{(tmp_path / "cell.spice").resolve()}"'

@@ -95,6 +95,23 @@ def header(title, corner, netlist, library, params=None):
     ])
 
 
+def header_file(title, models, netlist, params):
+    """Title, a model header file as signoff gives a bench, options and the cell's netlist.
+
+    The header carries its own seed, which may draw a mismatch sample, so the
+    options leave it out.
+    """
+    options = " ".join(word for word in OPTIONS.split() if not word.startswith("seed="))
+    values = " ".join(f"{key}={number(value)}" for key, value in params.items())
+    return "\n".join([
+        f"* {title}",
+        f'.include "{Path(models).resolve()}"',
+        f".option {options}",
+        f".param {values}",
+        f'.include "{Path(netlist).resolve()}"',
+    ])
+
+
 def number(value):
     return f"{float(value):.6g}"
 

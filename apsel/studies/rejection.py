@@ -260,16 +260,8 @@ def models(title, corner, netlist, library, header, vdd, params):
     """Title, models, options, parameters and the cell's netlist."""
     if header is None:
         return spice.header(title, corner, netlist, library or cornerlib.models()[0], params)
-    # The header file carries its own seed, which may draw a mismatch sample,
-    # so the options leave it alone. Its vdd is set again to the given
-    # supply, which the judgement uses too.
-    options = " ".join(word for word in spice.OPTIONS.split() if not word.startswith("seed="))
-    values = " ".join(f"{key}={number(value)}" for key, value in {"vdd": vdd, **params}.items())
-    return "\n".join([f"* {title}",
-                      f'.include "{Path(header).resolve()}"',
-                      f".option {options}",
-                      f".param {values}",
-                      f'.include "{Path(netlist).resolve()}"'])
+    # vdd is set again to the given supply, which the judgement uses too
+    return spice.header_file(title, header, netlist, {"vdd": vdd, **params})
 
 
 def job(netlist, corner, stored, widths, folder, library=None, header=None, vdd=None):

@@ -44,9 +44,6 @@ PMOS = "pmos"                       # strike on a pMOS drain: current from VDD i
 SENSES = (NMOS, PMOS)
 FLIPFLOP = "aplv_dffpg"
 
-# The characteriser's options; a model header sets its own seed
-OPTIONS = "method=gear reltol=1e-4"
-
 
 class SetError(Exception):
     """A netlist, a setting or a result that the SET width bench can't use."""
@@ -317,10 +314,7 @@ def head(models, title, netlists, params):
     if models.corner is not None:
         lines = [spice.header(title, models.corner, paths[0], models.library, params)]
     else:
-        values = " ".join(f"{key}={number(value)}" for key, value in params.items())
-        lines = [f"* {title}", f'.include "{models.header}"',
-                 f".option {OPTIONS}",
-                 f".param {values}", f'.include "{paths[0]}"']
+        lines = [spice.header_file(title, models.header, paths[0], params)]
     lines += [f'.include "{path}"' for path in paths[1:]]
     return lines
 
