@@ -16,6 +16,10 @@ SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 CLASSES = {"core": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 HEADER = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
 
+# Layers that carry a pin's net down to its gates and diffusions
+CONDUCTORS = ("Metal2", "Via1", "Metal1", "Cont", "GatPoly", "diffusion")
+JOINS = (("Metal2", "Via1"), ("Via1", "Metal1"), ("Metal1", "Cont"), ("Cont", "GatPoly"), ("Cont", "diffusion"))
+
 
 class LefError(Exception):
     """The layout or schematic can't give a true abstract."""
@@ -104,6 +108,61 @@ def rectangles(region, dbu):
     return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
 
+# ----------------------------------------------------------------------------
+# Antenna areas
+# ----------------------------------------------------------------------------
+
+def conductors(cell):
+    """Merged regions of every layer in a net's path, diffusion cut by gates."""
+    layers = {name: _region(cell, name) for name in CONDUCTORS if name != "diffusion"}
+    activ = _region(cell, "Activ")
+    layers["diffusion"] = (activ - layers["GatPoly"]).merged()
+    layers["channel"] = (activ & layers["GatPoly"]).merged()
+    return layers
+
+
+def reach(layers, metal):
+    """The shapes of each layer connected to the Metal1 of one pin."""
+    found = {name: db.Region() for name in CONDUCTORS}
+    found["Metal1"] = layers["Metal1"].interacting(metal)
+    areas = None
+    while areas != [found[name].area() for name in CONDUCTORS]:
+        areas = [found[name].area() for name in CONDUCTORS]
+        for a, b in JOINS:
+            found[b] = (found[b] + layers[b].interacting(found[a])).merged()
+            found[a] = (found[a] + layers[a].interacting(found[b])).merged()
+    return found
+
+
+def antenna(layers, metal, dbu):
+    """(gate area, diffusion area) in um² on the net of one pin's Metal1."""
+    net = reach(layers, metal)
+    gate = (net["GatPoly"] & layers["channel"]).area() * dbu * dbu
+    diffusion = net["diffusion"].area() * dbu * dbu
+    return gate, diffusion
+
+
+def antenna_lines(cell_name, port, direction, gate, diffusion):
+    """PIN statements of a signal pin's antenna areas, in the kit's order.
+
+    An area that rounds to 0.0000 um² counts as none, so that no pin is
+    written with a zero the router would take for a real figure.
+    """
+    gate, diffusion = round(gate, 4), round(diffusion, 4)
+    if direction == "INPUT" and not gate:
+        raise LefError(f"{cell_name}: input pin {port} reaches no gate through Cont and GatPoly")
+    if direction == "OUTPUT" and not diffusion:
+        raise LefError(f"{cell_name}: output pin {port} reaches no diffusion through Cont")
+    if not (gate or diffusion):
+        raise LefError(f"{cell_name}: pin {port} reaches neither a gate nor a diffusion")
+    lines = []
+    if diffusion:
+        lines.append(f"    ANTENNADIFFAREA {diffusion:.4f} LAYER Metal1 ;")
+    if gate:
+        lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {gate:.4f} LAYER Metal1 ;"]
+    return lines
+
+
 def abstract(gds, cell_name, cdl, site=tpl.SITE_NAME, role="core"):
     """The LEF MACRO text of one cell."""
     if role not in CLASSES:
@@ -152,10 +211,13 @@ def abstract(gds, cell_name, cdl, site=tpl.SITE_NAME, role="core"):
     out = [f"MACRO {cell_name}", f"  CLASS {CLASSES[role]} ;", "  ORIGIN 0 0 ;",
            f"  FOREIGN {cell_name} 0 0 ;", f"  SIZE {_um(size.width())} BY {_um(size.height())} ;",
            "  SYMMETRY X Y ;", f"  SITE {site} ;"]
+    layers = conductors(cell)
     for port in ports:
         out += [f"  PIN {port}", f"    DIRECTION {directions[port]} ;", f"    USE {SUPPLIES.get(port, 'SIGNAL')} ;"]
         if port in SUPPLIES:
             out.append("    SHAPE ABUTMENT ;")
+        else:
+            out += antenna_lines(cell_name, port, directions[port], *antenna(layers, nets[port], dbu))
         out += ["    PORT", "      LAYER Metal1 ;"]
         out += [f"        RECT {_rect(box)} ;" for box in rectangles(nets[port].merged(), dbu)]
         out += ["    END", f"  END {port}"]
