@@ -29,9 +29,9 @@ FINAL     := odb gds def v sdc spef
 export PYTHONPATH := $(CURDIR)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all venv layouts lefs extracted libs verilog views platform block timing studies test signoff check clean
+.PHONY: all venv layouts lefs extracted libs verilog views platform block timing rows studies test signoff check clean
 
-all: venv layouts lefs extracted libs verilog block timing
+all: venv layouts lefs extracted libs verilog block timing rows
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -126,6 +126,18 @@ $(BLOCK)/timing.rpt: $(BLOCK)/6_final.odb flow/timing.tcl lib/apsel_tt.lib lib/a
 	APSEL_ROOT=$(CURDIR) openroad -exit -no_init flow/timing.tcl > $@.part 2>&1 || { cat $@.part; exit 1; }
 	mv $@.part $@
 	grep '^apsel:' $@
+
+# Row ends, tap gaps and latch-up tie distances of the placed block. The block
+# keeps logic cells beside the end cells, so that the row-end rule is judged
+# by the routed check, and the reading fails where it no longer does.
+rows: $(BLOCK)/rows.rpt
+
+$(BLOCK)/rows.rpt: $(BLOCK)/6_final.odb apsel/rows.py apsel/ties.py
+	$(PYTHON) -m apsel.rows --def $(BLOCK)/6_final.def --lef $(PLATFORM)/apsel.lef --logic-ends > $@.part \
+		|| { cat $@.part; exit 1; }
+	$(PYTHON) -m apsel.ties --gds $(BLOCK)/6_final.gds >> $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+	grep -E '^rows\.|^ties\.lu_[ab]_um' $@
 
 # ----------------------------------------------------------------------------
 # Studies, outside CI

@@ -28,4 +28,8 @@ foreach corner {tt ss} {
   report_checks -corner $corner -path_delay max -format full_clock_expanded -digits 3
   report_checks -corner $corner -path_delay min -format full_clock_expanded -digits 3
 }
+
+# Worst setup path into a flip-flop, for the hand check of the setup table
+report_checks -corner tt -path_delay max -to [get_pins -of_objects [get_cells *] -filter "direction == input && name == D"] \
+  -format full_clock_expanded -fields {slew cap input_pins} -digits 4
 report_check_types -max_slew -max_capacitance -violators

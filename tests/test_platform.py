@@ -5,6 +5,8 @@
 import importlib.util
 import os
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -85,12 +87,65 @@ def arguments(tmp_path, **change):
 
 def test_platform_files(tmp_path):
     names = platform.write(**arguments(tmp_path))
-    assert names == ["apsel.lef", "config.mk", "make_tracks.tcl", "pdn.tcl", "setRC.tcl", "sg13g2.lyt", "tapcell.tcl"]
+    assert names == ["apsel.lef", "config.mk", "make_tracks.tcl", "pdn.tcl", "setRC.tcl", "sg13g2.lyt", "tapcell.tcl",
+                     "lib/apsel_ss.lib", "lib/apsel_tt.lib"]
     config = (tmp_path / "platform" / "config.mk").read_text()
     assert "export FILL_CELLS = aplv_fill_1" in config and "export PLACE_SITE = aplv_site" in config
-    assert f"export TT_LIB_FILES = {ROOT / 'lib' / 'apsel_tt.lib'}" in config
+    assert "export TT_LIB_FILES = $(PLATFORM_DIR)/lib/apsel_tt.lib" in config
     lyt = (tmp_path / "platform" / "sg13g2.lyt").read_text()
     assert f"<map-file>{KIT / platform.KIT_MAP}</map-file>" in lyt
+
+
+# ----------------------------------------------------------------------------
+# A copied platform
+# ----------------------------------------------------------------------------
+
+PATHS = ["TECH_LEF", "SC_LEF", "TT_LIB_FILES", "SS_LIB_FILES", "GDS_FILES", "TAPCELL_TCL", "MAKE_TRACKS", "PDN_TCL",
+         "KLAYOUT_TECH_FILE", "SET_RC_TCL", "LAYER_PARASITICS_FILE", "RCX_RULES"]
+
+
+def read_back(folder):
+    """Every path variable of a platform's config.mk, as make expands it."""
+    reader = folder.parent / "read.mk"
+    reader.write_text(f"PLATFORM_DIR := {folder}\ninclude {folder}/config.mk\nshow:\n"
+                      + "".join(f"\t@echo '{name}=$({name})'\n" for name in PATHS))
+    done = subprocess.run(["make", "--no-print-directory", "-f", str(reader), "show"], capture_output=True, text=True,
+                          env={**os.environ, "FLOW_HOME": os.environ.get("FLOW_HOME", "/opt/orfs/flow")})
+    assert done.returncode == 0, done.stderr
+    values = dict(line.split("=", 1) for line in done.stdout.splitlines())
+    assert sorted(values) == sorted(PATHS)
+    return values
+
+
+def test_copied_platform_reads_only_its_own_files(tmp_path):
+    views = tmp_path / "clone"
+    (views / "lib").mkdir(parents=True)
+    for corner in ("tt", "ss"):
+        shutil.copyfile(ROOT / "lib" / f"apsel_{corner}.lib", views / "lib" / f"apsel_{corner}.lib")
+    gds = views / "aplv_nokit.gds"
+    gds.write_bytes(b"layout")
+    platform.write(**arguments(views, libs={c: views / "lib" / f"apsel_{c}.lib" for c in ("tt", "ss")}, gds=[gds]))
+    copy = tmp_path / "elsewhere" / "platform"
+    shutil.copytree(views / "platform", copy)
+    shutil.rmtree(views)
+
+    values = read_back(copy)
+    files = [Path(path) for value in values.values() for path in value.split()]
+    assert len(files) == len(PATHS)
+    assert not [path for path in files if str(path).startswith(str(views))]
+    assert not [path for path in files if not path.is_file()]
+    assert values["SC_LEF"] == f"{copy}/apsel.lef" and values["GDS_FILES"] == f"{copy}/gds/aplv_nokit.gds"
+    assert "PLATFORM_DIR" not in (copy / "setRC.tcl").read_text() and str(views) not in (copy / "setRC.tcl").read_text()
+
+
+def test_views_of_one_name_fail(tmp_path):
+    gds = [tmp_path / "a" / "aplv_nokit.gds", tmp_path / "b" / "aplv_nokit.gds"]
+    for path in gds:
+        path.parent.mkdir()
+        path.write_bytes(b"layout")
+    with pytest.raises(platform.PlatformError, match="share a file name"):
+        platform.write(**arguments(tmp_path, gds=gds))
+    assert not (tmp_path / "platform").exists()
 
 
 @pytest.mark.parametrize("change, message", [

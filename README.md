@@ -12,7 +12,7 @@ The two commands below start from a fresh clone. They create a Python environmen
 | `make check` | runs the unit tests, then `signoff run signoff/apsel.toml` |
 | `make studies` | runs the full SET sweep, the rejection searches and the pass-transistor sizing outside CI, with reports in `build/studies` (about 15 minutes on two cores) |
 
-The block is placed and routed by OpenROAD-flow-scripts from `$FLOW_HOME` (default `/opt/orfs/flow`) with a platform that `flow/platform.py` writes into `build/platform` from the library's views (`make platform`). `make block` runs the flow from the netlist to the merged GDS, and `make timing` reports its setup and hold slack at tt and ss with OpenSTA. doc/block.md describes the block.
+The block is placed and routed by OpenROAD-flow-scripts from `$FLOW_HOME` (default `/opt/orfs/flow`) with a platform that `flow/platform.py` writes into `build/platform` from the library's views (`make platform`). `make block` runs the flow from the netlist to the merged GDS, `make timing` reports its setup and hold slack at tt and ss with OpenSTA, and `make rows` reads its row ends, tap gaps and latch-up tie distances. The platform names its own files relative to its folder, so a copy of it can be used elsewhere. doc/block.md describes the block.
 
 `make views` copies the rebuilt LEF abstracts and Liberty over the committed ones after a layout or characteriser change, then rebuilds the Verilog models from the committed typical Liberty and copies them too. The Liberty is characterised at the corners of the specification (tt at 1.20 V and 25 C, ss at 1.08 V and 125 C) by `python -m apsel.characterise`, one ngspice process a table on each core.
 
@@ -36,7 +36,7 @@ The repository is laid out as follows.
 
 | Path | Contents |
 |---|---|
-| apsel/ | template, size table, cell functions, PCells, diffusion chains, LEF and Verilog writers, CDL reader |
+| apsel/ | template, size table, cell functions, PCells, diffusion chains, LEF writer with antenna areas, Verilog writer, CDL reader, row and tie readings of a placed block |
 | apsel/characterise/ | ngspice runs, measurements and the Liberty writer |
 | apsel/studies/ | cross-section model, SET widths, rejection width, pass-transistor sizing, and the benches that signoff runs for the specification rows |
 | cells/CELL/ | schematic (CDL), layout generator, LEF and Verilog of one leaf cell |
