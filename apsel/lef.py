@@ -234,15 +234,15 @@ def abstract(gds, cell_name, cdl, site=tpl.SITE_NAME, role="core"):
     return "\n".join(out) + "\n"
 
 
-def size(path, cell_name):
-    """(width, height) in um that the MACRO of cell_name gives."""
+def size(path, cell_name, kind="MACRO"):
+    """(width, height) in um that the MACRO (or SITE) of cell_name gives."""
     path = Path(path)
     if not path.is_file():
         raise LefError(f"the abstract {path} is missing")
     inside = False
     for line in path.read_text().splitlines():
         words = line.split()
-        if words[:2] == ["MACRO", cell_name]:
+        if words == [kind, cell_name]:
             inside = True
         elif inside and words[:1] == ["SIZE"]:
             if len(words) != 5 or words[2] != "BY" or words[4] != ";":

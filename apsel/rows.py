@@ -218,32 +218,22 @@ def _instance(words, path, at):
 
 def site_size(paths, name):
     """(width, height) in um of the SITE called name."""
-    for path in _existing(paths):
-        inside = False
-        for line in _text(path).splitlines():
-            words = line.split()
-            if words[:2] == ["SITE", name] and len(words) == 2:
-                inside = True
-            elif inside and words[:1] == ["SIZE"]:
-                if len(words) != 5 or words[2] != "BY" or words[4] != ";":
-                    raise RowError(f"{path}: can't read {line.strip()!r}")
-                try:
-                    return float(words[1]), float(words[3])
-                except ValueError:
-                    raise RowError(f"{path}: can't read {line.strip()!r}") from None
-            elif inside and words[:2] == ["END", name]:
-                break
-    raise RowError(f"no LEF of {', '.join(str(p) for p in paths)} gives the SIZE of SITE {name}")
+    return _size(paths, name, "SITE")
 
 
 def macro_size(paths, name):
+    return _size(paths, name, "MACRO")
+
+
+def _size(paths, name, kind):
     for path in _existing(paths):
-        if any(line.split()[:2] == ["MACRO", name] for line in _text(path).splitlines()):
+        if any(line.split() == [kind, name] for line in _text(path).splitlines()):
             try:
-                return lef.size(path, name)
+                return lef.size(path, name, kind)
             except lef.LefError as problem:
                 raise RowError(str(problem)) from None
-    raise RowError(f"no LEF of {', '.join(str(p) for p in paths)} gives the SIZE of {name}")
+    label = f"SITE {name}" if kind == "SITE" else name
+    raise RowError(f"no LEF of {', '.join(str(p) for p in paths)} gives the SIZE of {label}")
 
 
 def _existing(paths):
