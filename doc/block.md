@@ -91,7 +91,7 @@ The figures below come from one `make block timing rows` run on 2026-12-20, on t
 
 The worst setup path at both corners now runs through the nine-inverter chain and the tree to the output agree. The worst path into a flip-flop at tt, which `flow/timing.tcl` also reports, runs from capture_b2 to retime2/D. The Liberty's setup table of aplv_dffpg for a rising D, interpolated by hand at the D slew of 0.3463 ns and the CLK slew of 0.3042 ns that OpenSTA reports at the pins, gives 0.6274 ns (0.5985 ns with the two axes swapped). The slack is then 5.0 + 0.0021 (clock wire) - 0.1 - 0.6274 - 1.4541 (arrival) = 2.8206 ns, against 2.8206 ns from OpenSTA.
 
-With the antenna areas in the LEF, `check_antennas -verbose` on the final database (run by hand, `openroad` reading `6_final.odb`) gives every signal net its ratios. The greatest against its bound is the cumulative area ratio of d[2] into capture_a2/D on Metal4, 65.2 against 200. Before the antenna areas were written the same check had no gate area to judge, and its zero meant nothing.
+With the antenna areas in the LEF, `check_antennas -verbose` on the final database (one `openroad` run outside the flow, reading `6_final.odb`) gives every signal net its ratios. The greatest against its bound is the cumulative area ratio of d[2] into capture_a2/D on Metal4, 65.2 against 200. Before the antenna areas were written the same check had no gate area to judge, and its zero meant nothing.
 
 ## 5. Row ends and latch-up
 
