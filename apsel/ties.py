@@ -253,10 +253,13 @@ def measure(layout, cell, rule, derived=None):
                    ties.count(), diffusions.count())
 
 
-def _boxes(region, dbu, most=4):
-    boxes = [str(p.bbox().to_dtype(dbu)) for p in region.each()]
+def _boxes(region, dbu):
+    return _listed([p.bbox().to_dtype(dbu) for p in region.each()])
+
+
+def _listed(boxes, most=4):
     more = f" and {len(boxes) - most} more" if len(boxes) > most else ""
-    return " ".join(boxes[:most]) + more
+    return " ".join(str(box) for box in boxes[:most]) + more
 
 
 # ----------------------------------------------------------------------------
@@ -267,10 +270,7 @@ def lines(measures):
     out = []
     for m in measures:
         key = "ties." + m.rule.lower().replace(".", "_")
-        far = " ".join(str(b) for b in m.far[:4]) or "none"
-        if len(m.far) > 4:
-            far += f" and {len(m.far) - 4} more"
-        out += [f"{key}_um = {m.distance_um:.3f}", f"{key}_far = {far}",
+        out += [f"{key}_um = {m.distance_um:.3f}", f"{key}_far = {_listed(m.far) or 'none'}",
                 f"{key}_ties = {m.ties}", f"{key}_diffusions = {m.diffusions}"]
     return out
 
