@@ -30,6 +30,8 @@ The figures below are the stage times that `.ci/run` printed on fresh clones wit
 
 The 2-core run ended in about 29 minutes, inside the 60 of CI.
 
+A third 8-core run, after one small change to the tie reading, used 42.4 core-minutes in characterisation, 8.1 in the environment and tests, and 10.6 in signoff, with the same verdict. The spread between runs of the same work is therefore about 10 %.
+
 The block stage runs OpenROAD-flow-scripts from the netlist to the merged GDS, then OpenSTA at both corners and the row and tie readings, about 1.0 core-minute of the 15 in the share of the macro and the block.
 
 The characterisation ran 38 ngspice processes at the two corners and used 36 to 38 core-minutes, over the 30 of its share. aplv_dffpg's constraint tables take most of it. Its writes through the sized pass pair take up to 2.2 ns at ss, its sequences give a write 3 ns to finish, its bisection trials run 3 ns (6 ns for pulse width) past their last edge, and each trial carries the time-step guides of the characterisation document, section 5.2. The overrun stands on the pending list as `todo:budget:characterise`.
