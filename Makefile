@@ -149,8 +149,15 @@ $(BLOCK)/rows.rpt: $(BLOCK)/6_final.odb apsel/rows.py apsel/ties.py
 STUDIES := build/studies
 WORKERS ?= 2
 
+# The kit's flip-flop, extracted from the kit's own GDS for the tables
+# beside it; it is read in place and never copied into the tree
+KIT_FLOP := build/extracted/sg13g2_dfrbp_1.spice
+
+$(KIT_FLOP):
+	signoff extract signoff/apsel.toml sg13g2_dfrbp_1
+
 studies: .SHELLFLAGS := -o pipefail -c
-studies: $(EXTRACTED)
+studies: $(EXTRACTED) $(KIT_FLOP)
 	mkdir -p $(STUDIES)
 	$(PYTHON) -m apsel.studies.crosssection | tee $(STUDIES)/crosssection.txt
 	$(PYTHON) -m apsel.studies.setwidth --corner $(CORNERS) --sweep --workers $(WORKERS) \
@@ -159,6 +166,11 @@ studies: $(EXTRACTED)
 	for corner in $(CORNERS); do $(PYTHON) -m apsel.studies.rejection --netlist build/extracted/aplv_dffpg.spice \
 		--corner $$corner --search --work $(STUDIES)/rejection || exit 1; done | tee $(STUDIES)/rejection.txt
 	$(PYTHON) -m apsel.studies.sizing --device both --work $(STUDIES)/sizing | tee $(STUDIES)/sizing.txt
+	$(PYTHON) -m apsel.studies.qcrit --study --corner $(CORNERS) --workers $(WORKERS) \
+		--work $(STUDIES)/qcrit | tee $(STUDIES)/qcrit.txt
+	$(PYTHON) -m apsel.studies.qcrit --study --cells aplv_dffpg --nodes m1 c1 --lengths 0.13,0.13 0.74,0.13 0.13,0.195 0.74,0.195 \
+		--corner $(CORNERS) --workers $(WORKERS) --work $(STUDIES)/qcrit_lengths | tee $(STUDIES)/qcrit_lengths.txt
+	$(PYTHON) -m apsel.studies.spacing | tee $(STUDIES)/spacing.txt
 
 # ----------------------------------------------------------------------------
 # Checks

@@ -310,14 +310,10 @@ class Search:
             raise QcritError(f"{self.case}: a trial at {charge} fC where the search wants {self.next()} fC")
         self.trail.append((charge, outcome))
         if outcome == HOLDS:
-            if self.high is not None and charge >= self.high:
-                raise QcritError(f"{self.case}: holds at {charge} fC above an upset at {self.high} fC")
             self.low = charge
         elif outcome == UPSET:
             if charge == LOW:
                 raise QcritError(f"{self.case}: upsets at the low end, {LOW} fC, so no holding end is shown")
-            if self.low is not None and charge <= self.low:
-                raise QcritError(f"{self.case}: upsets at {charge} fC below a hold at {self.low} fC")
             self.high = charge
         else:
             raise QcritError(f"{self.case}: a trial at {charge} fC gave {outcome!r}")
@@ -455,17 +451,8 @@ def summary(found):
     return f"least: {worst.case} at {found.corner}, holds {worst.low} fC, upsets at {worst.high} fC"
 
 
-def bench(argv=None):
+def bench(args):
     """The qcrit_dffpg bench that signoff runs at each corner on the extracted aplv_dffpg."""
-    parser = argparse.ArgumentParser(prog="python -m apsel.studies.qcrit",
-                                     description="Least critical charge of aplv_dffpg, a signoff bench")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="model header ($SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="extracted aplv_dffpg")
-    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"), help="supply, V ($SIGNOFF_VDD)")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="corner label")
-    parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "build/qcrit"), help="run folders")
-    parser.add_argument("--workers", type=int, default=None, help="ngspice processes at a time")
-    args = parser.parse_args(argv)
     try:
         if not args.header or not Path(args.header).is_file():
             raise QcritError(f"no model header: {args.header}")
@@ -487,27 +474,30 @@ def bench(argv=None):
         return 1
     for line in table(found):
         print(f"* {line}")
-    print(f"* longer window: " + ", ".join(f"{charge} fC {outcome}" for charge, outcome in found.check))
+    print("* longer window: " + ", ".join(f"{charge} fC {outcome}" for charge, outcome in found.check))
     print(f"* {found.rounds} rounds, {found.cpu:.1f} CPU s in ngspice, {wall:.1f} s")
     print(f"* {summary(found)}")
     print(f"{FIGURE} = {found.least.figure}")
     return 0
 
 
-def main(argv=None):
-    """Tables of both flip-flops at the kit's corners, outside signoff."""
-    argv = list(sys.argv[1:] if argv is None else argv)
-    if "--study" not in argv:
-        return bench(argv)
-    argv.remove("--study")
-    parser = argparse.ArgumentParser(prog="python -m apsel.studies.qcrit --study",
-                                     description="Critical charges of aplv_dffpg and sg13g2_dfrbp_1")
-    parser.add_argument("--corner", nargs="+", default=["tt", "ss"])
-    parser.add_argument("--cells", nargs="+", default=list(FLOPS), choices=list(FLOPS))
-    parser.add_argument("--netlists", default="build/extracted", help="folder of the extracted CELL.spice")
-    parser.add_argument("--work", default="build/studies/qcrit", help="run folders")
-    parser.add_argument("--workers", type=int, default=None, help="ngspice processes at a time")
-    args = parser.parse_args(argv)
+def lengths(text):
+    """A pass-pair length setting 'NMOS,PMOS' in um."""
+    try:
+        nmos, pmos = (float(word) for word in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"a pass-pair setting is 'NMOS,PMOS' in um, not {text!r}") from None
+    return nmos, pmos
+
+
+def tables(args):
+    """Tables of both flip-flops at the kit's corners, outside signoff.
+
+    With lengths, aplv_dffpg runs on copies of its extracted netlist with
+    the pass pair's lengths changed, as the sizing study makes them.
+    """
+    from apsel.studies import sizing
+
     try:
         known = cornerlib.load()
         corners = [known[name] for name in args.corner]
@@ -517,19 +507,68 @@ def main(argv=None):
     except cornerlib.CornerError as problem:
         print(f"apsel.studies.qcrit: {problem}", file=sys.stderr)
         return 1
+    runs = []
     for name in args.cells:
+        netlist = Path(args.netlists) / f"{name}.spice"
+        for setting in (args.lengths if name == DFFPG.name and args.lengths else [None]):
+            runs.append((name, netlist, setting))
+    for name, netlist, setting in runs:
+        flop = FLOPS[name]
+        label = name if setting is None else f"{name} MN7 {setting[0]:g} um, MP7 {setting[1]:g} um"
+        folder = Path(args.work) / name / ("drawn" if setting is None else f"pass_{setting[0]:g}_{setting[1]:g}")
         for corner in corners:
             try:
-                found = study(corner, name, Path(args.netlists) / f"{name}.spice",
-                              Path(args.work) / name / corner.name, workers=args.workers)
-            except (QcritError, SpiceError, cornerlib.CornerError, OSError) as problem:
+                if setting is not None:
+                    netlist = sizing.with_lengths(Path(args.netlists) / f"{name}.spice", folder / f"{name}.spice",
+                                                  *setting)
+                chosen = [case for case in cases(flop) if not args.nodes or case.node in args.nodes]
+                if not chosen:
+                    raise QcritError(f"{name} has no struck node among {' '.join(args.nodes)}")
+                found = study(corner, flop, netlist, folder / corner.name, workers=args.workers, chosen=chosen)
+            except (QcritError, sizing.SizingError, SpiceError, cornerlib.CornerError, OSError) as problem:
                 print(f"apsel.studies.qcrit: {problem}", file=sys.stderr)
                 return 1
+            print(f"{label}, {corner.name}")
             print("\n".join(table(found)))
-            print(f"{name} {corner.name}: {summary(found)}; longer window "
+            print(f"{label} {corner.name}: {summary(found)}; longer window "
                   + ", ".join(f"{charge} fC {outcome}" for charge, outcome in found.check)
-                  + f"; {found.rounds} rounds, {found.cpu:.1f} CPU s", flush=True)
+                  + f"; {found.rounds} rounds, {found.cpu:.1f} CPU s\n", flush=True)
     return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m apsel.studies.qcrit",
+                                     description="Critical charge of flip-flop storage and clock nodes: the "
+                                                 "qcrit_dffpg bench, or with --study the tables of both cells")
+    parser.add_argument("--study", action="store_true", help="tables at the kit's corners, outside signoff")
+    parser.add_argument("--workers", type=int, default=None, help="ngspice processes at a time")
+    bench_options = parser.add_argument_group("bench")
+    bench_options.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
+                               help="model header ($SIGNOFF_HEADER)")
+    bench_options.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="extracted aplv_dffpg")
+    bench_options.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"), help="supply, V ($SIGNOFF_VDD)")
+    study_options = parser.add_argument_group("study")
+    study_options.add_argument("--corner", nargs="+", default=None,
+                               help="corner label of the bench ($SIGNOFF_CORNER), or the study's kit corners")
+    study_options.add_argument("--cells", nargs="+", default=list(FLOPS), choices=list(FLOPS))
+    study_options.add_argument("--nodes", nargs="+", help="struck nodes, by default every one")
+    study_options.add_argument("--lengths", nargs="+", type=lengths,
+                               help="pass-pair lengths of aplv_dffpg, e.g. 0.13,0.13 0.74,0.195")
+    study_options.add_argument("--netlists", default="build/extracted", help="folder of the extracted CELL.spice")
+    parser.add_argument("--work", default=None, help="run folders")
+    args = parser.parse_args(argv)
+    if args.study:
+        args.corner = args.corner or ["tt", "ss"]
+        args.work = args.work or "build/studies/qcrit"
+        return tables(args)
+    if args.corner is None:
+        args.corner = os.environ.get("SIGNOFF_CORNER")
+    elif len(args.corner) == 1:
+        args.corner = args.corner[0]
+    else:
+        parser.error("the bench runs at one corner")
+    args.work = args.work or os.environ.get("SIGNOFF_DIR", "build/qcrit")
+    return bench(args)
 
 
 if __name__ == "__main__":
