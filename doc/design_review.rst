@@ -39,7 +39,7 @@ The plan was reviewed once before any cell was drawn (Design review of the archi
      - ``c1`` and the unguarded secondary latch of aplv_dffpg miss 50 fC at ss.
      - high
      - The row stays binding. Both are sized against Q_SET at ss with the cost tabled, and a remaining miss is a pending row by node and state.
-     - Later parts: the qcrit_dffpg row at tt and ss (pending ``apsel:spec:qcrit_dffpg``) and the critical-charge table of the studies report (pending ``todo:study:qcrit``).
+     - The qcrit_dffpg row at tt and ss (``apsel.studies.qcrit``, run by signoff on the extracted cell; it fails, and the pending row ``apsel:spec:qcrit_dffpg`` lists every case below 50 fC and the three sizing attempts) and the critical-charge tables of Studies, section 4. The tables of the other study flip-flops wait for those cells (pending ``todo:study:qcrit``).
    * - DR-5
      - A supply dip and recovery in a noiseless simulator keeps both values even at 0 V, so a transient DRV search never fails.
      - high

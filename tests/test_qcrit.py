@@ -64,6 +64,14 @@ def test_a_garbled_verdict_fails():
         search.record(1000, "maybe")
 
 
+@pytest.mark.parametrize("trials, workers, sizes", [(36, 8, [5, 5, 5, 5, 4, 4, 4, 4]), (9, 8, [3, 3, 3]),
+                                                     (10, 8, [3, 3, 2, 2]), (2, 8, [2]), (7, 1, [7])])
+def test_trials_are_dealt_about_three_a_process(trials, workers, sizes):
+    dealt = qcrit.batches(list(range(trials)), workers)
+    assert [len(batch) for batch in dealt] == sizes
+    assert sorted(sum(dealt, [])) == list(range(trials))
+
+
 # ----------------------------------------------------------------------------
 # Least
 # ----------------------------------------------------------------------------

@@ -28,12 +28,17 @@ BAND = 0.20                         # a node holds within this share of VDD of i
 SETTLE = 1e-9                       # s, last stretch of the window over which the verdict must not change
 
 # Window
-# On the extracted aplv_dffpg at ss the slowest recovery that still held
-# (a strike on c1 with CLK high, near its critical charge) was back within
-# its band about 2.5 ns after the strike; the window leaves twice that. One
-# point of every search set is run again with LONGER times the window.
+# In the study runs of aplv_dffpg and sg13g2_dfrbp_1 at tt and ss, every
+# judged node of every trial was within its band of its final level 1.7 ns
+# after the strike or sooner, held or upset. Both ends of the least case
+# are run again with LONGER times the window.
 WINDOW = 6e-9                       # s, from the strike to the end of a run
 LONGER = 4
+
+# An ngspice start with the models took about 0.9 CPU s on the extracted
+# aplv_dffpg, and a trial about 1.1 s, so a round starts no more processes
+# than SHARE trials each would fill.
+SHARE = 3
 
 HOLDS = "holds"
 UPSET = "upset"
@@ -348,8 +353,8 @@ def least(searches):
 # ----------------------------------------------------------------------------
 
 def batches(trials, count):
-    """trials dealt into at most count nearly equal lists, in order."""
-    count = max(1, min(count, len(trials)))
+    """trials dealt into at most count nearly equal lists, no more lists than SHARE trials each would fill."""
+    count = max(1, min(count, math.ceil(len(trials) / SHARE)))
     return [trials[k::count] for k in range(count)]
 
 

@@ -123,7 +123,16 @@ The cell was redrawn with the two lengths. MN7's 0.74 um takes two more sites (4
 
 The rejection widths of the first drawing come from the guard bench run by `signoff sim` on 2026-12-20, and those of the sized one from the `make studies` run of the same day (`build/studies/rejection.txt`). The Liberty of the first drawing is the one committed with it. The sized pass pair raises the setup of a rising D by 171 ps at tt and 218 ps at ss, moves that of a falling D by 51 ps and -34 ps, costs 2.8 um² of area, and leaves CLK to Q as it was.
 
-The critical charges of `m1` and `c1` against the two lengths wait for the critical-charge study, and the pending list says so.
+The critical charges of `m1` and `c1` against the two lengths come from the bench of section 4, run by `python -m apsel.studies.qcrit --study --nodes m1 c1 --lengths ...` on 2026-12-20 on copies of the extracted netlist of the sized drawing with the pass devices' lengths changed, as the sizing makes them. The table gives the least charge held over the two states with CLK high, in fC, with the state in which `m1` holds 1 first. Every other state holds at 1 pC.
+
+| MN7, MP7 (um) | `m1` at tt | `m1` at ss | `c1` at tt | `c1` at ss |
+|---|---|---|---|---|
+| 0.13, 0.13 | 192 and 202 | holds 1 pC | 16 and 14 | 12 and 11 |
+| 0.74, 0.13 | 271 and holds 1 pC | holds 1 pC | 16 and 17 | 13 and 14 |
+| 0.13, 0.195 | 837 and 251 | holds 1 pC | 16 and 14 | 13 and 11 |
+| 0.74, 0.195 (drawn) | holds 1 pC | holds 1 pC | 17 and 17 | 13 and 14 |
+
+Each device raises the charge of the stored value of `m1` whose rejection width it sets (section 3.2): MP7 that of a stored 1 and MN7 that of a stored 0. The longer channels also add gate area on `c1`, whose charge rises by up to 3 fC.
 
 ### 3.4 The guard_margin row
 
@@ -150,3 +159,70 @@ With its gates on `m2` the pass pair follows a strike through the forward and de
 ### 3.5 Second simulations
 
 One SET width and one rejection width are each found again by a second deck in the unit tests. A B-source written with the double exponential as a time expression gives aplv_inv_s1's Y at 50 fC at tt 188.20 and 161.55 ps for the two senses, against 188.74 and 162.03 ps from the bench. A current pulse of 2 mA toward the far rail that falls to zero over the last 10 mV before it (so it holds `m1` at the rail and never drives it past) rejects 6 ps short of the switch's rejected width and upsets 6 ps past its upset width, for both stored values at tt. At ss one pulse between the two stored values' widths is rejected by one and upsets the other, with the switch and with the current, so a swapped stored value fails the test.
+
+## 4. Critical charge
+
+### 4.1 Bench
+
+`apsel.studies.qcrit` strikes one node of a flip-flop with the double exponential of section 2.1 and finds by bisection the largest charge that the flip-flop holds, to 1 fC. Each node is struck in all four (Q, CLK) states with D held at the complement of Q, so that a clock strike that opens a latch writes the wrong value. The strike opposes the node's level: an nMOS drain pulls a high node low and a pMOS drain pulls a low node high. The struck and judged nodes of the two flip-flops are listed below.
+
+| Cell | Struck nodes | Judged nodes |
+|---|---|---|
+| aplv_dffpg | `m1` `m2` `dl` `gd` `c1` `s1` `s2` `ckn` `ckp` | `m1` `m2` `dl` `gd` `c1` `s1` `s2` Q |
+| sg13g2_dfrbp_1 | `net6` `net4` (master) `net5` `net2` (slave) `clkneg` `clkpos` | `net6` `net4` `net5` `net2` Q Q_N |
+
+The state is set by `.ic` on the latch nets, which holds them through the operating point and frees them at the start of the transient. Every judged node must sit within 10 % of the supply of its level at the strike (0.5 ns), or the run is an error. A node holds when it ends the 6 ns window within 20 % of the supply of its level, and anything else, the other rail or a level between, is an upset. The verdict must not change over the last 1 ns of the window, or the run has not settled and is an error. In the runs of this section every judged node was within its band of its final level 1.7 ns after the strike or sooner.
+
+The search runs 1 pC first, and a node that holds there is reported as holding. Otherwise it bisects between the largest charge shown to hold and the least shown to upset, on the geometric mean while one is more than twice the other and on the arithmetic mean after that. The low end of 1 fC is run only when no charge above it has held, and an upset there is an error, because no holding end is shown. The figure of a case is the largest charge shown to hold. Both ends of the least case are run again over a window four times longer and must give the same verdicts. All open searches take one trial a round, dealt over the cores with three or more trials in each ngspice process.
+
+### 4.2 aplv_dffpg beside sg13g2_dfrbp_1
+
+The tables give the largest charge held in fC, at tt and then at ss, from `python -m apsel.studies.qcrit --study --corner tt ss` on 2026-12-20, on the extracted netlists of the drawn aplv_dffpg (40 sites) and of the kit's sg13g2_dfrbp_1 from `signoff extract`. "1 pC" means that the node holds at 1 pC. The state is written as Q, CLK.
+
+| aplv_dffpg node | 0, 0 | 0, 1 | 1, 0 | 1, 1 |
+|---|---|---|---|---|
+| `m1`, `m2`, `dl`, `gd` | 1 pC | 1 pC | 1 pC | 1 pC |
+| `c1` | 1 pC | 17 / 13 | 1 pC | 17 / 14 |
+| `s1` | 12 / 9 | 1 pC | 10 / 8 | 1 pC |
+| `s2` | 15 / 12 | 1 pC | 17 / 13 | 1 pC |
+| `ckn` | 25 / 20 | 1 pC | 23 / 18 | 1 pC |
+| `ckp` | 1 pC | 1 pC | 25 / 18 | 1 pC |
+
+| sg13g2_dfrbp_1 node | 0, 0 | 0, 1 | 1, 0 | 1, 1 |
+|---|---|---|---|---|
+| `net6` | 1 pC | 10 / 8 | 1 pC | 11 / 8 |
+| `net4` | 1 pC | 55 / 43 | 1 pC | 46 / 39 |
+| `net5` | 16 / 12 | 63 / 49 | 12 / 10 | 48 / 40 |
+| `net2` | 13 / 10 | 1 pC | 11 / 8 | 1 pC |
+| `clkneg` | 34 / 26 | 40 / 29 | 29 / 22 | 41 / 30 |
+| `clkpos` | 74 / 92 | 186 / 681 | 35 / 25 | 38 / 34 |
+
+The least charge of aplv_dffpg is 10 fC at tt and 8 fC at ss, both on `s1` holding 1 with CLK low. That of sg13g2_dfrbp_1 is 10 fC at tt and 8 fC at ss, both on the master node `net6` with CLK high. The guard gate keeps every node of aplv_dffpg's primary latch at 1 pC except `c1`, which it can't protect (Apsel Architecture, section 9), where the kit's master node `net6` holds only 8 to 11 fC with CLK high. The unguarded secondary latch of aplv_dffpg holds about as much as the kit's slave latch with CLK low (8 to 17 fC against 8 to 16 fC), and its local clock inverters, narrower than the kit's, hold 18 fC at ss against 22 fC. The four runs took 688 CPU seconds, 137 to 143 for aplv_dffpg at a corner and 204 for sg13g2_dfrbp_1.
+
+### 4.3 The qcrit_dffpg row
+
+The bench runs under signoff at tt and ss on the extracted aplv_dffpg and prints `qcrit.dffpg_min_fc` with the node and state that set it. The row's bound is 50 fC and the drawn cell gives 10 fC at tt and 8 fC at ss, so the row fails. The pending row `apsel:spec:qcrit_dffpg` lists every case below 50 fC at both corners and the three sizing attempts of section 4.4.
+
+### 4.4 Sizing attempts
+
+SIZING_SECTION
+
+### 4.5 Second simulation
+
+A unit test finds the least case at tt (`s1` holding 1 with CLK low, held at 10 fC and upset at 11 fC) with the bench and then strikes it from a deck of its own with a 50 ps rectangular current, written as an ngspice `pulse` source. A scan of that deck held at 8 fC and upset from 9 fC. The test asks that 0.6 times the bench's upset charge holds and 1.3 times upsets, so a bench that read half or twice the charge fails, and that 1.3 times with the sense reversed holds, so a swapped sense fails.
+
+## 5. Node spacing
+
+`apsel.studies.spacing` measures, with klayout.db on the GDS, the least distance between the source and drain diffusions of the two nets of each sensitive node pair. It extracts the devices with the derivations of the kit's KLayout LVS deck (butted source and tap contacts included, bulk terminals left out, because the project's cells carry no well ties), compares the result with the cell's schematic, and names each net through the comparison's cross reference, so the kit's cell, whose GDS labels only its pins, is measured the same way as the project's. A comparison that fails, a net that matches only by a guess, a label on the wrong net, a layer that the extraction does not read and a net with no diffusion are errors. The kit's GDS and CDL are read in place.
+
+The table gives the pairs of both cells from `python -m apsel.studies.spacing` on 2026-12-20, on the GDS of the drawn aplv_dffpg and the kit's sg13g2_stdcell.gds. The distance is edge to edge, over the nMOS and pMOS diffusions of each net together.
+
+| Cell | Pair | Least distance (um) | Where |
+|---|---|---|---|
+| aplv_dffpg | `m1` and `gd`, the C-element's inputs | 5.320 | pMOS diffusions |
+| aplv_dffpg | `m1` and `m2` | 2.300 | pMOS diffusions |
+| aplv_dffpg | `s1` and `s2` | 0.990 | nMOS diffusions |
+| sg13g2_dfrbp_1 | `net6` and `net4`, master | 0.230 | pMOS diffusions |
+| sg13g2_dfrbp_1 | `net5` and `net2`, slave | 1.215 | pMOS diffusions |
+
+No pair touches. A unit test on a layout drawn for it checks one distance against a hand figure of 0.5 um. The DICE pairs of aplv_dffpgi wait for that cell.
