@@ -389,11 +389,12 @@ class Study:
     cpu: float                      # s, ngspice processes
 
 
-def study(source, flop, netlist, folder, vdd=None, library=None, workers=None, chosen=None):
+def study(source, flop, netlist, folder, vdd=None, library=None, workers=None, chosen=None, label=None):
     """Critical charge of every case of flop, bisected round by round over the cores.
 
-    source is a kit corner or a model header file with vdd. chosen limits
-    the cases (for tests); by default every node in every state.
+    source is a kit corner or a model header file with vdd, and label
+    names the corner in reports where the header's name would not. chosen
+    limits the cases; by default every node in every state.
     """
     flop = FLOPS[flop] if isinstance(flop, str) else flop
     try:
@@ -429,7 +430,7 @@ def study(source, flop, netlist, folder, vdd=None, library=None, workers=None, c
         shown = ", ".join(f"{charge} fC {outcome}" for charge, outcome in check)
         raise QcritError(f"{worst.case}: over a window {LONGER} times longer the ends read {shown}, "
                          f"not {' and '.join(expected)}")
-    return Study(flop.name, models.name, found, check, rounds, sum(cpu))
+    return Study(flop.name, label or models.name, found, check, rounds, sum(cpu))
 
 
 # ----------------------------------------------------------------------------
@@ -472,7 +473,8 @@ def bench(args):
         if not (math.isfinite(vdd) and vdd > 0):
             raise QcritError(f"the supply {args.vdd!r} V is not positive")
         began = timer.perf_counter()
-        found = study(args.header, DFFPG, args.netlist, Path(args.work) / "qcrit", vdd=vdd, workers=args.workers)
+        found = study(args.header, DFFPG, args.netlist, Path(args.work) / "qcrit", vdd=vdd, workers=args.workers,
+                      label=args.corner)
         wall = timer.perf_counter() - began
     except (QcritError, SpiceError, OSError) as problem:
         print(f"apsel.studies.qcrit: {problem}", file=sys.stderr)
