@@ -154,17 +154,10 @@ def cases(flop):
 
 def check_netlist(netlist, flop):
     """Port order of flop, or an error for a missing port, node or drain of a strike's kind."""
+    if not set(flop.held) <= set(flop.judged):
+        raise QcritError(f"{flop.name}: a net set before the strike is not judged after it")
     try:
-        ports = spice.subckt_ports(netlist, flop.name)
-        nets = spice.subckt_nets(netlist, flop.name)
-    except SpiceError as problem:
-        raise QcritError(str(problem)) from None
-    if sorted(ports) != sorted(flop.ports):
-        raise QcritError(f"{flop.name} in {netlist} has the ports {' '.join(ports)}, not {' '.join(flop.ports)}")
-    absent = sorted(net for net in {*flop.struck, *flop.judged, *flop.held} if net.lower() not in nets)
-    if absent:
-        raise QcritError(f"{flop.name} in {netlist} has no net {', '.join(absent)}; the layout must label them")
-    try:
+        ports = setwidth.check_netlist(netlist, described(flop))
         kinds = setwidth.drains(netlist, flop.name)
     except setwidth.SetError as problem:
         raise QcritError(str(problem)) from None

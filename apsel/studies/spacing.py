@@ -11,6 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from apsel import ties
 from apsel.layers import LAYERS
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -176,17 +177,10 @@ class Extraction:
 
 def load(gds, cell):
     """A flat copy of cell read from gds."""
-    gds = Path(gds)
-    if not gds.is_file():
-        raise SpacingError(f"the layout {gds} is missing")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as problem:
-        raise SpacingError(f"can't read the layout {gds}: {problem}") from None
-    found = layout.cell(cell)
-    if found is None:
-        raise SpacingError(f"the layout {gds} has no cell {cell}")
+        layout, found = ties.load(gds, cell)
+    except ties.TieError as problem:
+        raise SpacingError(str(problem)) from None
     found.flatten(True)
     return layout, found
 
