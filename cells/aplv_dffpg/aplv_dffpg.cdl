@@ -48,6 +48,13 @@ MN18 s1 s2 nf2 VSS sg13_lv_nmos m=1 w=400n l=130n ng=1
 MP16 pf1 ckp VDD VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
 MP17 pf1 s2 pf2 VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
 MP18 pf2 s2 s1 VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
+* second feedback stack in parallel, inner nodes of its own
+MN16B nf1b ckn VSS VSS sg13_lv_nmos m=1 w=400n l=130n ng=1
+MN17B nf2b s2 nf1b VSS sg13_lv_nmos m=1 w=400n l=130n ng=1
+MN18B s1 s2 nf2b VSS sg13_lv_nmos m=1 w=400n l=130n ng=1
+MP16B pf1b ckp VDD VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
+MP17B pf1b s2 pf2b VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
+MP18B pf2b s2 s1 VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
 * output inverter
 MN19 Q s2 VSS VSS sg13_lv_nmos m=1 w=540n l=130n ng=1
 MP19 Q s2 VDD VDD sg13_lv_pmos m=1 w=800n l=130n ng=1

@@ -6,12 +6,12 @@ import math
 import sys
 
 from apsel.cell import CellBuilder, main
-from apsel.chain import TALL_PAD, WIDE_PAD, Chains, Gate, pad, pin_on_track, slot, via, wire
+from apsel.chain import TALL_PAD, WIDE_PAD, Chains, Gate, across, pad, pin_on_track, slot, via, wire
 from apsel.pcells import Box
 from apsel.sizes import SIZES
 
 NAME = "aplv_dffpg"
-SITES = 40
+SITES = 43
 
 # The three channel rows can't carry both clocks and the long nets past the
 # drain straps, so those ride on Metal2: the clocks over rows t2 and t3 in
@@ -27,6 +27,8 @@ PADS = 0.50      # as MIDDLE, with the west pad moved east of a strap
 DIRECT = 0.17    # C-element direct input pad, east of the c1 strap
 FORWARD = -0.25  # forward inverter pad, west of the m2 strap
 RECOVERY = 0.15  # recovery nMOS pad, east of a VDD strap
+SECOND = 0.30    # second feedback pad and its via, east of an s1 strap
+SPLIT = -0.05    # split clock column: ckn pad below t2, for Gat.b to the ckp pad
 
 
 def build(template=None):
@@ -42,6 +44,11 @@ def build(template=None):
         dn, dp = size[n], size[p]
         return Gate(net, net, dn.l, dn.w, dp.w, lp=dp.l)
 
+    def split(n, p):
+        """A column of two gates: ckn on the nMOS, ckp on the pMOS."""
+        dn, dp = size[n], size[p]
+        return Gate("ckn", "ckp", dn.l, dn.w, dp.w, lp=dp.l)
+
     def half(name, side, net):
         """A column with a device in one network only."""
         device = size[name]
@@ -51,7 +58,7 @@ def build(template=None):
 
     # Columns west to east: guard-gate filter and C-element, recovery and
     # input tristates interleaved, clock inverters, transfer and feedback,
-    # RSR inverter, output inverter
+    # second feedback stack, RSR inverter, output inverter
     gates = [
         gate("MN7", "MP7", "c1"),      # 0  pass pair
         gate("MN6", "MP6", "m2"),      # 1  delay inverter
@@ -70,9 +77,12 @@ def build(template=None):
         gate("MN16", "MP12", "ckn"),   # 14 feedback nMOS clock, transfer pMOS clock
         gate("MN17", "MP18", "s2"),    # 15 feedback
         gate("MN18", "MP17", "s2"),    # 16 feedback
-        gate("MN15", "MP15", "s1"),    # 17 RSR inverter
-        gate("MN14", "MP14", "s1"),    # 18 RSR inverter
-        gate("MN19", "MP19", "s2"),    # 19 output inverter
+        gate("MN18B", "MP18B", "s2"),  # 17 second feedback
+        gate("MN17B", "MP17B", "s2"),  # 18 second feedback
+        split("MN16B", "MP16B"),       # 19 second feedback clocks
+        gate("MN15", "MP15", "s1"),    # 20 RSR inverter
+        gate("MN14", "MP14", "s1"),    # 21 RSR inverter
+        gate("MN19", "MP19", "s2"),    # 22 output inverter
     ]
     slots = [
         slot("c:gd", "c:gd", CLEAR),
@@ -92,7 +102,10 @@ def build(template=None):
         slot("c:VSS", "u:pt1"),
         slot("u:nf1", "c:s1", CLEAR),
         slot("u:nf2", "u:pf2"),
-        slot("c:s1|c:VSS", "c:pf1|c:VDD"),
+        slot("c:s1", "c:pf1|c:s1"),
+        slot("u:nf2b", "u:pf2b", SECOND),
+        slot("u:nf1b", "u:pf1b", MIDDLE),
+        slot("c:VSS", "c:VDD"),
         slot("u:nr1", "u:pr1"),
         slot("c:s2|c:VSS", "c:s2|c:VDD", CLEAR),
         slot("c:Q", "c:Q", CLEAR),
@@ -148,8 +161,14 @@ def build(template=None):
         via(b, x, y, TALL_PAD)
     via(b, *a2)
     via(b, *ckp_pads[2])
-    m2([(min(x for x, _ in ckn_pads), t2), (max(x for x, _ in ckn_pads), t2)])
-    m2([(min(x for x, _ in ckp_pads), t3), (max(x for x, _ in ckp_pads), t3)])
+
+    # Second feedback clocks: two gates in one column, each with its pad
+    split_n = pad(b, chains, 19, round(t2 + SPLIT, 3), side="n")
+    split_p = pad(b, chains, 19, "t3", side="p")
+    via(b, *split_n, WIDE_PAD)
+    via(b, *split_p, TALL_PAD)
+    m2([(min(x for x, _ in ckn_pads), t2), (split_n[0], t2)])
+    m2([(min(x for x, _ in ckp_pads), t3), (split_p[0], t3)])
 
     # ------------------------------------------------------------------------
     # Input and recovery stages: m1 across the D column
@@ -228,12 +247,13 @@ def build(template=None):
     # ------------------------------------------------------------------------
 
     s1_west, s1_east = chains.strap("s1", "n", 0), chains.strap("s1", "n", 1)
-    s1_p = chains.strap("s1", "p")
+    s1_p, s1_second = chains.strap("s1", "p", 0), chains.strap("s1", "p", 1)
     west = up_from(s1_west, t1)
     up_from(s1_east, t1)
     down_from(s1_p, t1)
-    rsr = pad(b, chains, 17, "t1", dx=round((chains.x_slot[18] - gx[17]), 3))
-    pad(b, chains, 18, "t1", dx=round((chains.x_slot[18] - gx[18]), 3))
+    down_from(s1_second, t1)
+    rsr = pad(b, chains, 20, "t1", dx=round((chains.x_slot[21] - gx[20]), 3))
+    pad(b, chains, 21, "t1", dx=round((chains.x_slot[21] - gx[21]), 3))
     wire(b, [(west, t1), (rsr[0], t1)])
 
     pf1_west, pf1_east = chains.strap("pf1", "p", 0), chains.strap("pf1", "p", 1)
@@ -245,10 +265,19 @@ def build(template=None):
 
     s2_n, s2_p = chains.strap("s2", "n"), chains.strap("s2", "p")
     s2_x = up_from(s2_n, s2_p.bottom)
-    feedback = pad(b, chains, 15, "t3", dx=round((chains.x_slot[16] - gx[15]), 3))
-    pad(b, chains, 16, "t3", dx=round((chains.x_slot[16] - gx[16]), 3))
-    wire(b, [(s2_x, t3), (feedback[0], t3)])
-    output = pad(b, chains, 19, "t2")
+    second = pad(b, chains, 17, "t3", dx=round((chains.x_slot[18] - gx[17]), 3))
+    pad(b, chains, 18, "t3", dx=round((chains.x_slot[18] - gx[18]), 3))
+
+    # s2 to the feedback gates: over the clock column on Metal2, and under
+    # the s1 straps in poly, which joins both stacks' gates at t2
+    via(b, middle(s2_p), p_level)
+    via(b, second[0], p_level)
+    wire(b, [second, (second[0], p_level)])
+    m2([(second[0], p_level), (middle(s2_p), p_level)])
+    bridge = round(chains.gates[15].l / 2, 3)
+    b.box("GatPoly", Box(across(gx[15], chains.gates[15].l)[0], round(t2 - bridge, 3),
+                         across(gx[17], chains.gates[17].l)[1], round(t2 + bridge, 3)))
+    output = pad(b, chains, 22, "t2")
     wire(b, [(s2_x, t2), (output[0], t2)])
 
     # ------------------------------------------------------------------------
