@@ -42,6 +42,11 @@ MN14 s2 s1 nr1 VSS sg13_lv_nmos m=1 w=400n l=130n ng=1
 MN15 nr1 s1 VSS VSS sg13_lv_nmos m=1 w=400n l=130n ng=1
 MP14 s2 s1 pr1 VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
 MP15 pr1 s1 VDD VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
+* second RSR inverter in parallel, inner nodes of its own
+MN14B s2 s1 nr1b VSS sg13_lv_nmos m=1 w=400n l=130n ng=1
+MN15B nr1b s1 VSS VSS sg13_lv_nmos m=1 w=400n l=130n ng=1
+MP14B s2 s1 pr1b VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
+MP15B pr1b s1 VDD VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
 MN16 nf1 ckn VSS VSS sg13_lv_nmos m=1 w=400n l=130n ng=1
 MN17 nf2 s2 nf1 VSS sg13_lv_nmos m=1 w=400n l=130n ng=1
 MN18 s1 s2 nf2 VSS sg13_lv_nmos m=1 w=400n l=130n ng=1

@@ -11,7 +11,7 @@ from apsel.pcells import Box
 from apsel.sizes import SIZES
 
 NAME = "aplv_dffpg"
-SITES = 43
+SITES = 44
 
 # The three channel rows can't carry both clocks and the long nets past the
 # drain straps, so those ride on Metal2: the clocks over rows t2 and t3 in
@@ -58,7 +58,7 @@ def build(template=None):
 
     # Columns west to east: guard-gate filter and C-element, recovery and
     # input tristates interleaved, clock inverters, transfer and feedback,
-    # second feedback stack, RSR inverter, output inverter
+    # second feedback stack, both RSR inverters, output inverter
     gates = [
         gate("MN7", "MP7", "c1"),      # 0  pass pair
         gate("MN6", "MP6", "m2"),      # 1  delay inverter
@@ -82,7 +82,9 @@ def build(template=None):
         split("MN16B", "MP16B"),       # 19 second feedback clocks
         gate("MN15", "MP15", "s1"),    # 20 RSR inverter
         gate("MN14", "MP14", "s1"),    # 21 RSR inverter
-        gate("MN19", "MP19", "s2"),    # 22 output inverter
+        gate("MN14B", "MP14B", "s1"),  # 22 second RSR inverter
+        gate("MN15B", "MP15B", "s1"),  # 23 second RSR inverter
+        gate("MN19", "MP19", "s2"),    # 24 output inverter
     ]
     slots = [
         slot("c:gd", "c:gd", CLEAR),
@@ -107,7 +109,9 @@ def build(template=None):
         slot("u:nf1b", "u:pf1b", MIDDLE),
         slot("c:VSS", "c:VDD"),
         slot("u:nr1", "u:pr1"),
-        slot("c:s2|c:VSS", "c:s2|c:VDD", CLEAR),
+        slot("c:s2", "c:s2"),
+        slot("u:nr1b", "u:pr1b"),
+        slot("c:VSS", "c:VDD"),
         slot("c:Q", "c:Q", CLEAR),
     ]
     b.frame()
@@ -277,7 +281,11 @@ def build(template=None):
     bridge = round(chains.gates[15].l / 2, 3)
     b.box("GatPoly", Box(across(gx[15], chains.gates[15].l)[0], round(t2 - bridge, 3),
                          across(gx[17], chains.gates[17].l)[1], round(t2 + bridge, 3)))
-    output = pad(b, chains, 22, "t2")
+
+    # s1 to the second RSR inverter in poly, under the s2 strap
+    b.box("GatPoly", Box(across(gx[21], chains.gates[21].l)[0], round(t3 - bridge, 3),
+                         across(gx[23], chains.gates[23].l)[1], round(t3 + bridge, 3)))
+    output = pad(b, chains, 24, "t2")
     wire(b, [(s2_x, t2), (output[0], t2)])
 
     # ------------------------------------------------------------------------
