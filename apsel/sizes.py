@@ -48,10 +48,11 @@ DFFPG = {name: Device(NMOS, N, 0.13) for name in (f"MN{k}" for k in range(1, 19)
 DFFPG.update({name: Device(PMOS, P, 0.13) for name in (f"MP{k}" for k in range(1, 19))})
 DFFPG["MN7"] = Device(NMOS, N, 0.740)    # a stored 0 on m1, sized by the SET study
 DFFPG["MP7"] = Device(PMOS, P, 0.195)    # a stored 1 on m1, sized by the SET study
-# Second stacks of the secondary feedback and RSR inverters, for the
-# critical charge of s1 and s2
+# Second stacks of the secondary feedback and RSR inverters and of the
+# C-element, for the critical charge of s1, s2 and c1
 DFFPG.update({f"{name}B": DFFPG[name] for name in ("MN16", "MN17", "MN18", "MP16", "MP17", "MP18")})
 DFFPG.update({f"{name}B": DFFPG[name] for name in ("MN14", "MN15", "MP14", "MP15")})
+DFFPG.update({f"{name}B": DFFPG[name] for name in ("MN8", "MN9", "MP8", "MP9")})
 # Output inverter: the pMOS stops short of the channel row that carries s2
 DFFPG["MN19"] = Device(NMOS, 0.54, 0.13)
 DFFPG["MP19"] = Device(PMOS, 0.80, 0.13)

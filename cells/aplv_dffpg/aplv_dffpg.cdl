@@ -26,6 +26,11 @@ MN8 c1 m1 nc1 VSS sg13_lv_nmos m=1 w=400n l=130n ng=1
 MN9 nc1 gd VSS VSS sg13_lv_nmos m=1 w=400n l=130n ng=1
 MP8 c1 m1 pc1 VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
 MP9 pc1 gd VDD VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
+* second output stacks of the C-element in parallel, inner nodes of their own
+MN8B c1 m1 nc1b VSS sg13_lv_nmos m=1 w=400n l=130n ng=1
+MN9B nc1b gd VSS VSS sg13_lv_nmos m=1 w=400n l=130n ng=1
+MP8B c1 m1 pc1b VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
+MP9B pc1b gd VDD VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
 * recovery tristate inverter from c1 onto m1, open while CLK is high,
 * clock devices at m1
 MN10 m1 ckp nk1 VSS sg13_lv_nmos m=1 w=400n l=130n ng=1
