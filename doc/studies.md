@@ -205,7 +205,33 @@ The bench runs under signoff at tt and ss on the extracted aplv_dffpg and prints
 
 ### 4.4 Sizing attempts
 
-SIZING_SECTION
+The weak nodes are the secondary latch and `c1`, so three sizings doubled the devices that restore them, each on top of the last, as a second parallel stack with inner nodes of its own. Each was drawn by the generator, passed drc, abutment, lvs and lef in `signoff run --only`, and was extracted, run through the bench and the guard bench by `signoff sim`, and characterised at tt and ss, on 2026-12-20. The attempts are kept in the history of the main branch as commits 4e7c588 (A1), e63f37f (A2) and ba9680e (A3), and the tree keeps the drawn cell.
+
+| Attempt | Devices doubled | Node restored |
+|---|---|---|
+| A1 | MN16 to MN18 and MP16 to MP18, the stacked feedback inverter | `s1` |
+| A2 | A1 and MN14, MN15, MP14, MP15, the RSR inverter | `s2` |
+| A3 | A2 and MN8, MN9, MP8, MP9, the C-element's output stacks | `c1` |
+
+The table sets the attempts beside the drawn cell. Charges are the largest held in fC, given as nMOS and pMOS strike for `s1` and `s2` and as Q = 0 and Q = 1 for `c1` (CLK high) and `ckn` (CLK low). Setup and CLK to Q are the Liberty's middle entries, and leakage is `cell_leakage_power`.
+
+| Figure | Drawn | A1 | A2 | A3 |
+|---|---|---|---|---|
+| Sites, area (um²) | 40, 56.45 | 43, 60.68 | 44, 62.09 | 47, 66.33 |
+| Least charge at tt, node | 10, `s1` | 16, `s2` | 17, `c1` | 19, `s1` |
+| Least charge at ss, node | 8, `s1` | 13, `c1` | 13, `c1` | 15, `s1` |
+| `s1` at ss | 8 and 9 | 14 and 16 | 15 and 17 | 15 and 17 |
+| `s2` at ss | 12 and 13 | 13 and 15 | 21 and 23 | 21 and 23 |
+| `c1` at ss | 13 and 14 | 13 and 14 | 13 and 14 | 22 and 23 |
+| `ckn` at ss | 20 and 18 | 27 and 25 | 28 and 25 | 28 and 25 |
+| guard.margin_ps, tt and ss | 55.9 and 276.0 | 55.9 and 276.0 | 55.9 and 276.0 | -36.8 and 68.6 |
+| Leakage, tt and ss (pW) | 446.8 and 1575 | 479.6 and 1646 | 504.2 and 1722 | 528.8 and 1797 |
+| Setup D rise and fall, tt (ps) | 622 and 519 | 597 and 463 | 597 and 462 | 493 and 403 |
+| Setup D rise and fall, ss (ps) | 1070 and 923 | 1040 and 850 | 1038 and 849 | 843 and 753 |
+| CLK to Q rise and fall, tt (ps) | 612 and 647 | 727 and 804 | 706 and 741 | 700 and 741 |
+| CLK to Q rise and fall, ss (ps) | 922 and 997 | 1109 and 1246 | 1070 and 1150 | 1060 and 1150 |
+
+No attempt comes near 50 fC. Doubling a restoring stack raises its node's charge by 6 to 9 fC at ss, and `ckn` and `ckp` hold 7 fC more from A1 on, most likely from the gate load of its added clock devices. A3 fails the guard_margin row at tt. Its filter is shorter: the rejection search of the unit tests found 340 to 354 ps at tt on A3, where it expects 410 to 456 ps, and `m1` upsets from 331 fC with CLK high. The likely cause is that the stronger C-element also pulls `c1` over while `gd` sits at the pass pair's weak level, which was not simulated apart. A1 and A2 keep the guard margin, but at 43 and 44 sites two of them no longer fit in the 81-site gap between the block's taps (Apsel Architecture, section 1.3), so the demonstration block could not be placed with either. The drawn cell is therefore kept. The pending row lists the attempts, and A2's doubled secondary latch is the candidate once the buffered redraw of the cell and a tap rule that fits two flip-flops of 44 sites or more are in place. Raising `c1` without shortening the filter needs charge on the node, such as the MOS capacitor of Apsel Architecture, section 1.2, which was not tried.
 
 ### 4.5 Second simulation
 
