@@ -197,7 +197,7 @@ The tables give the largest charge held in fC, at tt and then at ss, from `pytho
 | `clkneg` | 34 / 26 | 40 / 29 | 29 / 22 | 41 / 30 |
 | `clkpos` | 74 / 92 | 186 / 681 | 35 / 25 | 38 / 34 |
 
-The least charge of aplv_dffpg is 10 fC at tt and 8 fC at ss, both on `s1` holding 1 with CLK low. That of sg13g2_dfrbp_1 is 10 fC at tt and 8 fC at ss, both on the master node `net6` with CLK high. The guard gate keeps every node of aplv_dffpg's primary latch at 1 pC except `c1`, which it can't protect (Apsel Architecture, section 9), where the kit's master node `net6` holds only 8 to 11 fC with CLK high. The unguarded secondary latch of aplv_dffpg holds about as much as the kit's slave latch with CLK low (8 to 17 fC against 8 to 16 fC), and its local clock inverters, narrower than the kit's, hold 18 fC at ss against 22 fC. The four runs took 688 CPU seconds, 137 to 143 for aplv_dffpg at a corner and 204 for sg13g2_dfrbp_1.
+The least charge of aplv_dffpg is 10 fC at tt and 8 fC at ss, both on `s1` holding 1 with CLK low. That of sg13g2_dfrbp_1 is 10 fC at tt and 8 fC at ss, both on the master node `net6` with CLK high. The guard gate keeps every node of aplv_dffpg's primary latch at 1 pC except `c1`, which it can't protect (Apsel Architecture, section 9), where the kit's master node `net6` holds only 8 to 11 fC with CLK high. The unguarded secondary latch of aplv_dffpg holds about as much as the kit's slave latch with CLK low (8 to 17 fC against 8 to 16 fC), and its local clock inverters, narrower than the kit's, hold 18 fC at ss against 22 fC. A second run of the same command with the final code gave the same tables in 674 CPU seconds, 141 to 143 for aplv_dffpg at a corner and 181 to 209 for sg13g2_dfrbp_1.
 
 ### 4.3 The qcrit_dffpg row
 
