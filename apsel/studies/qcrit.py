@@ -14,7 +14,7 @@ import numpy as np
 
 from apsel.characterise import corners as cornerlib, measure, spice
 from apsel.characterise.spice import Job, SpiceError
-from apsel.studies import setwidth
+from apsel.studies import setwidth, sizing
 from apsel.studies.setwidth import NMOS, PMOS, State
 
 # Search, in whole femtocoulombs
@@ -316,11 +316,6 @@ class Search:
         else:
             raise QcritError(f"{self.case}: a trial at {charge} fC gave {outcome!r}")
 
-    def __str__(self):
-        if self.holding:
-            return f"{self.case}: holds at {HIGH} fC ({len(self.trail)} trials)"
-        return f"{self.case}: {self.low} fC (holds {self.low}, upsets at {self.high}; {len(self.trail)} trials)"
-
 
 @dataclass
 class Least:
@@ -334,9 +329,9 @@ def least(searches):
     searches = list(searches)
     if not searches:
         raise QcritError("no search ran, so there is no least critical charge")
-    open_ = [str(search.case) for search in searches if not search.done]
-    if open_:
-        raise QcritError(f"undecided searches: {'; '.join(open_)}")
+    undecided = [str(search.case) for search in searches if not search.done]
+    if undecided:
+        raise QcritError(f"undecided searches: {'; '.join(undecided)}")
     worst = min(searches, key=lambda search: search.low)
     return Least(worst, worst.low, searches)
 
@@ -496,8 +491,6 @@ def tables(args):
     With lengths, aplv_dffpg runs on copies of its extracted netlist with
     the pass pair's lengths changed, as the sizing study makes them.
     """
-    from apsel.studies import sizing
-
     try:
         known = cornerlib.load()
         corners = [known[name] for name in args.corner]
@@ -507,32 +500,31 @@ def tables(args):
     except cornerlib.CornerError as problem:
         print(f"apsel.studies.qcrit: {problem}", file=sys.stderr)
         return 1
-    runs = []
     for name in args.cells:
-        netlist = Path(args.netlists) / f"{name}.spice"
-        for setting in (args.lengths if name == DFFPG.name and args.lengths else [None]):
-            runs.append((name, netlist, setting))
-    for name, netlist, setting in runs:
         flop = FLOPS[name]
-        label = name if setting is None else f"{name} MN7 {setting[0]:g} um, MP7 {setting[1]:g} um"
-        folder = Path(args.work) / name / ("drawn" if setting is None else f"pass_{setting[0]:g}_{setting[1]:g}")
-        for corner in corners:
-            try:
-                if setting is not None:
-                    netlist = sizing.with_lengths(Path(args.netlists) / f"{name}.spice", folder / f"{name}.spice",
-                                                  *setting)
-                chosen = [case for case in cases(flop) if not args.nodes or case.node in args.nodes]
-                if not chosen:
-                    raise QcritError(f"{name} has no struck node among {' '.join(args.nodes)}")
-                found = study(corner, flop, netlist, folder / corner.name, workers=args.workers, chosen=chosen)
-            except (QcritError, sizing.SizingError, SpiceError, cornerlib.CornerError, OSError) as problem:
-                print(f"apsel.studies.qcrit: {problem}", file=sys.stderr)
-                return 1
-            print(f"{label}, {corner.name}")
-            print("\n".join(table(found)))
-            print(f"{label} {corner.name}: {summary(found)}; longer window "
-                  + ", ".join(f"{charge} fC {outcome}" for charge, outcome in found.check)
-                  + f"; {found.rounds} rounds, {found.cpu:.1f} CPU s\n", flush=True)
+        drawn = Path(args.netlists) / f"{name}.spice"
+        for setting in (args.lengths if name == DFFPG.name and args.lengths else [None]):
+            if setting is None:
+                label, folder = name, Path(args.work) / name / "drawn"
+            else:
+                label = f"{name} MN7 {setting[0]:g} um, MP7 {setting[1]:g} um"
+                folder = Path(args.work) / name / f"pass_{setting[0]:g}_{setting[1]:g}"
+            for corner in corners:
+                try:
+                    netlist = drawn if setting is None else sizing.with_lengths(drawn, folder / f"{name}.spice",
+                                                                                *setting)
+                    chosen = [case for case in cases(flop) if not args.nodes or case.node in args.nodes]
+                    if not chosen:
+                        raise QcritError(f"{name} has no struck node among {' '.join(args.nodes)}")
+                    found = study(corner, flop, netlist, folder / corner.name, workers=args.workers, chosen=chosen)
+                except (QcritError, sizing.SizingError, SpiceError, cornerlib.CornerError, OSError) as problem:
+                    print(f"apsel.studies.qcrit: {problem}", file=sys.stderr)
+                    return 1
+                print(f"{label}, {corner.name}")
+                print("\n".join(table(found)))
+                print(f"{label} {corner.name}: {summary(found)}; longer window "
+                      + ", ".join(f"{charge} fC {outcome}" for charge, outcome in found.check)
+                      + f"; {found.rounds} rounds, {found.cpu:.1f} CPU s\n", flush=True)
     return 0
 
 
