@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from apsel.characterise import combinational, measure
-from apsel.characterise.spice import Job, SpiceError, header, number, subckt_nets, subckt_ports
+from apsel.characterise.spice import Job, SpiceError, header, header_file, number, subckt_nets, subckt_ports
 
 # Sequences bound the truncation error more tightly than the step, so the
 # long quiet stretches between their edges cost little. Against a 0.25 ps
@@ -92,9 +92,10 @@ class Bench:
     that one ngspice process runs many sequences with alterparam and reset.
     """
 
-    def __init__(self, cell, corner, netlist, library_path, slots, title):
+    def __init__(self, cell, corner, netlist, library_path, slots, title, models=None):
         self.cell, self.corner, self.netlist = cell, corner, Path(netlist)
         self.library_path, self.slots, self.title = library_path, dict(slots), title
+        self.models = models     # a model header file, as signoff gives a bench, in place of the kit library
         self.ports = subckt_ports(netlist, cell.name)
         self.corners = 0     # of each guide; none until guided trials are set
         for pin in cell.inputs:
@@ -173,7 +174,10 @@ class Bench:
         return out
 
     def head(self, first, options=None):
-        lines = [header(self.title, self.corner, self.netlist, self.library_path, self.settings(first))]
+        if self.models:
+            lines = [header_file(self.title, self.models, self.netlist, {"vdd": self.corner.vdd, **self.settings(first)})]
+        else:
+            lines = [header(self.title, self.corner, self.netlist, self.library_path, self.settings(first))]
         if options:
             lines.append(f".option {options}")
         lines += combinational.circuit(self.cell, self.ports, self.sources())

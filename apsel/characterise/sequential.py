@@ -55,6 +55,20 @@ TABLE_AGREEMENT = (0.01, 1e-12)     # share, s: push-out reference against the t
 
 SLOTS = {"clock": 7, "data": 5}
 
+
+@dataclass(frozen=True)
+class Reach:
+    """How far a constraint sweep looks: its bracket, its waits and its guides, s."""
+    span: float = SPAN               # bracket beyond half of both ramps
+    wait: float = CAPTURE_WAIT       # last edge to the end of a setup or hold run
+    write: float = WRITE             # guide past a swept D ramp
+    written: float = WRITTEN         # hold: set-up D edge to the earliest swept edge
+    lead: float = DATA_LEAD          # pulse width: data ahead of the pulse
+    pulse_wait: float = PULSE_WAIT   # last edge to the end of a pulse-width run
+
+
+REACH = Reach()
+
 # Passive sequence: (role, window label, or None for an edge that sets a state up)
 PASSIVE = (("clock", None), ("clock", None),
            ("data", "data_rise_open"), ("data", "data_fall_open"), ("clock", "clock_rise_0"),
@@ -88,9 +102,9 @@ def edge_name(rising):
     return "rise" if rising else "fall"
 
 
-def bench(cell, corner, netlist, library_path, title):
+def bench(cell, corner, netlist, library_path, title, models=None):
     clock, data, _ = pins(cell)
-    return Bench(cell, corner, netlist, library_path, {clock: SLOTS["clock"], data: SLOTS["data"]}, title)
+    return Bench(cell, corner, netlist, library_path, {clock: SLOTS["clock"], data: SLOTS["data"]}, title, models)
 
 
 # ----------------------------------------------------------------------------
@@ -134,39 +148,39 @@ def passive_trial(cell, index):
     return Trial(f"passive_{index}", {clock: 0, data: 0}, edges, light(cell), end, sequence.STEP, windows)
 
 
-def setup_sweep(cell, i, j, level, load=None, label=None, widest=None):
+def setup_sweep(cell, i, j, level, load=None, label=None, widest=None, reach=REACH):
     """D moves to level gap before the clock edge; passes when Q stores level."""
     clock, data, output = pins(cell)
     ramp_data, ramp_clock = comb.ramp(CONSTRAINT_SLEWS[i]), comb.ramp(CONSTRAINT_SLEWS[j])
     return _setup(cell, ramp_data, ramp_clock, level, load if load is not None else light(cell),
-                  label or f"setup_{edge_name(level)}_{i}_{j}", widest)
+                  label or f"setup_{edge_name(level)}_{i}_{j}", widest, reach)
 
 
-def _setup(cell, ramp_data, ramp_clock, level, load, label, widest=None):
+def _setup(cell, ramp_data, ramp_clock, level, load, label, widest=None, reach=REACH):
     clock, data, output = pins(cell)
-    high = SPAN + (ramp_data + ramp_clock) / 2
+    high = reach.span + (ramp_data + ramp_clock) / 2
     low = -high
     widest = max(widest or 0.0, high + sequence.ABOVE)
     at = LOAD_AT + HIGH + QUICK / 2 + MARGIN + widest + ramp_data / 2
     at = max(at, LOAD_AT + settle(cell, load) + ramp_clock / 2)
-    stop = max(at + ramp_clock / 2, at - sequence.short_of(low) + ramp_data / 2) + CAPTURE_WAIT
+    stop = max(at + ramp_clock / 2, at - sequence.short_of(low) + ramp_data / 2) + reach.wait
     trial = Trial(label, {clock: 0, data: 1 - level},
                   {clock: [Edge(LOAD_AT, QUICK), Edge(LOAD_AT + HIGH, QUICK), Edge(at, ramp_clock)],
                    data: [Edge(at, ramp_data, swept=-1)]}, load, stop, sequence.SWEEP_STEP,
-                  guides=(Guide(data, 0, ramp_data + WRITE), Guide(clock, 2, ramp_clock + RESOLVE)))
+                  guides=(Guide(data, 0, ramp_data + reach.write), Guide(clock, 2, ramp_clock + RESOLVE)))
     return Sweep(label, trial, low, high, output, level, at - ramp_clock / 2, cell=cell.name, latch=latch(cell))
 
 
-def hold_sweep(cell, i, j, rising):
+def hold_sweep(cell, i, j, rising, reach=REACH):
     """D holds a value over the clock edge and leaves it gap after; passes when Q keeps that value."""
     clock, data, output = pins(cell)
     level = 0 if rising else 1
     ramp_data, ramp_clock = comb.ramp(CONSTRAINT_SLEWS[i]), comb.ramp(CONSTRAINT_SLEWS[j])
-    high = SPAN + (ramp_data + ramp_clock) / 2
+    high = reach.span + (ramp_data + ramp_clock) / 2
     low = -high
-    at = DATA_AT + QUICK / 2 + WRITTEN - sequence.short_of(low) + ramp_data / 2
-    at = max(at, DATA_AT + DATA_LEAD + ramp_clock / 2)
-    stop = max(at + ramp_clock / 2, at + high + sequence.ABOVE + ramp_data / 2) + CAPTURE_WAIT
+    at = DATA_AT + QUICK / 2 + reach.written - sequence.short_of(low) + ramp_data / 2
+    at = max(at, DATA_AT + reach.lead + ramp_clock / 2)
+    stop = max(at + ramp_clock / 2, at + high + sequence.ABOVE + ramp_data / 2) + reach.wait
     label = f"hold_{edge_name(rising)}_{i}_{j}"
     trial = Trial(label, {clock: 0, data: 1 - level},
                   {clock: [Edge(LOAD_AT, QUICK), Edge(LOAD_AT + HIGH, QUICK), Edge(at, ramp_clock)],
@@ -175,21 +189,21 @@ def hold_sweep(cell, i, j, rising):
     return Sweep(label, trial, low, high, output, level, at - ramp_clock / 2, cell=cell.name, latch=latch(cell))
 
 
-def width_sweep(cell, i, high_pulse, level):
+def width_sweep(cell, i, high_pulse, level, reach=REACH):
     """A clock pulse of the swept width, high or low, that must store level in Q."""
     clock, data, output = pins(cell)
     ramp = comb.ramp(CONSTRAINT_SLEWS[i])
-    low, high = ramp + PULSE_LEAST, ramp + SPAN
+    low, high = ramp + PULSE_LEAST, ramp + reach.span
     if high_pulse:
-        at = DATA_AT + DATA_LEAD + ramp / 2
+        at = DATA_AT + reach.lead + ramp / 2
         clock_edges = [Edge(LOAD_AT, QUICK), Edge(LOAD_AT + HIGH, QUICK), Edge(at, ramp), Edge(at, ramp, swept=1)]
         data_edges = [Edge(DATA_AT, QUICK)]
     else:
         data_at = LOAD_AT + HIGH / 2
-        at = max(LOAD_AT + settle(cell, light(cell)), data_at + DATA_LEAD) + ramp / 2
+        at = max(LOAD_AT + settle(cell, light(cell)), data_at + reach.lead) + ramp / 2
         clock_edges = [Edge(LOAD_AT, QUICK), Edge(at, ramp), Edge(at, ramp, swept=1)]
         data_edges = [Edge(data_at, QUICK)]
-    stop = at + high + sequence.ABOVE + ramp / 2 + PULSE_WAIT
+    stop = at + high + sequence.ABOVE + ramp / 2 + reach.pulse_wait
     label = f"width_{'high' if high_pulse else 'low'}_{i}_{level}"
     first = len(clock_edges) - 2
     trial = Trial(label, {clock: 0, data: 1 - level}, {clock: clock_edges, data: data_edges},
