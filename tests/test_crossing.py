@@ -166,3 +166,13 @@ def test_setup_against_a_plain_deck(tmp_path):
     setup = found[("setup", "rise")]
     assert captured(NETLIST, 1.05 * setup + 2e-12, corner.vdd, tmp_path / "above")
     assert not captured(NETLIST, 0.9 * setup, corner.vdd, tmp_path / "short")
+
+
+def test_hold_is_judged_apart():
+    setup = Figure("setup", "rise", 900 * PS, 1000 * PS)
+    hold = Figure("hold", "rise", -500 * PS, -1000 * PS)
+    width = Figure("width", "low", 1200 * PS, 1000 * PS)
+    for order in ([setup, hold, width], [width, hold, setup]):
+        groups = crossing.split(order)
+        assert crossing.least(groups[crossing.FIGURE]) is width
+        assert groups[crossing.HOLD_FIGURE] == [hold]

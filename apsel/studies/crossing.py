@@ -17,7 +17,8 @@ from apsel.verilog import VerilogError, arc, limit
 
 CELL = "aplv_dffpg"
 LIBERTY = "lib/apsel_ss.lib"     # the slow-corner Liberty
-FIGURE = "margin_ps"             # printed as the crossing bench's figure crossing.margin_ps
+FIGURE = "margin_ps"             # setup and pulse widths: crossing.margin_ps
+HOLD_FIGURE = "hold_margin_ps"   # hold: crossing.hold_margin_ps
 INDEX = sequential.CONSTRAINT_MIDDLE
 
 # Allowance of the requirements: 5 % of the Liberty value or 2 ps, the larger
@@ -164,6 +165,11 @@ def judged(found, bounds):
     return [Figure(kind, edge, found[(kind, edge)], bounds[(kind, edge)]) for kind, edge in found]
 
 
+def split(figures):
+    """Setup and pulse widths, which the slow corner bounds, apart from hold."""
+    return {FIGURE: [f for f in figures if f.kind != "hold"], HOLD_FIGURE: [f for f in figures if f.kind == "hold"]}
+
+
 # ----------------------------------------------------------------------------
 # Bench and study
 # ----------------------------------------------------------------------------
@@ -193,9 +199,11 @@ def bench(args):
     figures = judged(found, bounds)
     for figure in figures:
         print(f"* {figure}")
-    worst = least(figures)
-    print(f"* least margin: {worst.kind} {worst.edge}, against {args.liberty}; {seconds:.1f} s of CPU in ngspice")
-    print(f"{FIGURE} = {worst.margin * 1e12:.1f}")
+    print(f"* against {args.liberty}; {seconds:.1f} s of CPU in ngspice")
+    for name, group in split(figures).items():
+        worst = least(group)
+        print(f"* least {name}: {worst.kind} {worst.edge}")
+        print(f"{name} = {worst.margin * 1e12:.1f}")
 
 
 def study(args):
@@ -203,18 +211,18 @@ def study(args):
     bounds = limits(args.liberty)
     print(f"{CELL} at the middle constraint entry against {args.liberty} (allowance {SHARE:.0%} or "
           f"{LEAST * 1e12:.0f} ps), ps")
-    print("| Process | VDD (V) | T (C) | " + " | ".join(f"{k} {e}" for k, e in KINDS) + " | Least margin |")
-    print("|---|---|---|" + "---|" * (len(KINDS) + 1))
+    print("| Process | VDD (V) | T (C) | " + " | ".join(f"{k} {e}" for k, e in KINDS) + " | Setup and width margin | Hold margin |")
+    print("|---|---|---|" + "---|" * (len(KINDS) + 2))
     for process, vdd, temp in itertools.product(PROCESSES, SUPPLIES, TEMPERATURES):
         corner = cornerlib.Corner(f"{process}_{vdd:g}V_{temp:g}C", process, vdd, temp)
         found, seconds = measure_point(cell, corner, args.netlist, args.work, None, args.workers or None)
         figures = judged(found, bounds)
-        worst = least(figures)
         cells = " | ".join(f"{figure.measured * 1e12:.1f}" for figure in figures)
-        print(f"| {process} | {vdd:.2f} | {temp:g} | {cells} | {worst.margin * 1e12:.1f} ({worst.kind} {worst.edge}) |",
-              flush=True)
+        margins = " | ".join(f"{worst.margin * 1e12:.1f} ({worst.kind} {worst.edge})"
+                             for worst in (least(group) for group in split(figures).values()))
+        print(f"| {process} | {vdd:.2f} | {temp:g} | {cells} | {margins} |", flush=True)
         print(f"* {corner.name}: {seconds:.1f} s of CPU", file=sys.stderr, flush=True)
-    print("| Liberty | | | " + " | ".join(f"{bounds[key] * 1e12:.1f}" for key in KINDS) + " | |")
+    print("| Liberty | | | " + " | ".join(f"{bounds[key] * 1e12:.1f}" for key in KINDS) + " | | |")
 
 
 def main(argv=None):
