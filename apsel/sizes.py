@@ -48,6 +48,17 @@ DFFPG = {name: Device(NMOS, N, 0.13) for name in (f"MN{k}" for k in range(1, 19)
 DFFPG.update({name: Device(PMOS, P, 0.13) for name in (f"MP{k}" for k in range(1, 19))})
 DFFPG["MN7"] = Device(NMOS, N, 0.740)    # a stored 0 on m1, sized by the SET study
 DFFPG["MP7"] = Device(PMOS, P, 0.195)    # a stored 1 on m1, sized by the SET study
+# Every weak level that turns a C-element network on is a high passed by an
+# nMOS and sensed by a long nMOS, whose threshold is low in this kit: a low
+# passed by a pMOS and sensed by a pMOS crawled for 3 ns at ss, 1.08 V, 25 C
+DFFPG["MN9"] = Device(NMOS, N, 1.000)    # senses the weak high on gd
+DFFPG["MN20"] = Device(NMOS, N, 1.000)   # second pass pair, a stored 1 on m1
+DFFPG["MP20"] = Device(PMOS, 0.30, 0.13)
+DFFPG["MN21"] = Device(NMOS, N, 1.000)   # senses the weak high on gdb
+DFFPG["MN22"] = Device(NMOS, N, 0.13)    # off at rest with gdp high, against MN21's leakage
+DFFPG["MP21"] = Device(PMOS, 0.30, 0.13)
+DFFPG["MN23"] = Device(NMOS, N, 0.13)    # c1b inverter
+DFFPG["MP23"] = Device(PMOS, P, 0.13)
 # Output inverter: the pMOS stops short of the channel row that carries s2
 DFFPG["MN19"] = Device(NMOS, 0.54, 0.13)
 DFFPG["MP19"] = Device(PMOS, 0.80, 0.13)

@@ -21,11 +21,19 @@ MN6 dl m2 VSS VSS sg13_lv_nmos m=1 w=400n l=130n ng=1
 MP6 dl m2 VDD VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
 MN7 gd c1 dl VSS sg13_lv_nmos m=1 w=400n l=740n ng=1
 MP7 gd c1 dl VDD sg13_lv_pmos m=1 w=600n l=195n ng=1
-* C-element of m1 and gd
+* second pass pair gated by c1b, from m2, and its inverter onto gdp
+MN23 c1b c1 VSS VSS sg13_lv_nmos m=1 w=400n l=130n ng=1
+MP23 c1b c1 VDD VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
+MN20 gdb c1b m2 VSS sg13_lv_nmos m=1 w=400n l=1u ng=1
+MP20 gdb c1b m2 VDD sg13_lv_pmos m=1 w=300n l=130n ng=1
+MN21 gdp gdb ng1 VSS sg13_lv_nmos m=1 w=400n l=1u ng=1
+MN22 ng1 m2 VSS VSS sg13_lv_nmos m=1 w=400n l=130n ng=1
+MP21 gdp gdb VDD VDD sg13_lv_pmos m=1 w=300n l=130n ng=1
+* C-element: m1 and gd pull c1 down, m1 and gdp pull it up
 MN8 c1 m1 nc1 VSS sg13_lv_nmos m=1 w=400n l=130n ng=1
-MN9 nc1 gd VSS VSS sg13_lv_nmos m=1 w=400n l=130n ng=1
+MN9 nc1 gd VSS VSS sg13_lv_nmos m=1 w=400n l=1u ng=1
 MP8 c1 m1 pc1 VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
-MP9 pc1 gd VDD VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
+MP9 pc1 gdp VDD VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
 * recovery tristate inverter from c1 onto m1, open while CLK is high,
 * clock devices at m1
 MN10 m1 ckp nk1 VSS sg13_lv_nmos m=1 w=400n l=130n ng=1
