@@ -117,7 +117,7 @@ def test_side_margins(built, kit_template):
 
 PROBED = {
     "aplv_celem": {"Y", "yk"},
-    "aplv_dffpg": {"m1", "m2", "dl", "gd", "c1", "s1", "s2", "ckn", "ckp"},
+    "aplv_dffpg": {"m1", "m2", "dl", "gd", "c1", "c1b", "gdb", "gdp", "s1", "s2", "ckn", "ckp"},
 }
 
 
