@@ -173,7 +173,7 @@ def test_each_cell_goes_to_its_characteriser():
 def test_one_process_for_each_constraint_table(tmp_path):
     from apsel.characterise import sequential
     netlist = tmp_path / "aplv_dffpg.spice"
-    nets = " ".join(["ckn", "ckp", "m1", "m2", "dl", "gd", "c1", "s1", "s2"])
+    nets = " ".join(["ckn", "ckp", "m1", "m2", "dl", "gd", "gdb", "gdp", "c1", "c1b", "s1", "s2"])
     netlist.write_text(f".subckt aplv_dffpg CLK D Q VDD VSS\nX0 {nets} model\n.ends\n")
     jobs = {job.name.split("/")[-1]: job for job in sequential.jobs(library.cell("aplv_dffpg"), TT, netlist,
                                                                      "models.lib", tmp_path)}

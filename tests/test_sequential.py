@@ -518,6 +518,8 @@ def test_every_state_of_the_flip_flop():
         # m1 through m2 and dl gives gd at m1's level; c1 is its complement
         assert state.hints["m2"] == master and state.hints["dl"] == state.hints["gd"] == state.hints["m1"]
         assert state.hints["c1"] == 1 - state.hints["m1"] and state.hints["s2"] == 1 - state.shown["Q"]
+        # the second pass pair passes m2 onto gdb, and its inverter gives gdp at m1's level
+        assert state.hints["gdb"] == state.hints["m2"] and state.hints["gdp"] == state.hints["c1b"] == state.hints["m1"]
 
 
 def test_passive_windows_follow_one_another():

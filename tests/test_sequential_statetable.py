@@ -139,7 +139,7 @@ def test_state_deck_needs_the_labelled_nets(tmp_path):
     with pytest.raises(SpiceError, match="has no net ckn"):
         sequence.states_job(flop, TT, netlist, "models.lib", tmp_path, sequential.states(flop))
     # A net named only in a comment is no net of the cell
-    nets = " ".join(["ckn", "ckp", "m1", "m2", "dl", "gd", "c1", "s1", "s2"])
+    nets = " ".join(["ckn", "ckp", "m1", "m2", "dl", "gd", "gdb", "gdp", "c1", "c1b", "s1", "s2"])
     netlist.write_text(f".subckt aplv_dffpg CLK D Q VDD VSS\n* {nets}\nX0 {nets.replace('s2', 'sx')} model\n.ends\n")
     with pytest.raises(SpiceError, match="has no net s2"):
         sequence.states_job(flop, TT, netlist, "models.lib", tmp_path, sequential.states(flop))

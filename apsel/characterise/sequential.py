@@ -220,7 +220,8 @@ def states(cell):
     for clock_level, data_level, stored in ((c, d, q) for c in (0, 1) for d in (0, 1) for q in (0, 1)):
         master = data_level if clock_level == 0 else stored
         nets = {"ckn": 1 - clock_level, "ckp": clock_level, "m1": 1 - master, "m2": master, "dl": 1 - master,
-                "gd": 1 - master, "c1": master, "s1": stored, "s2": 1 - stored, output: stored}
+                "gd": 1 - master, "gdb": master, "gdp": 1 - master, "c1": master, "c1b": 1 - master,
+                "s1": stored, "s2": 1 - stored, output: stored}
         shown = {output: stored, "m1": 1 - master, "s1": stored}
         out.append(State({clock: clock_level, data: data_level}, shown, nets))
     return out

@@ -76,12 +76,13 @@ class Flop:
 
 DFFPG = Flop(
     "aplv_dffpg", ("CLK", "D", "Q", "VDD", "VSS"), (),
-    struck=("m1", "m2", "dl", "gd", "c1", "s1", "s2", "ckn", "ckp"),
-    judged=("m1", "m2", "dl", "gd", "c1", "s1", "s2", "Q"),
-    held=("m1", "m2", "dl", "gd", "c1", "s1", "s2"),
+    struck=("m1", "m2", "dl", "gd", "gdb", "gdp", "c1", "c1b", "s1", "s2", "ckn", "ckp"),
+    judged=("m1", "m2", "dl", "gd", "gdb", "gdp", "c1", "c1b", "s1", "s2", "Q"),
+    held=("m1", "m2", "dl", "gd", "gdb", "gdp", "c1", "c1b", "s1", "s2"),
     levels={
         # primary latch: follows D (= !Q) through the input stage while CLK is low
         "m1": ("Q", "!Q"), "m2": ("!Q", "Q"), "dl": ("Q", "!Q"), "gd": ("Q", "!Q"), "c1": ("!Q", "Q"),
+        "gdb": ("!Q", "Q"), "gdp": ("Q", "!Q"), "c1b": ("Q", "!Q"),
         # secondary latch
         "s1": ("Q", "Q"), "s2": ("!Q", "!Q"), "Q": ("Q", "Q"),
         # local clock
