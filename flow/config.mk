@@ -11,10 +11,10 @@ export PLATFORM_DIR    = $(APSEL_ROOT)/build/platform
 export SYNTH_NETLIST_FILES = $(APSEL_ROOT)/flow/apsel_demo.v
 export SDC_FILE            = $(APSEL_ROOT)/flow/apsel_demo.sdc
 
-# Fourteen rows of 90 sites. The first and last take an extra tap, which
+# Fourteen rows of 100 sites. The first and last take an extra tap, which
 # leaves no room for a flip-flop there.
-export DIE_AREA      = 0 0 52.8 52.92
-export CORE_AREA     = 4.8 5.88 48.0 47.04
+export DIE_AREA      = 0 0 57.6 52.92
+export CORE_AREA     = 4.8 5.88 52.8 47.04
 export PLACE_DENSITY = 0.85
 
 export OR_SEED = 1

@@ -36,7 +36,7 @@ CAPTURE_WAIT = 3e-9          # s, last edge to the end of a constraint run
 # A clock pulse at the width boundary that cuts a write short left m1 at
 # 0.67 V 3 ns after the last edge at ss (characterisation document, section 5.3)
 PULSE_WAIT = 6e-9            # s, last edge to the end of a pulse-width run
-SPAN = 1.5e-9                # s, constraint bracket beyond half of both ramps
+SPAN = 2.5e-9                # s, constraint bracket beyond half of both ramps
 # A write through the sized pass pair takes 1.6 ns to c1's midpoint at ss
 WRITE = 2.5e-9               # s, guide past a swept D ramp: the longest write
 RESOLVE = 0.5e-9             # s, guide past a clock or late D ramp

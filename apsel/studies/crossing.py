@@ -27,8 +27,10 @@ LEAST = 2e-12
 
 # Before the C-element sensed both weak levels with long nMOS devices, a write
 # through the filter took 3.2 ns at ss, 1.08 V, 25 C (6.8 ns at -40 C), so
-# every sweep reaches well past the characteriser's
-REACH = sequential.Reach(span=4e-9, wait=8e-9, write=5e-9, written=8e-9, lead=8e-9, pulse_wait=8e-9)
+# every sweep reaches well past the characteriser's. A trial 1 ps past the
+# setup boundary at ss, 25 C left m1 at mid-rail 8 ns after the clock edge,
+# resolved 22 ns after it, hence the long waits.
+REACH = sequential.Reach(span=4e-9, wait=30e-9, write=5e-9, written=8e-9, lead=8e-9, pulse_wait=30e-9)
 
 # Study points: every crossing of these with tt, ss and ff transistors
 SUPPLIES = (1.08, 1.20)          # V

@@ -36,10 +36,10 @@ module aplv_dffpg (CLK, D, Q);
 
   specify
     (posedge CLK => (Q : D)) = (0.612, 0.647);
-    $setuphold (posedge CLK, posedge D, 0.622, -0.606, notifier);
-    $setuphold (posedge CLK, negedge D, 0.519, -0.502, notifier);
+    $setuphold (posedge CLK, posedge D, 0.837, -0.823, notifier);
+    $setuphold (posedge CLK, negedge D, 0.627, -0.616, notifier);
     $width (posedge CLK, 0.862, 0, notifier);
-    $width (negedge CLK, 0.862, 0, notifier);
+    $width (negedge CLK, 0.906, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
