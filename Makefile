@@ -171,6 +171,7 @@ studies: $(EXTRACTED) $(KIT_FLOP)
 	$(PYTHON) -m apsel.studies.qcrit --study --cells aplv_dffpg --nodes m1 c1 --lengths 0.13,0.13 0.74,0.13 0.13,0.195 0.74,0.195 \
 		--corner $(CORNERS) --workers $(WORKERS) --work $(STUDIES)/qcrit_lengths | tee $(STUDIES)/qcrit_lengths.txt
 	$(PYTHON) -m apsel.studies.spacing | tee $(STUDIES)/spacing.txt
+	$(PYTHON) -m apsel.studies.crossing --study --workers $(WORKERS) --work $(STUDIES)/crossing | tee $(STUDIES)/crossing.txt
 
 # ----------------------------------------------------------------------------
 # Checks

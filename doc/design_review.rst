@@ -284,7 +284,7 @@ The primary latch of aplv_dffpg was redrawn as a feedback-recovery latch after p
 7. Cases found while characterising the recovery latch
 ======================================================
 
-Three cases came up when the redrawn aplv_dffpg was characterised on its extracted netlist. None changes the plan, and the last is left open for the lead.
+Four cases came up when the redrawn aplv_dffpg was characterised on its extracted netlist and checked across supply and temperature. The third is left open for the lead.
 
 .. list-table::
    :header-rows: 1
@@ -310,3 +310,55 @@ Three cases came up when the redrawn aplv_dffpg was characterised on its extract
      - high
      - None yet: the Liberty's setup holds only after a write that was allowed to finish. The case is stated in the characterisation document, section 7.7, for the lead.
      - A listed miss in the unit tests and the pending row ``todo:case:cut_write``.
+   * - 4
+     - At ss, 1.08 V, 25 C a rising D crawled 3.2 ns, because a pMOS sensed the pass pMOS's weak low.
+     - high
+     - 1 um nMOS devices sense both weak levels (section 8).
+     - The slow_liberty row.
+
+8. Review of the change to the filter's sensing
+================================================
+
+The C-element of aplv_dffpg now senses every weak level that turns one of its networks on as a high passed by an nMOS and sensed by a 1 um nMOS. Its pull-down keeps ``m1`` and ``gd``, with MN9 at 1 um. Its pull-up keeps MP8 on ``m1`` and takes MP9's gate from ``gdp``, which a second pass pair (MN20 at 1 um and MP20, both gated by ``c1b``) and an inverter (MN21 at 1 um in series with MN22 on ``m2``, and MP21) make from ``m2``. One fresh reviewer, given Apsel Architecture and the change with its probe figures, worked cases through a schematic stand-in of its own with about 13 CPU minutes of ngspice. Its six findings follow, each with what was done and the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - WS-1
+     - The pass pair MN7 and MP7 is still gated by ``c1`` directly. In the stand-in, the setup after the worst cut write was about 65 ps above the clean setup at tt and at ss, so a cut_write row would fail.
+     - high
+     - None in this change, which keeps the drawn structure: the buffer ``c1b`` and ``c1r`` of Apsel Architecture, section 1.2 is not drawn yet. On the extracted cell the unit test's scan at twice the Liberty setup now stores every width right, where the 40-site cell failed it.
+     - The cut-write scan of the unit tests; the pending row ``todo:case:cut_write``.
+   * - WS-2
+     - Moving MN7 and MP7 onto ``m2`` leaves the stored 1 filtered by the second pair, so the planted fault may pass guard_margin.
+     - high
+     - None needed on the extracted cell: signoff's fault run gave guard.margin_ps of -43.3 ps at tt (rejection 344 ps against a 387.3 ps target) and 16.1 ps at ss, so the fault fails the row at tt.
+     - The pass_gate_off_celem_guard entry of signoff's faults check.
+   * - WS-3
+     - MP7 no longer governs the rejection of a stored 1, so the sizing of Apsel Architecture, section 5.2 does not reach the devices that now set it (MN20, MN21, MN9).
+     - medium
+     - The lengths of MN9, MN20 and MN21 were set from runs on copies of the extracted netlist, not by the sizing search. The pairing test keeps the pMOS case as a listed miss.
+     - ``tests/test_sizing.py``; the pending row ``todo:case:pass_pair_pairing``.
+   * - WS-4
+     - The 1 um MN9 holds ``c1`` low more weakly, so ``c1`` holds less charge.
+     - medium
+     - None: on the extracted cell ``c1`` holds 14 fC at tt and 11 fC at ss with Q = 0 and CLK high, against 17 and 13 fC before, and 19 and 15 fC with Q = 1. The least charge of the cell is still ``s1`` (10 fC at tt, 8 fC at ss).
+     - The qcrit_dffpg row and its pending row; Studies, section 4.2.
+   * - WS-5
+     - At 47 sites two flip-flops do not fit between two taps at the own-row pitch of Apsel Architecture, section 1.3.
+     - medium
+     - The demonstration block's rows grew from 90 to 100 sites, so each inner row holds one flip-flop. The rule of two flip-flops a gap waits for the neighbour-counted pitch.
+     - signoff's routed check; the pending row ``todo:case:tap_gap_two_flops``.
+   * - WS-6
+     - The change's figures came from netlist copies, partly without MN22.
+     - low
+     - Every figure was measured again on the extracted 47-site cell.
+     - Characterisation, sections 10 and 12; Studies, section 3.4.
+
+The reviewer also struck ``c1b``, ``gdb``, ``gdp`` and ``ng1`` at 1 pC with CLK high in both states at tt and ss (all held), found no static state with two devices fighting, and found the standby current at ss, 125 C, 0.6 V 78 pA above that of the plan's buffered cell. It did not check the extracted netlist, hold, pulse widths, the ff corner or the macro's bit.

@@ -400,12 +400,12 @@ def test_search_at_tt_brackets_the_width_to_2_ps(searched, stored):
     width = found[stored]
     assert (width.corner, width.stored, width.bound) == ("tt", stored, False)
     assert 0 < width.upset - width.seconds <= 2e-12 * (1 + 1e-9)
-    # The studies run on the drawn cell found 420 ps (m1 = 0) and 466 ps (m1 = 1)
-    low, high = {0: (410e-12, 430e-12), 1: (456e-12, 476e-12)}[stored]
+    # The search on the drawn cell found 530 ps (m1 = 0) and 752 ps (m1 = 1) on 2026-12-21
+    low, high = {0: (520e-12, 540e-12), 1: (742e-12, 762e-12)}[stored]
     assert low <= width.seconds < width.upset <= high
     scan = [time for time, _ in width.trail[:len(rejection.SCAN)]]
     assert scan == [rejection.seconds(point) for point in rejection.SCAN]
-    assert width.runs == 8 == 1 + len(width.trail) - len(rejection.SCAN)
+    assert width.runs == 9 == 1 + len(width.trail) - len(rejection.SCAN)
 
 
 @pytest.mark.parametrize("stored", [0, 1])
@@ -436,9 +436,9 @@ HELD = 5e-3             # V, most that m1 lies off the far rail from 20 ps into 
 PAST = 0.1              # V, most that m1 overshoots the far rail, far short of junction turn-on
 AGREEMENT = 6e-12       # s, the current's boundary lies this close to the switch's bracket
 
-# Between the ss widths of m1 = 0 (770 ps) and m1 = 1 (822 ps) that the
-# studies run found on the drawn cell
-SPLIT = 796e-12
+# Between the ss widths of m1 = 0 (990 ps) and m1 = 1 (1394 ps) that the
+# guard bench found on the drawn cell on 2026-12-21
+SPLIT = 1192e-12
 
 
 def current_deck(header, ports, cases):

@@ -394,10 +394,9 @@ def test_flop_reader_on_a_small_case():
 
 # D pulses high for a width and falls twice the Liberty setup ahead of the
 # clock, so the flip-flop, which stored 1, must store 0. A pulse that ends
-# while c1 is midway leaves the pass pair's gates there, gd can't pass the
-# C-element's threshold, and the write stalls for nanoseconds. With the
-# sized pass pair the stall ends between two and 2.5 times the setup; three
-# times, as the case first stood, stored every width right.
+# while c1 is midway leaves the pass pair's gates there. Before the long
+# nMOS MN9 sensed gd, the write then stalled for nanoseconds and the clock
+# stored the pulse's value after 950 to 1000 ps pulses at tt.
 FLOP_CUT_DECK = CASES / "dffpg_cut_write.sp"
 CUT_SETUPS = 2
 CUT_POINT = (1, 1)
@@ -423,8 +422,6 @@ def test_flop_stores_after_a_pulse_that_does_not_cut_a_write(tmp_path):
     assert all(end < 0.1 * SUPPLY for _, _, end in cut_write(tmp_path, CUT_CONTROL))
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss todo:case:cut_write: a D pulse that ends while c1 is midway stalls the filter")
 def test_flop_stores_after_a_pulse_that_cuts_a_write(tmp_path):
     wrong = [(w, end) for w, _, end in cut_write(tmp_path, CUT_WIDTHS) if not end < 0.1 * SUPPLY]
     assert not wrong, "Q ends at " + ", ".join(f"{end:.3g} V after a {w * 1e12:.4g} ps pulse" for w, end in wrong)

@@ -241,7 +241,8 @@ def test_the_command_fails_on_a_missing_layout(tmp_path, capsys):
 def test_the_flip_flop_and_the_kit_cell(capsys):
     found = spacing.measure(spacing.FLIPFLOP) + spacing.measure(spacing.kit_target())
     assert [(item.cell, item.pair) for item in found] == [
-        ("aplv_dffpg", ("m1", "gd")), ("aplv_dffpg", ("m1", "m2")), ("aplv_dffpg", ("s1", "s2")),
+        ("aplv_dffpg", ("m1", "gd")), ("aplv_dffpg", ("m1", "gdp")), ("aplv_dffpg", ("m1", "m2")),
+        ("aplv_dffpg", ("s1", "s2")),
         ("sg13g2_dfrbp_1", ("net6", "net4")), ("sg13g2_dfrbp_1", ("net5", "net2"))]
     for item in found:
         (x1, y1), (x2, y2) = item.points

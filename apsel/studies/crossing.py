@@ -28,8 +28,8 @@ LEAST = 2e-12
 # Before the C-element sensed both weak levels with long nMOS devices, a write
 # through the filter took 3.2 ns at ss, 1.08 V, 25 C (6.8 ns at -40 C), so
 # every sweep reaches well past the characteriser's. A trial 1 ps past the
-# setup boundary at ss, 25 C left m1 at mid-rail 8 ns after the clock edge,
-# resolved 22 ns after it, hence the long waits.
+# setup boundary at ss, 25 C left m1 at mid-rail 8 ns after the clock edge
+# and resolved 22 ns after it, hence the long waits.
 REACH = sequential.Reach(span=4e-9, wait=30e-9, write=5e-9, written=8e-9, lead=8e-9, pulse_wait=30e-9)
 
 # Study points: every crossing of these with tt, ss and ff transistors
@@ -196,6 +196,7 @@ def bench(args):
     if vdd <= 0:
         raise CrossingError(f"the supply {args.vdd!r} V is not positive")
     bounds = limits(args.liberty)
+    # The header brings the models, so the process only labels the runs
     corner = cornerlib.Corner(f"{args.corner}_{temp:g}C", args.process or "tt", vdd, temp)
     found, seconds = measure_point(library.cell(CELL), corner, args.netlist, args.work, args.header, args.workers or None)
     figures = judged(found, bounds)

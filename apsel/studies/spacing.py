@@ -64,7 +64,7 @@ class Spacing:
 FLIPFLOP = Target(
     "aplv_dffpg", ROOT / "build" / "gds" / "aplv_dffpg.gds", ROOT / "cells" / "aplv_dffpg" / "aplv_dffpg.cdl",
     # C-element inputs, first filter stage, secondary latch
-    (("m1", "gd"), ("m1", "m2"), ("s1", "s2")))
+    (("m1", "gd"), ("m1", "gdp"), ("m1", "m2"), ("s1", "s2")))
 
 # In the kit's CDL, MN4 and MP4 pass Db onto net6, MN8 and MP8 invert net6
 # onto net4, and MN5, MN6, MP5, MP6 feed net4 back; MN9 and MP9 pass net4

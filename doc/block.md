@@ -63,33 +63,33 @@ The end cell closes NWell and pSD for whatever cell stands beside it. A logic ce
 
 `make block` runs the flow from the netlist to the merged GDS in `build/block/work`, and copies the final database, GDS, DEF, netlist, constraints and parasitics up to `build/block`, where signoff's routed check reads `6_final.odb` and `6_final.gds`. `make timing` reports slack with OpenSTA (`flow/timing.tcl`), and `make rows` reads the placed DEF and the merged GDS (`apsel.rows` and `apsel.ties`, section 5) into `build/block/rows.rpt`. The flow configuration is `flow/config.mk`.
 
-The die is 52.8 by 52.92 um, and the core holds fourteen rows of 90 sites from (4.8, 5.88) um, with a placement density of 0.85. A row segment between taps is at most 78 sites long, so it holds one aplv_dffpg of 40 sites beside smaller cells. tapcell places an extra tap in the first and the last row, which leaves no segment of 40 sites there, so the twelve flip-flops take the twelve inner rows. Fourteen rows of 88 sites, with no room beside the right end cell, placed every flip-flop, and twelve rows of 88 sites left retime2 and retime3 unplaced (DPL-0036).
+The die is 57.6 by 52.92 um, and the core holds fourteen rows of 100 sites from (4.8, 5.88) um, with a placement density of 0.85. `make rows` reads tap gaps of 81 sites in one half of the rows and of 40 and 57 sites in the other, so each inner row holds one aplv_dffpg of 47 sites beside smaller cells. tapcell places an extra tap in the first and the last row, which leaves no gap of 47 sites there, so the twelve flip-flops take the twelve inner rows. With rows of 90 sites, five or six flip-flops stayed unplaced (DPL-0036) at fourteen and at sixteen rows.
 
 The library has no buffer, tie or antenna diode yet, so the steps that insert them are left out. `flow/no_buffer.tcl` stands in for repair_design and for clock tree synthesis, both of which stop for want of a buffer (RSZ-0022 and RSZ-0110), and the clock reaches the twelve flip-flops as one routed net. Tie fanout repair, port buffering, incremental repair after global routing and antenna repair are switched off.
 
 ## 4. Results
 
-The figures below come from one `make block timing rows` run on 2026-12-20, on the views committed with the antenna areas in the LEF. Slack is from OpenSTA on the final database with the extracted parasitics and propagated clocks, at each corner with its own Liberty.
+The figures below come from one `make block timing rows` run on 2026-12-21, on the views committed with the 47-site aplv_dffpg. Slack is from OpenSTA on the final database with the extracted parasitics and propagated clocks, at each corner with its own Liberty.
 
 | Figure | Value |
 |---|---|
 | Logic instances | 96 (12 aplv_dffpg, 73 aplv_inv_s1, 11 aplv_celem) |
-| Taps and fillers | 16 aplv_tap as taps, 28 as end cells, 341 aplv_fill_1 |
-| Instances in all | 481 |
-| Core utilisation | 72.9 % (1297 um² of cells, taps and end cells in 1778 um²) |
+| Taps and fillers | 16 aplv_tap as taps, 28 as end cells, 397 aplv_fill_1 |
+| Instances in all | 537 |
+| Core utilisation | 71.6 % (1415 um² of cells, taps and end cells in 1976 um²) |
 | Rows that begin with a logic cell beside the end cell | 4 (ROW_1, ROW_7, ROW_9, ROW_11, each an aplv_dffpg) |
-| Rows that end with a logic cell beside the end cell | 7 (ROW_1, ROW_3, ROW_4, ROW_5, ROW_7, ROW_9, ROW_11, each an aplv_inv_s1) |
+| Rows that end with a logic cell beside the end cell | 6 (ROW_3, ROW_4, ROW_5, ROW_7, ROW_9, each an aplv_inv_s1, and ROW_11, an aplv_celem) |
 | Detailed routing | 0 violations |
 | Router's antenna check | 0 net and 0 pin violations, with the LEF's antenna areas |
-| Setup slack, tt | 1.692 ns (capture_b2 to agree) |
-| Hold slack, tt | 1.153 ns (capture_a3 to retime3) |
-| Setup slack, ss | 0.569 ns (capture_b2 to agree) |
-| Hold slack, ss | 1.665 ns (retime0 to q[0]) |
+| Setup slack, tt | 1.792 ns (capture_b2 to agree) |
+| Hold slack, tt | 1.241 ns (capture_a0 to retime0) |
+| Setup slack, ss | 0.712 ns (capture_b2 to agree) |
+| Hold slack, ss | 1.668 ns (retime0 to q[0]) |
 | signoff routed | passes: DRC clean in the kit's decks, LVS matches |
 
 `make rows` fails when no row begins, or no row ends, with a logic cell beside the end cell, so the block keeps the case for which the end cell is there and signoff's DRC judges it on every build.
 
-The worst setup path at both corners now runs through the nine-inverter chain and the tree to the output agree. The worst path into a flip-flop at tt, which `flow/timing.tcl` also reports, runs from capture_b2 to retime2/D. The Liberty's setup table of aplv_dffpg for a rising D, interpolated by hand at the D slew of 0.3463 ns and the CLK slew of 0.3042 ns that OpenSTA reports at the pins, gives 0.6274 ns (0.5985 ns with the two axes swapped). The slack is then 5.0 + 0.0021 (clock wire) - 0.1 - 0.6274 - 1.4541 (arrival) = 2.8206 ns, against 2.8206 ns from OpenSTA.
+The worst setup path at both corners now runs through the nine-inverter chain and the tree to the output agree. The worst path into a flip-flop at tt, which `flow/timing.tcl` also reports, runs from capture_b2 to retime2/D. The Liberty's setup table of aplv_dffpg for a rising D, interpolated by hand at the D slew of 0.3200 ns and the CLK slew of 0.3036 ns that OpenSTA reports at the pins, gives 0.8374 ns (0.8262 ns with the two axes swapped). The slack is then 5.0 + 0.0018 (clock wire) - 0.1 - 0.8374 - 1.3920 (arrival) = 2.6724 ns, against 2.6724 ns from OpenSTA.
 
 With the antenna areas in the LEF, `check_antennas -verbose` on the final database (one `openroad` run outside the flow, reading `6_final.odb`) gives every signal net its ratios. The greatest against its bound is the cumulative area ratio of d[2] into capture_a2/D on Metal4, 65.2 against 200. Before the antenna areas were written the same check had no gate area to judge, and its zero meant nothing.
 
@@ -104,7 +104,7 @@ The two latch-up rules measure the following, as their decks derive them.
 | LU.a | extra (`sg13g2_maximal.drc`) | from any portion of P+ Activ inside NWell to an N+ tie in the same NWell, the ties grown in 0.1 um steps inside NWell | 20 um |
 | LU.b | main (`ihp-sg13g2.drc`, latch-up table) | from N+ Activ inside PWell to a P+ tie in PWell, the ties grown in 0.5 um octagonal steps; an N+ shape passes when any part of it is reached | 20 um |
 
-`apsel.ties` grows the ties of the merged GDS in each rule's own way and finds, by bisection to 5 nm, the least distance that reaches every diffusion. The run of section 4 gives 9.52 um for LU.a and 8.03 um for LU.b, both against 20 um. The farthest P+ lies midway between two N+ ties 19.04 um apart in the NWell that rows 2 and 3 share, and the farthest N+ is 8.03 um from the substrate tie of ROW_8's left end cell. `tests/test_ties.py` holds the tool against hand figures on layouts drawn for the test, and the kit's own rules gave the same pass and fail on nine such layouts at 5 nm either side of 20 um (run outside CI).
+`apsel.ties` grows the ties of the merged GDS in each rule's own way and finds, by bisection to 5 nm, the least distance that reaches every diffusion. The run of section 4 gives 9.52 um for LU.a and 8.03 um for LU.b, both against 20 um. `tests/test_ties.py` holds the tool against hand figures on layouts drawn for the test, and the kit's own rules gave the same pass and fail on nine such layouts at 5 nm either side of 20 um (run outside CI).
 
 `apsel.rows` reads what is placed. Every row begins and ends with aplv_tap. In the odd rows the left end cell and the one inner tap stand 81 sites (38.88 um) apart, origin to origin, and the inner tap and the right end cell 6 sites. In the even inner rows the gaps are 40 and 47 sites (19.2 and 22.56 um), and in the first and last row 39, 39 and 9 sites. The greatest gap in one row is therefore 38.88 um, below the template's tap pitch of 38.94 um because tapcell places on whole sites.
 

@@ -95,7 +95,7 @@ Each table case is one sequence. A first clock pulse (rising at 0.1 ns, 1 ns hig
 
 Setup and hold of D are tabled against the rising CLK for D rising and falling, in 3 by 3 tables over three of the kit's four constraint slews (0.0186, 0.51636 and 1.263 ns), the constrained D slew as `index_1` and the related CLK slew as `index_2`. Every trial loads Q with the smallest load of the delay tables.
 
-For setup, a clock pulse stores the old value, and D then moves to the new value a swept gap ahead of the measured clock edge (50 % to 50 %). The trial passes when Q stores the new value. For hold, D holds the new value over the clock edge and moves back a swept gap after it, and the trial passes when Q keeps the new value. A hold of rising D therefore keeps a low value. Every sequence starts with Q opposite to the value that it must store, so that Q switches, as in the case that signoff's arcs check simulates. Each bracket covers 1.5 ns plus half of both ramps to either side of zero.
+For setup, a clock pulse stores the old value, and D then moves to the new value a swept gap ahead of the measured clock edge (50 % to 50 %). The trial passes when Q stores the new value. For hold, D holds the new value over the clock edge and moves back a swept gap after it, and the trial passes when Q keeps the new value. A hold of rising D therefore keeps a low value. Every sequence starts with Q opposite to the value that it must store, so that Q switches, as in the case that signoff's arcs check simulates. Each bracket covers 2.5 ns plus half of both ramps to either side of zero, because the setup of a rising D at ss reaches 1.5 ns at the middle entry and more at the fastest slews.5 ns plus half of both ramps to either side of zero.
 
 Because both limits sit at a pass or fail boundary, the setup of one D edge and the hold of the same edge add up to little. Over the tables of the run of section 10 the sums lie between 9.1 ps and 23.3 ps at tt and between 20.9 ps and 58.7 ps at ss, and at the middle point they are 15.8 ps for a rising D and 17.1 ps for a falling D at tt. The setup and hold sequences start from opposite stored values, and a negative sum, which an earlier run found, shows how far their two boundaries for the same D edge can lie apart. Near a boundary CLK to Q grows far beyond its table value, which section 7.4 puts a figure on.
 
@@ -117,22 +117,22 @@ CLK's internal power is the greater energy of its quiet edges over the two store
 
 ### 7.6 Leakage
 
-Leakage is given in all eight (CLK, D, Q) states, each a `when` condition that names Q. The copies of the cell are solved in one DC operating point with `.nodeset` on Q and on the labelled nets `ckn`, `ckp`, `m1`, `m2`, `dl`, `gd`, `c1`, `s1` and `s2`. A netlist without one of these nets is an error, and so is a state in which Q, `m1` or `s1` ends more than 5 % of the supply from its intended rail.
+Leakage is given in all eight (CLK, D, Q) states, each a `when` condition that names Q. The copies of the cell are solved in one DC operating point with `.nodeset` on Q and on the labelled nets `ckn`, `ckp`, `m1`, `m2`, `dl`, `gd`, `gdb`, `gdp`, `c1`, `c1b`, `s1` and `s2`. A netlist without one of these nets is an error, and so is a state in which Q, `m1` or `s1` ends more than 5 % of the supply from its intended rail.
 
 ### 7.7 Writes cut short
 
-A write reaches `c1` through the pass pair, whose gates are `c1` itself. When a D pulse ends while `c1` is midway, both pass devices are partly on, `gd` settles near the threshold of the C-element's input, and the next write stalls until leakage moves it. A clock edge then stores the pulse's value even though D has been steady for several times its setup. On the extracted netlist of the drawing with both pass devices at 0.13 um, at tt, with D and CLK slews of 0.51636 ns, a stored 1, and D falling three times the Liberty setup (1.40 ns) ahead of the clock after a high pulse, Q stayed at 1 after pulses of 825 and 850 ps and went to 0 after every other width from 600 ps to 1200 ps in 25 ps steps. A probe at ss with slews of 0.3294 ns, starting from the operating point, found the same for pulses of 1.5 to 1.55 ns with the clock 3 ns after the pulse, and the right value with it 3.5 ns after. With the sized pass pair the same scan at tt, on 2026-12-20, stored every width from 600 ps to 1600 ps right with D falling three times the setup (1.56 ns) ahead of the clock, and every width from 600 ps to 1400 ps at 2.5 times. At twice the setup (1.04 ns) Q stayed at 1 after pulses of 950 to 1000 ps, and at 1.5 times after 950 to 1050 ps. The Liberty's setup therefore holds only after a write that was allowed to finish. The unit tests keep the tt case at twice the setup as a listed miss, and the pending list holds it as `todo:case:cut_write`.
+The pass pair MN7 and MP7 is gated by `c1` itself. When a D pulse ends while `c1` is midway, both devices are partly on and `gd` is left between the rails. On the drawing before the long sensing nMOS (section 10), the next write then stalled until leakage moved `gd`, and at tt, with D and CLK slews of 0.51636 ns, a stored 1, and D falling twice the Liberty setup (1.04 ns) ahead of the clock after a high pulse, Q stayed at 1 after pulses of 950 to 1000 ps. On the drawn cell the same scan (`tests/test_second_simulation.py`, 2026-12-21, D falling 1.25 ns ahead of the clock after pulses of 600 to 1200 ps in 25 ps steps) stores every width right, because MN9 at 1 um senses the weak high that MN7 leaves on `gd`. The design review's schematic stand-in of the change (Design review, section 8) still put the setup after the worst pulse about 65 ps above the clean setup at tt and at ss, so the Liberty's setup is not shown to hold after every cut write. No bench measures that history setup yet, and the pending list keeps the case as `todo:case:cut_write`.
 
 ## 8. Run time
 
-Each ngspice process runs one table on one thread in its own folder under `build/characterise`, and `python -m apsel.characterise` prints the CPU time of each corner's processes. The run of section 10 took the following CPU time on 8 cores, with 291 s of wall time.
+Each ngspice process runs one table on one thread in its own folder under `build/characterise`, and `python -m apsel.characterise` prints the CPU time of each corner's processes. The run of section 10 took the following CPU time on 8 cores, with 394 s of wall time.
 
 | Corner | Processes | CPU (s) |
 |---|---|---|
-| tt | 19 | 1047 |
-| ss | 19 | 1154 |
+| tt | 19 | 1483 |
+| ss | 19 | 1558 |
 
-Both corners together took about 37 core-minutes, over the 30 of the characterisation's share of the CI budget. The flip-flop's constraint tables take most of it: its writes are slow, its runs end 3 ns (6 ns for pulse width) after the last edge, and its bisection trials carry the guides of section 5.2.
+Both corners together took about 51 core-minutes, over the 30 of the characterisation's share of the CI budget. The flip-flop's constraint tables take most of it: its writes are slow, its runs end 3 ns (6 ns for pulse width) after the last edge, its brackets span 2.5 ns to either side, and its bisection trials carry the guides of section 5.2.
 
 ## 9. aplv_inv_s1 beside sg13g2_inv_1
 
@@ -155,39 +155,39 @@ At the same load the stacked inverter is 1.4 to 1.5 times slower than the kit's 
 
 ## 10. aplv_celem and aplv_dffpg
 
-The figures below were read from lib/apsel_tt.lib and lib/apsel_ss.lib as written by `make libs` on 2026-12-20 from the extracted netlists of that day, after aplv_dffpg's pass pair was sized (MN7 0.740 um, MP7 0.195 um, 40 sites), and from the push-out lines that it printed. Delays are at a slew of 0.3294 ns and the middle load of each cell, and constraints at the middle entry of their tables (D and CLK slew 0.51636 ns).
+The figures below were read from lib/apsel_tt.lib and lib/apsel_ss.lib as written by `make libs` on 2026-12-21 from the extracted netlists of that day, after aplv_dffpg's C-element gained its long sensing nMOS devices (47 sites, section 12), and from the push-out lines that it printed. Delays are at a slew of 0.3294 ns and the middle load of each cell, and constraints at the middle entry of their tables (D and CLK slew 0.51636 ns).
 
 | Figure | Corner | aplv_celem | aplv_dffpg |
 |---|---|---|---|
-| Transistors | | 10 | 38 |
-| Area (um²) | | 11.29 | 56.45 |
+| Transistors | | 10 | 45 |
+| Area (um²) | | 11.29 | 66.33 |
 | Middle load (fF) | | 19.44 | 45.36 |
 | Rise delay, from A or CLK (ps) | tt | 769 | 612 |
 | Fall delay, from A or CLK (ps) | tt | 369 | 647 |
-| Rise delay, from A or CLK (ps) | ss | 1030 | 922 |
+| Rise delay, from A or CLK (ps) | ss | 1030 | 928 |
 | Fall delay, from A or CLK (ps) | ss | 523 | 997 |
-| Setup, D rise and fall (ps) | tt | | 622.2 and 519.1 |
-| Hold, D rise and fall (ps) | tt | | -606.5 and -502.1 |
-| Setup, D rise and fall (ps) | ss | | 1069.8 and 922.5 |
-| Hold, D rise and fall (ps) | ss | | -1044.1 and -893.5 |
-| Least high and low pulse at 0.0186 ns (ps) | tt | | 156.8 and 654.9 |
-| Least high and low pulse at 0.0186 ns (ps) | ss | | 250.8 and 1142.3 |
+| Setup, D rise and fall (ps) | tt | | 837.4 and 626.7 |
+| Hold, D rise and fall (ps) | tt | | -822.6 and -615.8 |
+| Setup, D rise and fall (ps) | ss | | 1514.0 and 1124.2 |
+| Hold, D rise and fall (ps) | ss | | -1488.2 and -1102.0 |
+| Least high and low pulse at 0.0186 ns (ps) | tt | | 156.8 and 899.3 |
+| Least high and low pulse at 0.0186 ns (ps) | ss | | 254.7 and 1638.4 |
 | Input capacitance, A and B or CLK and D (fF) | tt | 1.83 and 1.58 | 2.04 and 1.99 |
-| Leakage over the states (pW) | tt | 41.4 to 64.4 | 323 to 604 |
-| Leakage over the states (pW) | ss | 136 to 389 | 1129 to 1947 |
+| Leakage over the states (pW) | tt | 41.4 to 64.4 | 889 to 972 |
+| Leakage over the states (pW) | ss | 136 to 389 | 1405 to 2412 |
 
 The push-out pad of section 7.4 came out as follows in the same run.
 
 | Corner | D edge | Setup boundary (ps) | Pad (ps) |
 |---|---|---|---|
-| tt | rise | 612.5 | 57.7 |
-| tt | fall | 514.3 | 0.0 |
-| ss | rise | 1052.3 | 103.7 |
-| ss | fall | 918.2 | 0.0 |
+| tt | rise | 825.2 | 27.3 |
+| tt | fall | 614.5 | 0.0 |
+| ss | rise | 1505.9 | 52.9 |
+| ss | fall | 1121.8 | 0.0 |
 
 At the middle point the setup of one D edge and the hold of the same edge nearly cancel, since both sit at a boundary of section 7.2. A block that times aplv_dffpg on its Liberty alone may therefore let D arrive just ahead of the boundary, where CLK to Q is pushed out, so it adds the pad as margin. For a falling D the recovery latch either takes the new value or restores the old one, and CLK to Q is within 10 % of its table value at the boundary itself.
 
-Setup grew from 207.5 and 95.1 ps at tt in the first drawing to 451.1 and 467.9 ps with the feedback-recovery latch at 0.13 um, and to 622.2 and 519.1 ps with the sized pass pair, because a write must pass the filter before the clock edge, and the least low pulse grew for the same reason. CLK to Q and the least high pulse hardly moved. The four states with `m1` at 0 leak 186 to 204 pW more than before at tt and 48 to 49 pW more at ss, and the other four hardly moved. In those states `c1` is high and the nMOS pass device is on, and its gate is 5.7 times larger at 0.74 um. That gate current is the likely cause, read from which states rose and not simulated apart.
+Setup at tt grew from 207.5 and 95.1 ps in the first drawing to 451.1 and 467.9 ps with the feedback-recovery latch, to 622.2 and 519.1 ps with the sized pass pair, and to 837.4 and 626.7 ps with the long sensing nMOS devices, because a write must pass the filter before the clock edge. The least low pulse grew for the same reason. CLK to Q and the least high pulse hardly moved. Leakage rose from 323 to 604 pW at tt and 1129 to 1947 pW at ss over the states of the 40-site drawing. The three 1 um nMOS devices (MN9, MN20 and MN21, 0.40 um² of gate each) add the most gate area, and in every state at least one of them is on. That gate current is the likely cause of the rise at tt, read from the device sizes and not simulated apart.
 
 ## 11. aplv_dffpg beside sg13g2_dfrbp_1
 
@@ -195,15 +195,64 @@ The kit's sg13g2_dfrbp_1 is the nearest flip-flop of the kit. It has a reset and
 
 | Figure | Corner | aplv_dffpg | sg13g2_dfrbp_1 |
 |---|---|---|---|
-| Transistors | | 38 | 34 |
-| Area (um²) | | 56.45 | 52.62 |
+| Transistors | | 45 | 34 |
+| Area (um²) | | 66.33 | 52.62 |
 | CLK to Q rise, 45.36 fF (ps) | tt | 612 | 412 |
 | CLK to Q fall, 45.36 fF (ps) | tt | 647 | 373 |
-| CLK to Q rise, 45.36 fF (ps) | ss | 922 | 613 |
+| CLK to Q rise, 45.36 fF (ps) | ss | 928 | 613 |
 | CLK to Q fall, 45.36 fF (ps) | ss | 997 | 567 |
-| Setup, D rise and fall (ps) | tt | 622.2 and 519.1 | 185.9 and 170.6 |
-| Hold, D rise and fall (ps) | tt | -606.5 and -502.1 | -137.5 and -94.2 |
-| Setup, D rise and fall (ps) | ss | 1069.8 and 922.5 | 285.2 and 236.8 |
-| Hold, D rise and fall (ps) | ss | -1044.1 and -893.5 | -191.0 and -101.9 |
+| Setup, D rise and fall (ps) | tt | 837.4 and 626.7 | 185.9 and 170.6 |
+| Hold, D rise and fall (ps) | tt | -822.6 and -615.8 | -137.5 and -94.2 |
+| Setup, D rise and fall (ps) | ss | 1514.0 and 1124.2 | 285.2 and 236.8 |
+| Hold, D rise and fall (ps) | ss | -1488.2 and -1102.0 | -191.0 and -101.9 |
 
-CLK to Q of aplv_dffpg is 1.5 to 1.8 times the kit's. Its secondary latch is stacked, its Q leaves through an RSR stage and an output inverter of about 0.7 of the kit inverter's widths, and its 0.40 um and 0.60 um latch devices are narrower than the kit's. Its setup is 3.0 to 3.9 times the kit's, because a write must pass the guard-gate filter before the clock edge, as the recovery-path study also reports for its guard-gate flip-flops. Its hold is as far below zero, so the window in which D must be steady is about as narrow as the kit's, but it sits earlier, and section 7.7 adds the case of a write cut short.
+CLK to Q of aplv_dffpg is 1.5 to 1.8 times the kit's. Its secondary latch is stacked, its Q leaves through an RSR stage and an output inverter of about 0.7 of the kit inverter's widths, and its 0.40 um and 0.60 um latch devices are narrower than the kit's. Its setup is 3.7 to 5.3 times the kit's, because a write must pass the guard-gate filter before the clock edge, as the recovery-path study also reports for its guard-gate flip-flops. Its hold is as far below zero, so the window in which D must be steady is about as narrow as the kit's, but it sits earlier, and section 7.7 adds the case of a write cut short.
+
+## 12. Constraints at other supplies and temperatures
+
+The Liberty holds two corners. A block that is timed on the ss Liberty relies on it at every supply from 1.08 V to 1.2 V and every temperature from 25 C to 125 C, with tt, ss or ff transistors. For setup and both pulse widths of aplv_dffpg, ss at 125 C is the slowest of these crossings only if the write through the guard-gate filter slows as the temperature rises, as ordinary gates do at these supplies.
+
+### 12.1 The filter's weak levels
+
+A pass device that is on passes a level of the other sense only part of the way, so the filter's delay depends on how well the C-element's input device turns on at that weak level. In the 40-site drawing the C-element sensed `gd` with a 0.13 um pMOS (MP9) and nMOS (MN9). With a stored 1 on `m1` only the pMOS pass device MP7 was on, so a falling `dl` brought `gd` down only to about 0.5 V, and MP9 was barely on. An `sg13_lv_pmos` of W 0.6 um at Vsg = 0.5 V carries 0.07 uA at ss and 25 C against 0.56 uA at 125 C, so the write crawled far longer when cold. At ss, 1.08 V, 25 C the setup of a rising D was 2356.7 ps against the ss Liberty's 1069.8 ps, and the least low pulse 2199.6 ps against 1171.2 ps (crossing bench of section 12.2, `signoff sim` of 2026-12-21 on that drawing).
+
+A long `sg13_lv_nmos` has a low threshold in this kit: at Vgs = 0.5 V, ss and 25 C, W 0.4 um carries 0.40 uA at L = 0.13 um and 2.97 uA at 0.4 um. The drawn cell (47 sites) therefore senses every weak level that turns a network of the C-element on as a high passed by an nMOS and sensed by a 1 um nMOS. The table lists the devices of the filter.
+
+| Devices | Role |
+|---|---|
+| MN7, MP7, gates on `c1` | pass `dl` onto `gd`; MN7's weak high filters a stored 0 on `m1` |
+| MN9, 1 um | the C-element's pull-down input on `gd` |
+| MN23, MP23 | inverter from `c1` onto `c1b` |
+| MN20 (1 um), MP20, gates on `c1b` | pass `m2` onto `gdb`; MN20's weak high filters a stored 1 on `m1` |
+| MN21 (1 um), MN22, MP21 | inverter from `gdb` onto `gdp`; MN22, on `m2` next to VSS, keeps the supply off the long MN21 while `gdp` is high |
+| MP9 | the C-element's pull-up input on `gdp` |
+
+The lengths were chosen from probe runs of 2026-12-21 on copies of the extracted netlist with the devices' lengths changed, timing the write from D to `c1` at 50 % with CLK low in a deck that is not kept. Shorter MN20 and MN21 (0.5 to 0.7 um) wrote a rising D up to a quarter faster at ss and 125 C, but 3 to 8 % slower at 25 C than at 125 C. At 1 um the write took 1822 ps at 125 C and 1819 ps at 25 C, where the 40-site drawing took 1622 ps and 3146 ps.
+
+### 12.2 The crossing bench
+
+`apsel.studies.crossing` measures setup, hold and both pulse widths of aplv_dffpg at the middle constraint entry (D and CLK slews of 0.51636 ns) with the sweeps of section 7, and compares each with the middle entry of the ss Liberty plus 5 % or 2 ps, whichever is larger. Its brackets reach 4 ns to either side and each trial runs 30 ns past its last edge, because a trial 1 ps past the setup boundary at ss and 25 C left `m1` at mid-rail 8 ns after the clock edge and resolved 22 ns after it. A pulse width is the greater over both stored values, as in section 7.3. Two own rows of signoff judge it at 25 C at each corner: slow_liberty takes the least margin over setup and pulse widths (`crossing.margin_ps`) and slow_liberty_hold that over hold (`crossing.hold_margin_ps`). A run at one corner takes about 280 CPU seconds.
+
+Hold is the negative of the write through the filter, so it grows at every crossing that writes faster than ss at 125 C, and the slow corner can't bound it there. slow_liberty_hold therefore stays on the pending list, and at tt the tt Liberty is the bound for hold.
+
+### 12.3 Every crossing
+
+`python -m apsel.studies.crossing --study` runs every crossing of 1.08 V and 1.2 V, 25 C and 125 C, and tt, ss and ff transistors on the extracted drawn cell with the kit's models. The table gives the figures in ps from the run of 2026-12-21, against the ss Liberty of section 10 in the last row.
+
+| Process | VDD (V) | T (C) | Setup rise | Setup fall | Hold rise | Hold fall | High pulse | Low pulse | Setup and pulse margin | Hold margin |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.08 | 25 | 1053.2 | 741.1 | -1035.1 | -728.0 | 861.6 | 1149.6 | 43.1 (width high) | -378.8 (hold rise) |
+| tt | 1.08 | 125 | 1166.2 | 905.7 | -1151.7 | -890.3 | 861.6 | 1252.1 | 43.1 (width high) | -262.2 (hold rise) |
+| tt | 1.20 | 25 | 837.5 | 626.6 | -823.0 | -615.9 | 861.6 | 907.0 | 43.1 (width high) | -590.9 (hold rise) |
+| tt | 1.20 | 125 | 986.1 | 791.2 | -974.0 | -777.9 | 861.6 | 1050.5 | 43.1 (width high) | -439.9 (hold rise) |
+| ss | 1.08 | 25 | 1504.1 | 969.5 | -1477.1 | -955.0 | 861.6 | 1646.1 | 43.1 (width high) | -91.9 (hold fall) |
+| ss | 1.08 | 125 | 1514.2 | 1123.8 | -1490.2 | -1102.1 | 861.6 | 1643.6 | 43.1 (width high) | 55.3 (hold fall) |
+| ss | 1.20 | 25 | 1114.3 | 783.8 | -1094.1 | -771.6 | 861.6 | 1215.5 | 43.1 (width high) | -319.7 (hold rise) |
+| ss | 1.20 | 125 | 1231.8 | 955.9 | -1213.4 | -938.4 | 861.6 | 1328.3 | 43.1 (width high) | -200.5 (hold rise) |
+| ff | 1.08 | 25 | 801.9 | 593.3 | -789.7 | -583.5 | 861.6 | 861.6 | 43.1 (width high) | -624.1 (hold rise) |
+| ff | 1.08 | 125 | 945.2 | 741.7 | -935.7 | -731.6 | 861.6 | 994.4 | 43.1 (width high) | -478.1 (hold rise) |
+| ff | 1.20 | 25 | 666.9 | 515.6 | -656.8 | -507.6 | 861.6 | 861.6 | 43.1 (width high) | -757.0 (hold rise) |
+| ff | 1.20 | 125 | 821.5 | 648.5 | -813.5 | -640.8 | 861.6 | 861.6 | 43.1 (width high) | -600.4 (hold rise) |
+| Liberty | | | 1514.0 | 1124.2 | -1488.2 | -1102.0 | 861.6 | 1642.5 | | |
+
+Every setup and pulse width lies within the ss Liberty and its allowance. The least margin, 43.1 ps at every crossing, is the allowance on the high pulse, which at this slew is its own ramp plus 1 ps everywhere (section 7.3). The setup of a rising D at ss is 1504.1 ps at 25 C and 1514.2 ps at 125 C, and the low pulse 1646.1 ps against 1643.6 ps, 3.6 ps over the Liberty's 1642.5 ps and inside its allowance. Hold is within the Liberty's only at ss, 1.08 V, 125 C, where it was characterised. The run used 3136 CPU seconds over the twelve crossings, and the bench at ss, 125 C found the Liberty's setup of a rising D again within 0.2 ps.

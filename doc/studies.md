@@ -103,34 +103,36 @@ The lengths of the size table came from a run on the extracted netlist of the 38
 
 Rejection widths are in ps. The nMOS rejection dips between 0.18 and 0.36 um, where the threshold of an `sg13_lv_nmos` is lower than at 0.13 um, and rises after it. brentq ended near 0.738 um and 0.191 um, rounded up to 0.740 um and 0.195 um, with margins at tt of 18.6 ps and 20.6 ps on that netlist, each device sized with the other at 0.13 um.
 
-Run again by `make studies` on the extracted netlist of the sized drawing, with the other device at its drawn length, the same rule stops at 0.13 um for each device, because the tt check then passes: MN7 at 0.13 um rejects 370 ps at tt (margin 5.9 ps) with MP7 at 0.195 um, and MP7 at 0.13 um rejects 382 ps (margin 17.9 ps) with MN7 at 0.74 um. The two lengths therefore interact, and each search holds the other device where it finds it. The size table keeps the pair found from the 0.13 um baseline, which meets the row on the drawn cell with the margins of section 3.4. A search of both lengths together is not written.
+Run again by `make studies` on the extracted netlist of the sized drawing, with the other device at its drawn length, the same rule stops at 0.13 um for each device, because the tt check then passes: MN7 at 0.13 um rejects 370 ps at tt (margin 5.9 ps) with MP7 at 0.195 um, and MP7 at 0.13 um rejects 382 ps (margin 17.9 ps) with MN7 at 0.74 um. The two lengths therefore interact, and each search holds the other device where it finds it. The size table keeps the pair found from the 0.13 um baseline. A search of both lengths together is not written.
+
+That sizing ran on the 40-site drawing, in which the C-element sensed `gd` with 0.13 um devices. In the drawn cell (47 sites) a stored 1 on `m1` is filtered by a second pass pair from `m2` (MN20 at 1 um and MP20, gated by `c1b`) and an inverter onto `gdp` (MN21 at 1 um, in series with MN22), and MN9 senses `gd` at 1 um (Characterisation, section 12). MP7 then no longer governs the stored 1: at 0.26 um against 0.13 um it moves that rejection by 18 ps at tt, short of the 20 ps that the pairing test asks, which keeps the case as a listed miss. The 1 um lengths were set from runs on copies of the extracted netlist, not by this search.
 
 ### 3.3 Figures against the two lengths
 
-The cell was redrawn with the two lengths. MN7's 0.74 um takes two more sites (40 in all), because the columns east of the pass pair move by whole sites to keep the pins of D and Q on their Metal2 tracks. The table sets the drawing with both devices at 0.13 um beside the sized one. The rejection widths come from the search of section 3.1, and setup, hold and CLK to Q from the Liberty of each drawing at its middle entries (characterisation document, section 10).
+The cell was redrawn with the two lengths. MN7's 0.74 um takes two more sites (40 in all), because the columns east of the pass pair move by whole sites to keep the pins of D and Q on their Metal2 tracks. The table sets the drawing with both devices at 0.13 um beside the sized one and beside the drawn cell, which adds the 1 um sensing devices. The rejection widths come from the search of section 3.1, and setup, hold and CLK to Q from the Liberty of each drawing at its middle entries (characterisation document, section 10).
 
-| Figure | Corner | MN7 and MP7 at 0.13 um (38 sites) | MN7 0.740 um, MP7 0.195 um (40 sites) |
-|---|---|---|---|
-| Rejection width, `m1` = 0 and `m1` = 1 (ps) | tt | 316 and 312 | 420 and 466 |
-| Rejection width, `m1` = 0 and `m1` = 1 (ps) | ss | 664 and 606 | 770 and 822 |
-| Setup, D rise and fall (ps) | tt | 451.1 and 467.9 | 622.2 and 519.1 |
-| Setup, D rise and fall (ps) | ss | 852.2 and 956.1 | 1069.8 and 922.5 |
-| Hold, D rise and fall (ps) | tt | -436.0 and -458.5 | -606.5 and -502.1 |
-| Hold, D rise and fall (ps) | ss | -828.3 and -945.2 | -1044.1 and -893.5 |
-| CLK to Q rise and fall (ps) | tt | 612 and 647 | 612 and 647 |
-| CLK to Q rise and fall (ps) | ss | 928 and 997 | 922 and 997 |
-| Area (um²) | | 53.63 | 56.45 |
+| Figure | Corner | MN7 and MP7 at 0.13 um (38 sites) | MN7 0.740 um, MP7 0.195 um (40 sites) | Drawn, 1 um sensing (47 sites) |
+|---|---|---|---|---|
+| Rejection width, `m1` = 0 and `m1` = 1 (ps) | tt | 316 and 312 | 420 and 466 | 530 and 752 |
+| Rejection width, `m1` = 0 and `m1` = 1 (ps) | ss | 664 and 606 | 770 and 822 | 990 and 1394 |
+| Setup, D rise and fall (ps) | tt | 451.1 and 467.9 | 622.2 and 519.1 | 837.4 and 626.7 |
+| Setup, D rise and fall (ps) | ss | 852.2 and 956.1 | 1069.8 and 922.5 | 1514.0 and 1124.2 |
+| Hold, D rise and fall (ps) | tt | -436.0 and -458.5 | -606.5 and -502.1 | -822.6 and -615.8 |
+| Hold, D rise and fall (ps) | ss | -828.3 and -945.2 | -1044.1 and -893.5 | -1488.2 and -1102.0 |
+| CLK to Q rise and fall (ps) | tt | 612 and 647 | 612 and 647 | 612 and 647 |
+| CLK to Q rise and fall (ps) | ss | 928 and 997 | 922 and 997 | 928 and 997 |
+| Area (um²) | | 53.63 | 56.45 | 66.33 |
 
-The rejection widths of the first drawing come from the guard bench run by `signoff sim` on 2026-12-20, and those of the sized one from the `make studies` run of the same day (`build/studies/rejection.txt`). The Liberty of the first drawing is the one committed with it. The sized pass pair raises the setup of a rising D by 171 ps at tt and 218 ps at ss, moves that of a falling D by 51 ps and -34 ps, costs 2.8 um² of area, and leaves CLK to Q as it was.
+The rejection widths of the first drawing come from the guard bench run by `signoff sim` on 2026-12-20, those of the sized one from the `make studies` run of the same day (`build/studies/rejection.txt`), and those of the drawn cell from the guard bench in the signoff run of 2026-12-21. The Liberty of each drawing is the one committed with it. The sized pass pair raises the setup of a rising D by 171 ps at tt and 218 ps at ss, moves that of a falling D by 51 ps and -34 ps, costs 2.8 um² of area, and leaves CLK to Q as it was.
 
-The critical charges of `m1` and `c1` against the two lengths come from the bench of section 4, run by `python -m apsel.studies.qcrit --study --nodes m1 c1 --lengths ...` on 2026-12-20 on copies of the extracted netlist of the sized drawing with the pass devices' lengths changed, as the sizing makes them. The table gives the least charge held over the two states with CLK high, in fC, with the state in which `m1` holds 1 first. Every other state holds at 1 pC.
+The critical charges of `m1` and `c1` against the two lengths come from the bench of section 4, run by `python -m apsel.studies.qcrit --study --nodes m1 c1 --lengths ...` on 2026-12-20 on copies of the extracted netlist of the sized 40-site drawing with the pass devices' lengths changed, as the sizing makes them. The table gives the least charge held over the two states with CLK high, in fC, with the state in which `m1` holds 1 first. Every other state holds at 1 pC.
 
 | MN7, MP7 (um) | `m1` at tt | `m1` at ss | `c1` at tt | `c1` at ss |
 |---|---|---|---|---|
 | 0.13, 0.13 | 192 and 202 | holds 1 pC | 16 and 14 | 12 and 11 |
 | 0.74, 0.13 | 271 and holds 1 pC | holds 1 pC | 16 and 17 | 13 and 14 |
 | 0.13, 0.195 | 837 and 251 | holds 1 pC | 16 and 14 | 13 and 11 |
-| 0.74, 0.195 (drawn) | holds 1 pC | holds 1 pC | 17 and 17 | 13 and 14 |
+| 0.74, 0.195 | holds 1 pC | holds 1 pC | 17 and 17 | 13 and 14 |
 
 Each device raises the charge of the stored value of `m1` whose rejection width it sets (section 3.2): MP7 that of a stored 1 and MN7 that of a stored 0. The longer channels also add gate area on `c1`, whose charge rises by up to 3 fC.
 
@@ -138,23 +140,23 @@ Each device raises the charge of the stored value of `m1` whose rejection width 
 
 `apsel.studies.guard` is the signoff bench of the guard_margin row. It runs the target cases of section 2.2 at Q_SET, with the flip-flop's netlist from signoff and the logic cells' netlists from `make extracted`, and the rejection search of section 3.1 for both stored values, and prints `guard.margin_ps`, the lesser rejection width less the target at the same corner. A run at one corner took 71 CPU seconds at tt and 78 at ss (`signoff sim` of 2026-12-20 on an intermediate drawing of 39 sites with the same lengths, signoff's own extraction included).
 
-The signoff run of 2026-12-20 on the sized drawing gave the figures below, in ps.
+The signoff run of 2026-12-21 on the drawn cell (47 sites) gave the figures below, in ps.
 
 | Corner | Target | Rejection, `m1` = 0 | Rejection, `m1` = 1 | guard.margin_ps |
 |---|---|---|---|---|
-| tt | 364.1 | 420 | 466 | 55.9 |
-| ss | 494.0 | 770 | 822 | 276.0 |
+| tt | 385.2 | 530 | 752 | 144.8 |
+| ss | 537.4 | 990 | 1394 | 452.6 |
 
-The stored 0, which the 0.74 um nMOS governs, sets the margin at both corners. Each search took 8 or 9 ngspice runs.
+The stored 0, which MN7 and the 1 um MN9 govern, sets the margin at both corners. The target of both corners is set by `m1` of aplv_dffpg with CLK and D low (nMOS strike). Each search took 9 or 10 ngspice runs.
 
-The planted fault pass_gate_off_celem moves the pass pair's gates from `c1` to `m2`. The signoff run of the fault, on signoff's extraction of the faulty layout, gave the figures below, so the row fails because the filter is lost.
+The planted fault pass_gate_off_celem moves the gates of MN7 and MP7 from `c1` to `m2`. The signoff run of the fault on 2026-12-21, on signoff's extraction of the faulty layout, gave the figures below, so the row fails at tt.
 
 | Corner | Target | Rejection, `m1` = 0 | Rejection, `m1` = 1 | guard.margin_ps |
 |---|---|---|---|---|
-| tt | 362.2 | 224 | 210 | -152.2 |
-| ss | 489.5 | 356 | 360 | -133.5 |
+| tt | 387.3 | 344 | 700 | -43.3 |
+| ss | 543.9 | 560 | 1298 | 16.1 |
 
-With its gates on `m2` the pass pair follows a strike through the forward and delay inverters, so the C-element's two inputs agree within a few gate delays and the rejection falls to about half of the clean cell's. The target also moves by 2 to 5 ps, because `m1` of the faulty cell is one of the target nodes.
+With its gates on `m2` the pass pair follows a strike through the forward and delay inverters, so `gd` follows `m1` within a few gate delays and the rejection of a stored 0 falls by a third at tt and 43 % at ss. The stored 1 is filtered by the second pass pair, which the fault leaves on `c1b`, so its rejection hardly moves. The fault fails the row at tt only, by 43.3 ps. On the 40-site drawing, where MN7 and MP7 filtered both stored values, the fault gave -152.2 ps at tt and -133.5 ps at ss.
 
 ### 3.5 Second simulations
 
@@ -168,7 +170,7 @@ One SET width and one rejection width are each found again by a second deck in t
 
 | Cell | Struck nodes | Judged nodes |
 |---|---|---|
-| aplv_dffpg | `m1` `m2` `dl` `gd` `c1` `s1` `s2` `ckn` `ckp` | `m1` `m2` `dl` `gd` `c1` `s1` `s2` Q |
+| aplv_dffpg | `m1` `m2` `dl` `gd` `gdb` `gdp` `c1` `c1b` `s1` `s2` `ckn` `ckp` | `m1` `m2` `dl` `gd` `gdb` `gdp` `c1` `c1b` `s1` `s2` Q |
 | sg13g2_dfrbp_1 | `net6` `net4` (master) `net5` `net2` (slave) `clkneg` `clkpos` | `net6` `net4` `net5` `net2` Q Q_N |
 
 The state is set by `.ic` on the latch nets, which holds them through the operating point and frees them at the start of the transient. Every judged node must sit within 10 % of the supply of its level at the strike (0.5 ns), or the run is an error. A node holds when it ends the 6 ns window within 20 % of the supply of its level, and anything else, the other rail or a level between, is an upset. The verdict must not change over the last 1 ns of the window, or the run has not settled and is an error. In the runs of this section every judged node was within its band of its final level 1.7 ns after the strike or sooner.
@@ -177,12 +179,12 @@ The search runs 1 pC first, and a node that holds there is reported as holding. 
 
 ### 4.2 aplv_dffpg beside sg13g2_dfrbp_1
 
-The tables give the largest charge held in fC, at tt and then at ss, from `python -m apsel.studies.qcrit --study --corner tt ss` on 2026-12-20, on the extracted netlists of the drawn aplv_dffpg (40 sites) and of the kit's sg13g2_dfrbp_1 from `signoff extract`. "1 pC" means that the node holds at 1 pC. The state is written as Q, CLK.
+The tables give the largest charge held in fC, at tt and then at ss. aplv_dffpg's come from the qcrit bench in the signoff run of 2026-12-21 on the extracted drawn cell (47 sites), and sg13g2_dfrbp_1's from `python -m apsel.studies.qcrit --study --corner tt ss` on 2026-12-20, on the netlist from `signoff extract`. "1 pC" means that the node holds at 1 pC. The state is written as Q, CLK.
 
 | aplv_dffpg node | 0, 0 | 0, 1 | 1, 0 | 1, 1 |
 |---|---|---|---|---|
-| `m1`, `m2`, `dl`, `gd` | 1 pC | 1 pC | 1 pC | 1 pC |
-| `c1` | 1 pC | 17 / 13 | 1 pC | 17 / 14 |
+| `m1`, `m2`, `dl`, `gd`, `gdb`, `gdp`, `c1b` | 1 pC | 1 pC | 1 pC | 1 pC |
+| `c1` | 1 pC | 14 / 11 | 1 pC | 19 / 15 |
 | `s1` | 12 / 9 | 1 pC | 10 / 8 | 1 pC |
 | `s2` | 15 / 12 | 1 pC | 17 / 13 | 1 pC |
 | `ckn` | 25 / 20 | 1 pC | 23 / 18 | 1 pC |
@@ -197,7 +199,7 @@ The tables give the largest charge held in fC, at tt and then at ss, from `pytho
 | `clkneg` | 34 / 26 | 40 / 29 | 29 / 22 | 41 / 30 |
 | `clkpos` | 74 / 92 | 186 / 681 | 35 / 25 | 38 / 34 |
 
-The least charge of aplv_dffpg is 10 fC at tt and 8 fC at ss, both on `s1` holding 1 with CLK low. That of sg13g2_dfrbp_1 is 10 fC at tt and 8 fC at ss, both on the master node `net6` with CLK high. The guard gate keeps every node of aplv_dffpg's primary latch at 1 pC except `c1`, which it can't protect (Apsel Architecture, section 9), where the kit's master node `net6` holds only 8 to 11 fC with CLK high. The unguarded secondary latch of aplv_dffpg holds about as much as the kit's slave latch with CLK low (8 to 17 fC against 8 to 16 fC), and its local clock inverters, narrower than the kit's, hold 18 fC at ss against 22 fC. A second run of the same command with the final code gave the same tables in 674 CPU seconds, 141 to 143 for aplv_dffpg at a corner and 181 to 209 for sg13g2_dfrbp_1.
+The least charge of aplv_dffpg is 10 fC at tt and 8 fC at ss, both on `s1` holding 1 with CLK low. That of sg13g2_dfrbp_1 is 10 fC at tt and 8 fC at ss, both on the master node `net6` with CLK high. The guard gate keeps every node of aplv_dffpg's primary latch at 1 pC except `c1`, which it can't protect (Apsel Architecture, section 9), where the kit's master node `net6` holds only 8 to 11 fC with CLK high. The unguarded secondary latch of aplv_dffpg holds about as much as the kit's slave latch with CLK low (8 to 17 fC against 8 to 16 fC), and its local clock inverters, narrower than the kit's, hold 18 fC at ss against 22 fC. The bench took 225 CPU seconds at tt and 223 at ss on the drawn cell, and the 2026-12-20 study took 181 to 209 for sg13g2_dfrbp_1 at a corner. On the 40-site drawing `c1` held 17 / 13 and 17 / 14 fC. The 1 um MN9 now holds `c1` low less strongly, so the state with Q = 0 lost 2 to 3 fC, and the gate of the `c1b` inverter added load, so the state with Q = 1 gained 1 to 2 fC.
 
 ### 4.3 The qcrit_dffpg row
 
@@ -213,9 +215,9 @@ The weak nodes are the secondary latch and `c1`, so three sizings doubled the de
 | A2 | A1 and MN14, MN15, MP14, MP15, the RSR inverter | `s2` |
 | A3 | A2 and MN8, MN9, MP8, MP9, the C-element's output stacks | `c1` |
 
-The table sets the attempts beside the drawn cell. Charges are the largest held in fC, given as nMOS and pMOS strike for `s1` and `s2` and as Q = 0 and Q = 1 for `c1` (CLK high) and `ckn` (CLK low). Setup and CLK to Q are the Liberty's middle entries, and leakage is `cell_leakage_power`.
+The table sets the attempts beside the 40-site cell that they started from. Charges are the largest held in fC, given as nMOS and pMOS strike for `s1` and `s2` and as Q = 0 and Q = 1 for `c1` (CLK high) and `ckn` (CLK low). Setup and CLK to Q are the Liberty's middle entries, and leakage is `cell_leakage_power`.
 
-| Figure | Drawn | A1 | A2 | A3 |
+| Figure | 40-site cell | A1 | A2 | A3 |
 |---|---|---|---|---|
 | Sites, area (um²) | 40, 56.45 | 43, 60.68 | 44, 62.09 | 47, 66.33 |
 | Least charge at tt, node | 10, `s1` | 16, `s2` | 17, `c1` | 19, `s1` |
@@ -231,7 +233,7 @@ The table sets the attempts beside the drawn cell. Charges are the largest held 
 | CLK to Q rise and fall, tt (ps) | 612 and 647 | 727 and 804 | 706 and 741 | 700 and 741 |
 | CLK to Q rise and fall, ss (ps) | 922 and 997 | 1109 and 1246 | 1070 and 1150 | 1060 and 1150 |
 
-No attempt comes near 50 fC. Doubling a restoring stack raises its node's charge by 6 to 9 fC at ss, and `ckn` and `ckp` hold 7 fC more from A1 on, most likely from the gate load of its added clock devices. A3 fails the guard_margin row at tt. Its filter is shorter: the rejection search of the unit tests found 340 to 354 ps at tt on A3, where it expects 410 to 456 ps, and `m1` upsets from 331 fC with CLK high. The likely cause is that the stronger C-element also pulls `c1` over while `gd` sits at the pass pair's weak level, which was not simulated apart. A1 and A2 keep the guard margin, but at 43 and 44 sites two of them no longer fit in the 81-site gap between the block's taps (Apsel Architecture, section 1.3), so the demonstration block could not be placed with either. The drawn cell is therefore kept. The pending row lists the attempts, and A2's doubled secondary latch is the candidate once the buffered redraw of the cell and a tap rule that fits two flip-flops of 44 sites or more are in place. Raising `c1` without shortening the filter needs charge on the node, such as the MOS capacitor of Apsel Architecture, section 1.2, which was not tried.
+No attempt comes near 50 fC. Doubling a restoring stack raises its node's charge by 6 to 9 fC at ss, and `ckn` and `ckp` hold 7 fC more from A1 on, most likely from the gate load of its added clock devices. A3 fails the guard_margin row at tt. Its filter is shorter: the rejection search of the unit tests found 340 to 354 ps at tt on A3, where it expects 410 to 456 ps, and `m1` upsets from 331 fC with CLK high. The likely cause is that the stronger C-element also pulls `c1` over while `gd` sits at the pass pair's weak level, which was not simulated apart. A1 and A2 keep the guard margin, but at 43 and 44 sites two of them no longer fit in the 81-site gap between the block's taps (Apsel Architecture, section 1.3), so the demonstration block could not be placed with either. The 40-site cell was therefore kept then. The pending row lists the attempts, and A2's doubled secondary latch is the candidate once the buffered redraw of the cell and a tap rule that fits two flip-flops of 44 sites or more are in place. Raising `c1` without shortening the filter needs charge on the node, such as the MOS capacitor of Apsel Architecture, section 1.2, which was not tried.
 
 ### 4.5 Second simulation
 
@@ -241,12 +243,13 @@ A unit test finds the least case at tt (`s1` holding 1 with CLK low, held at 10 
 
 `apsel.studies.spacing` measures, with klayout.db on the GDS, the least distance between the source and drain diffusions of the two nets of each sensitive node pair. It extracts the devices with the derivations of the kit's KLayout LVS deck (butted source and tap contacts included, bulk terminals left out, because the project's cells carry no well ties), compares the result with the cell's schematic, and names each net through the comparison's cross reference, so the kit's cell, whose GDS labels only its pins, is measured the same way as the project's. A comparison that fails, a net that matches only by a guess, a label on the wrong net, a layer that the extraction does not read and a net with no diffusion are errors. The kit's GDS and CDL are read in place.
 
-The table gives the pairs of both cells from `python -m apsel.studies.spacing` on 2026-12-20, on the GDS of the drawn aplv_dffpg and the kit's sg13g2_stdcell.gds. The distance is edge to edge, over the nMOS and pMOS diffusions of each net together.
+The table gives the pairs of both cells from `python -m apsel.studies.spacing` on 2026-12-21, on the GDS of the drawn aplv_dffpg (47 sites) and the kit's sg13g2_stdcell.gds. The distance is edge to edge, over the nMOS and pMOS diffusions of each net together.
 
 | Cell | Pair | Least distance (um) | Where |
 |---|---|---|---|
-| aplv_dffpg | `m1` and `gd`, the C-element's inputs | 5.320 | pMOS diffusions |
-| aplv_dffpg | `m1` and `m2` | 2.300 | pMOS diffusions |
+| aplv_dffpg | `m1` and `gd`, the C-element's pull-down inputs | 3.090 | pMOS diffusions |
+| aplv_dffpg | `m1` and `gdp`, the C-element's pull-up inputs | 7.200 | pMOS diffusions |
+| aplv_dffpg | `m1` and `m2` | 5.240 | pMOS diffusions |
 | aplv_dffpg | `s1` and `s2` | 0.990 | nMOS diffusions |
 | sg13g2_dfrbp_1 | `net6` and `net4`, master | 0.230 | pMOS diffusions |
 | sg13g2_dfrbp_1 | `net5` and `net2`, slave | 1.215 | pMOS diffusions |
