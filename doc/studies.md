@@ -13,7 +13,7 @@ CS(d) = 3.27e-10 / (1 + exp(0.07 (d - 63.8))) cm² per bit, d in ps
 | Figure | Model | Study | SG13G2 target, tt | SG13G2 target, ss |
 |---|---|---|---|---|
 | Delay at 2e-12 cm² per bit (ps) | 136.5 | 137 | | |
-| The same times 1.2 (ps) | 163.8 | about 165 | 364.1 | 493.8 |
+| The same times 1.2 (ps) | 163.8 | about 165 | 385.2 | 537.4 |
 
 The model's delays at other cross-sections are listed below.
 
@@ -35,41 +35,41 @@ A node is struck only with the sense that opposes its level, and only where a dr
 
 ### 2.2 Widths at Q_SET
 
-The target nodes are the outputs of the logic cells in their driven states and `m1` and `m2` of aplv_dffpg with CLK low (Apsel Architecture, section 5.2). aplv_celem's Y with unequal inputs is a storage node and is judged by critical charge, as are `gd` and the holding latches. The table gives each target case at Q_SET = 50 fC from the `make studies` run of 2026-12-20 (`build/studies/target.txt`, on the extracted netlists of that day). No target case upset. The widths are in ps.
+The target nodes are the outputs of the logic cells in their driven states and `m1` and `m2` of aplv_dffpg with CLK low (Apsel Architecture, section 5.2). aplv_celem's Y with unequal inputs is a storage node and is judged by critical charge, as are `gd` and the holding latches. The table gives each target case at Q_SET = 50 fC from `python -m apsel.studies.setwidth --corner tt ss` of 2026-12-21, the target line of `make studies` (`build/studies/target.txt`, on the extracted netlists of that day, aplv_dffpg at 47 sites). No target case upset. The widths are in ps.
 
 | Cell | Node | State | Strike | tt | ss |
 |---|---|---|---|---|---|
-| aplv_inv_s1 | Y | A = 0 | nMOS | 188.7 | 245.0 |
-| aplv_inv_s1 | Y | A = 1 | pMOS | 162.0 | 218.6 |
-| aplv_celem | Y | A = B = 0 | nMOS | 364.1 | 440.4 |
-| aplv_celem | Y | A = B = 1 | pMOS | 230.5 | 308.2 |
-| aplv_dffpg | `m1` | CLK = 0, D = 0 | nMOS | 354.7 | 494.0 |
-| aplv_dffpg | `m1` | CLK = 0, D = 1 | pMOS | 302.3 | 434.3 |
-| aplv_dffpg | `m2` | CLK = 0, D = 1 | nMOS | 168.0 | 218.8 |
-| aplv_dffpg | `m2` | CLK = 0, D = 0 | pMOS | 153.4 | 208.4 |
+| aplv_inv_s1 | Y | A = 0 | nMOS | 189.1 | 245.0 |
+| aplv_inv_s1 | Y | A = 1 | pMOS | 162.1 | 218.4 |
+| aplv_celem | Y | A = B = 0 | nMOS | 361.1 | 437.2 |
+| aplv_celem | Y | A = B = 1 | pMOS | 229.9 | 307.9 |
+| aplv_dffpg | `m1` | CLK = 0, D = 0 | nMOS | 385.2 | 537.4 |
+| aplv_dffpg | `m1` | CLK = 0, D = 1 | pMOS | 318.5 | 460.6 |
+| aplv_dffpg | `m2` | CLK = 0, D = 1 | nMOS | 196.2 | 262.4 |
+| aplv_dffpg | `m2` | CLK = 0, D = 0 | pMOS | 177.5 | 245.6 |
 
 ### 2.3 Width against charge
 
-The sweep strikes every node of section 2.1 at 5, 10, 20, 50, 100, 200, 500 and 1000 fC. The table gives the widest width of each node kind at each charge, from the same run (`build/studies/setwidth.txt`, 144 strikes a corner). A held node that upsets at a charge is marked as such and counted in no width. The widths are in ps.
+The sweep strikes every node of section 2.1 at 5, 10, 20, 50, 100, 200, 500 and 1000 fC. The table gives the widest width of each node kind at each charge, from the sweep line of `make studies` run alone on 2026-12-21 (`build/studies/setwidth.txt`, 144 strikes a corner). A held node that upsets at a charge is marked as such and counted in no width. The widths are in ps.
 
 | Node | Corner | 5 fC | 10 fC | 20 fC | 50 fC | 100 fC | 200 fC | 500 fC | 1000 fC |
 |---|---|---|---|---|---|---|---|---|---|
-| aplv_inv_s1 Y | tt | 0 | 27 | 134 | 189 | 227 | 264 | 311 | 346 |
-| aplv_inv_s1 Y | ss | 0 | 115 | 192 | 245 | 282 | 319 | 367 | 402 |
-| aplv_celem Y, driven | tt | 0 | 34 | 300 | 364 | 402 | 439 | 486 | 521 |
-| aplv_celem Y, driven | ss | 0 | 207 | 380 | 440 | 482 | 520 | 569 | 604 |
-| aplv_celem `yk`, inputs equal | tt | 0 | 144 | 386 | 439 | 474 | 510 | 559 | 597 |
-| aplv_celem `yk`, inputs equal | ss | 70 | 461 | 523 | 574 | 611 | 648 | 693 | 727 |
-| aplv_dffpg `m1`, CLK low | tt | 0 | 0 | 228 | 355 | 390 | 425 | 472 | 507 |
-| aplv_dffpg `m1`, CLK low | ss | 0 | 111 | 410 | 494 | 531 | 566 | 611 | 644 |
-| aplv_dffpg `m2`, CLK low | tt | 0 | 0 | 114 | 168 | 205 | 241 | 287 | 322 |
-| aplv_dffpg `m2`, CLK low | ss | 0 | 88 | 168 | 219 | 255 | 291 | 338 | 373 |
+| aplv_inv_s1 Y | tt | 0 | 27 | 134 | 189 | 226 | 263 | 311 | 346 |
+| aplv_inv_s1 Y | ss | 0 | 116 | 192 | 245 | 283 | 319 | 366 | 402 |
+| aplv_celem Y, driven | tt | 0 | 34 | 298 | 361 | 401 | 438 | 486 | 521 |
+| aplv_celem Y, driven | ss | 0 | 209 | 383 | 437 | 478 | 517 | 566 | 602 |
+| aplv_celem `yk`, inputs equal | tt | 0 | 144 | 386 | 438 | 476 | 512 | 557 | 593 |
+| aplv_celem `yk`, inputs equal | ss | 70 | 461 | 523 | 574 | 611 | 647 | 694 | 730 |
+| aplv_dffpg `m1`, CLK low | tt | 0 | 0 | 221 | 385 | 425 | 462 | 510 | 546 |
+| aplv_dffpg `m1`, CLK low | ss | 0 | 86 | 414 | 537 | 576 | 612 | 660 | 695 |
+| aplv_dffpg `m2`, CLK low | tt | 0 | 0 | 91 | 196 | 236 | 276 | 326 | 367 |
+| aplv_dffpg `m2`, CLK low | ss | 0 | 0 | 186 | 262 | 300 | 338 | 388 | 426 |
 | aplv_celem Y, held | tt | 0 | upset | upset | upset | upset | upset | upset | upset |
-| aplv_celem Y, held | ss | 400 | upset | upset | upset | upset | upset | upset | upset |
+| aplv_celem Y, held | ss | 416 | upset | upset | upset | upset | upset | upset | upset |
 | aplv_celem `yk`, held | tt | 0 | 165 | upset | upset | upset | upset | upset | upset |
 | aplv_celem `yk`, held | ss | 54 | upset | upset | upset | upset | upset | upset | upset |
 
-A width of 0 means that the node never crossed 50 % of the supply. Each row takes the widest of its states and senses, and "upset" means that every struck case of the row upset. The sweep used 304 CPU seconds at tt and 258 at ss.
+A width of 0 means that the node never crossed 50 % of the supply. Each row takes the widest of its states and senses, and "upset" means that every struck case of the row upset. The sweep used 415 CPU seconds at tt and 427 at ss.
 
 The keeper's sense node `yk` gives wider pulses than Y, but it drives only the keeper's feedback gates and is no input of a guard gate, so it stays out of the target. aplv_celem's Y held with unequal inputs upsets from 10 fC and its `yk` from 10 to 20 fC, which the critical-charge study takes up.
 
@@ -79,8 +79,10 @@ The guard-gate target is the widest width at Q_SET over the target cases of sect
 
 | Corner | Target (ps) | Set by |
 |---|---|---|
-| tt | 364.1 | aplv_celem Y, A = B = 0, nMOS strike |
-| ss | 493.8 | aplv_dffpg `m1`, CLK = 0, D = 0, nMOS strike |
+| tt | 385.2 | aplv_dffpg `m1`, CLK = 0, D = 0, nMOS strike |
+| ss | 537.4 | aplv_dffpg `m1`, CLK = 0, D = 0, nMOS strike |
+
+The 47-site aplv_dffpg widened the pulse on its own `m1` from 354.7 to 385.2 ps at tt and from 494.0 to 537.4 ps at ss, so `m1` now sets the target at both corners, where aplv_celem's Y set it at tt before. `m1` drives longer wires in the larger cell, and those widths are read, not simulated apart.
 
 ## 3. Guard-gate rejection and the pass pair
 
@@ -233,7 +235,7 @@ The table sets the attempts beside the 40-site cell that they started from. Char
 | CLK to Q rise and fall, tt (ps) | 612 and 647 | 727 and 804 | 706 and 741 | 700 and 741 |
 | CLK to Q rise and fall, ss (ps) | 922 and 997 | 1109 and 1246 | 1070 and 1150 | 1060 and 1150 |
 
-No attempt comes near 50 fC. Doubling a restoring stack raises its node's charge by 6 to 9 fC at ss, and `ckn` and `ckp` hold 7 fC more from A1 on, most likely from the gate load of its added clock devices. A3 fails the guard_margin row at tt. Its filter is shorter: the rejection search of the unit tests found 340 to 354 ps at tt on A3, where it expects 410 to 456 ps, and `m1` upsets from 331 fC with CLK high. The likely cause is that the stronger C-element also pulls `c1` over while `gd` sits at the pass pair's weak level, which was not simulated apart. A1 and A2 keep the guard margin, but at 43 and 44 sites two of them no longer fit in the 81-site gap between the block's taps (Apsel Architecture, section 1.3), so the demonstration block could not be placed with either. The 40-site cell was therefore kept then. The pending row lists the attempts, and A2's doubled secondary latch is the candidate once the buffered redraw of the cell and a tap rule that fits two flip-flops of 44 sites or more are in place. Raising `c1` without shortening the filter needs charge on the node, such as the MOS capacitor of Apsel Architecture, section 1.2, which was not tried.
+No attempt comes near 50 fC. Doubling a restoring stack raises its node's charge by 6 to 9 fC at ss, and `ckn` and `ckp` hold 7 fC more from A1 on, most likely from the gate load of its added clock devices. A3 fails the guard_margin row at tt. Its filter is shorter: the rejection search of the unit tests found 340 to 354 ps at tt on A3, where it expects 410 to 456 ps, and `m1` upsets from 331 fC with CLK high. The likely cause is that the stronger C-element also pulls `c1` over while `gd` sits at the pass pair's weak level, which was not simulated apart. A1 and A2 keep the guard margin, but at 43 and 44 sites two of them no longer fit in the 81-site gap between the block's taps (Apsel Architecture, section 1.3), so the demonstration block could not be placed with either. The 40-site cell was therefore kept then. The cell has since grown to 47 sites for its filter (Characterisation, section 12) and the block's rows to 100 sites, so an attempt's width would now cost area, not placement. The pending row lists the attempts, and A2's doubled secondary latch is the candidate once the buffered redraw of the cell is in place. Raising `c1` without shortening the filter needs charge on the node, such as the MOS capacitor of Apsel Architecture, section 1.2, which was not tried.
 
 ### 4.5 Second simulation
 
