@@ -155,6 +155,15 @@ def build(template=None):
         """A pMOS strap met only by a via: taller, for M1.d."""
         b.box("Metal1", Box(strap.left, strap.bottom, strap.right, round(strap.top + 0.15, 3)))
 
+    def to_gate(net, gate_pad, level):
+        """A net's drains carried up and over Metal2 at level to a gate pad; returns the strap's x."""
+        x = up_from(chains.strap(net, "n"), chains.strap(net, "p").bottom)
+        via(b, x, level)
+        via(b, gate_pad[0], level)
+        wire(b, [(gate_pad[0], level), gate_pad])
+        m2([(x, level), (gate_pad[0], level)])
+        return x
+
     # ------------------------------------------------------------------------
     # Clock inverters and the clock lines
     # ------------------------------------------------------------------------
@@ -238,13 +247,7 @@ def build(template=None):
     m2([(drop, p_level), (recovery_n[0], p_level)])
 
     # gd from the pass pair's drain to the C-element on the nMOS level
-    gd_n, gd_p = chains.strap("gd", "n"), chains.strap("gd", "p")
-    gd_x = up_from(gd_n, gd_p.bottom)
-    guard = pad(b, chains, 8, "t1", side="n")
-    via(b, gd_x, n_level)
-    via(b, guard[0], n_level)
-    wire(b, [(guard[0], n_level), guard])
-    m2([(gd_x, n_level), (guard[0], n_level)])
+    gd_x = to_gate("gd", pad(b, chains, 8, "t1", side="n"), n_level)
 
     # dl from the delay inverter's drain to the pass pair
     dl_n, dl_p = chains.strap("dl", "n"), chains.strap("dl", "p")
@@ -269,13 +272,7 @@ def build(template=None):
     # ------------------------------------------------------------------------
 
     # c1b from the inverter's drains to the second pass pair on the nMOS level
-    c1b_n, c1b_p = chains.strap("c1b", "n"), chains.strap("c1b", "p")
-    c1b_x = up_from(c1b_n, c1b_p.bottom)
-    second = pad(b, chains, 3, "t1")
-    via(b, c1b_x, n_level)
-    via(b, second[0], n_level)
-    wire(b, [(second[0], n_level), second])
-    m2([(c1b_x, n_level), (second[0], n_level)])
+    c1b_x = to_gate("c1b", pad(b, chains, 3, "t1"), n_level)
 
     # gdb from the second pass pair's drains west over gdp on t3
     gdb_n, gdb_p = chains.strap("gdb", "n"), chains.strap("gdb", "p")
@@ -286,13 +283,7 @@ def build(template=None):
     m2([(inverse[0], t3), (gdb_x, t3)])
 
     # gdp from the inverter's drains to the C-element's pMOS on t2
-    gdp_n, gdp_p = chains.strap("gdp", "n"), chains.strap("gdp", "p")
-    gdp_x = up_from(gdp_n, gdp_p.bottom)
-    guard_p = pad(b, chains, 8, "t3", side="p")
-    via(b, gdp_x, t2)
-    via(b, guard_p[0], t2)
-    wire(b, [(guard_p[0], t2), guard_p])
-    m2([(gdp_x, t2), (guard_p[0], t2)])
+    gdp_x = to_gate("gdp", pad(b, chains, 8, "t3", side="p"), t2)
 
     # ------------------------------------------------------------------------
     # Transfer, feedback and RSR inverter
