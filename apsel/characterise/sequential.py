@@ -23,9 +23,9 @@ QUICK = comb.ramp(comb.SLEWS[0])    # s, ramp of the edges that set a state up
 LOAD_AT = 0.1e-9             # s, clock edge that stores the old value
 HIGH = 1e-9                  # s, its high time
 DATA_AT = LOAD_AT + HIGH + 0.3e-9   # s, data edge ahead of a measured clock edge
-# A write through the sized pass pair settles c1 2.2 ns after D at ss, and a
-# clock edge inside it moved the Liberty's Q energy by half (section 7.1 of
-# the characterisation document)
+# A write through the filter settles c1 over 2 ns after D at ss, and a clock
+# edge inside it moved the Liberty's Q energy by half (section 7.1 of the
+# characterisation document)
 DATA_LEAD = 3e-9             # s, data ahead of the clock in the delay tables
 QUIET = 1e-9                 # s, between the edges of a passive sequence
 # A write of a flip-flop takes over 1.5 ns at ss, and one cut short stalls
@@ -36,8 +36,9 @@ CAPTURE_WAIT = 3e-9          # s, last edge to the end of a constraint run
 # A clock pulse at the width boundary that cuts a write short left m1 at
 # 0.67 V 3 ns after the last edge at ss (characterisation document, section 5.3)
 PULSE_WAIT = 6e-9            # s, last edge to the end of a pulse-width run
+# Setup of a rising D at ss reaches 1.95 ns at the slowest D slew
 SPAN = 2.5e-9                # s, constraint bracket beyond half of both ramps
-# A write through the sized pass pair takes 1.6 ns to c1's midpoint at ss
+# A write through the filter takes up to 1.8 ns to c1's midpoint at ss
 WRITE = 2.5e-9               # s, guide past a swept D ramp: the longest write
 RESOLVE = 0.5e-9             # s, guide past a clock or late D ramp
 MARGIN = 0.1e-9              # s, set-up edge to the earliest swept edge

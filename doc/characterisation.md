@@ -53,7 +53,7 @@ Edges that only set a state up have the ramp of the first slew index (0.0186 ns,
 
 The runs of these cells set the truncation error tolerance `trtol` to 0.3 and bound the time step at 10 ps for measured edges. ngspice then takes fine steps only around the edges. On the CDL-derived netlist of the first drawing of aplv_dffpg at tt, on 2026-12-19, the CLK to Q delays of these settings and of a 0.25 ps largest step agreed within 0.3 ps and their slews within 0.5 ps. The combinational rule of section 2 (largest step 2 % of the ramp, with the default `trtol`) differed from the 0.25 ps run by up to 2.0 ps in slew on the flip-flop's fastest outputs, which is why it is not used for these cells. That comparison was not repeated on the redrawn flip-flop, whose CLK to Q is held by the second simulation of the unit tests (a fixed 0.8 ps step, within 2 %).
 
-Bisection trials need more. The feedback-recovery latch of aplv_dffpg decides a setup trial by a slow race between a write through the weak pass pair and the clock edge, and the boundary moves with the time step. On the extracted netlist at tt, on 2026-12-20, the setup of a falling D at a D slew of 0.0186 ns and a CLK slew of 0.51636 ns read 271 ps with a 50 ps largest step, 282 ps with 10 ps and 290 to 291 ps with 0.5 ps, and at both slews 0.0186 ns it read 444 ps with 50 ps against 460 to 470 ps with 0.5 ps. Each bisection trial therefore carries two guides. A guide is a 0 V source with a corner every 20 ps or less, so ngspice places a breakpoint there, over a window that opens 50 ps ahead of a decisive edge. For setup the windows cover the swept D ramp and 2.5 ns after it, and the clock ramp and 0.5 ns after it. The write through the sized pass pair takes 1.6 ns to the midpoint of `c1` at ss, which the 1.5 ns of the first window no longer covered. For hold they cover the clock ramp and the late D ramp, each with 0.5 ns after it, and for pulse width both clock edges of the pulse. A corner that a short window does not need is parked past the end of the run. With the guides the two points above read 291.4 ps and 460.5 ps, the largest step elsewhere is 100 ps, and the whole setup table at tt moved by 0.4 ps at most against a 50 ps step elsewhere. The guides cost about twice the CPU time of the unguided tables.
+Bisection trials need more. The feedback-recovery latch of aplv_dffpg decides a setup trial by a slow race between a write through the weak pass pair and the clock edge, and the boundary moves with the time step. On the extracted netlist at tt, on 2026-12-20, the setup of a falling D at a D slew of 0.0186 ns and a CLK slew of 0.51636 ns read 271 ps with a 50 ps largest step, 282 ps with 10 ps and 290 to 291 ps with 0.5 ps, and at both slews 0.0186 ns it read 444 ps with 50 ps against 460 to 470 ps with 0.5 ps. Each bisection trial therefore carries two guides. A guide is a 0 V source with a corner every 20 ps or less, so ngspice places a breakpoint there, over a window that opens 50 ps ahead of a decisive edge. For setup the windows cover the swept D ramp and 2.5 ns after it, and the clock ramp and 0.5 ns after it. A write through the filter takes up to 1.8 ns to the midpoint of `c1` at ss, which a window of 1.5 ns did not cover. For hold they cover the clock ramp and the late D ramp, each with 0.5 ns after it, and for pulse width both clock edges of the pulse. A corner that a short window does not need is parked past the end of the run. With the guides the two points above read 291.4 ps and 460.5 ps, the largest step elsewhere is 100 ps, and the whole setup table at tt moved by 0.4 ps at most against a 50 ps step elsewhere. The guides cost about twice the CPU time of the unguided tables.
 
 ### 5.3 Bisection
 
