@@ -36,7 +36,7 @@ CAPTURE_WAIT = 3e-9          # s, last edge to the end of a constraint run
 # A clock pulse at the width boundary that cuts a write short left m1 at
 # 0.67 V 3 ns after the last edge at ss (characterisation document, section 5.3)
 PULSE_WAIT = 6e-9            # s, last edge to the end of a pulse-width run
-# Setup of a rising D at ss reaches 1.95 ns at the slowest D slew
+# At the fastest slews the setup of a rising D at ss is 1.52 ns, past 1.5 ns
 SPAN = 2.5e-9                # s, constraint bracket beyond half of both ramps
 # A write through the filter takes up to 1.8 ns to c1's midpoint at ss
 WRITE = 2.5e-9               # s, guide past a swept D ramp: the longest write
