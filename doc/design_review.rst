@@ -284,7 +284,7 @@ The primary latch of aplv_dffpg was redrawn as a feedback-recovery latch after p
 7. Cases found while characterising the recovery latch
 ======================================================
 
-Four cases came up when the redrawn aplv_dffpg was characterised on its extracted netlist and checked across supply and temperature. The third is left open for the lead.
+Five cases came up when the redrawn aplv_dffpg was characterised on its extracted netlist and checked across supply and temperature. The third is left open for the lead.
 
 .. list-table::
    :header-rows: 1
@@ -315,6 +315,11 @@ Four cases came up when the redrawn aplv_dffpg was characterised on its extracte
      - high
      - 1 um nMOS devices sense both weak levels (section 8).
      - The slow_liberty row.
+   * - 5
+     - Documents stated the SET target as covering every SET at Q_SET, the push-out pad beyond its one point, and no temperature range.
+     - low
+     - Each now states its cases, its point and 25 C to 125 C.
+     - Reading.
 
 8. Review of the change to the filter's sensing
 ================================================

@@ -14,7 +14,7 @@ The two commands below start from a fresh clone. They create a Python environmen
 
 The block is placed and routed by OpenROAD-flow-scripts from `$FLOW_HOME` (default `/opt/orfs/flow`) with a platform that `flow/platform.py` writes into `build/platform` from the library's views (`make platform`). `make block` runs the flow from the netlist to the merged GDS, `make timing` reports its setup and hold slack at tt and ss with OpenSTA, and `make rows` reads its row ends, tap gaps and latch-up tie distances. The platform names its own files relative to its folder, so a copy of it can be used elsewhere. doc/block.md describes the block.
 
-`make views` copies the rebuilt LEF abstracts and Liberty over the committed ones after a layout or characteriser change, then rebuilds the Verilog models from the committed typical Liberty and copies them too. The Liberty is characterised at the corners of the specification (tt at 1.20 V and 25 C, ss at 1.08 V and 125 C) by `python -m apsel.characterise`, one ngspice process a table on each core.
+`make views` copies the rebuilt LEF abstracts and Liberty over the committed ones after a layout or characteriser change, then rebuilds the Verilog models from the committed typical Liberty and copies them too. The Liberty is characterised at the corners of the specification (tt at 1.20 V and 25 C, ss at 1.08 V and 125 C) by `python -m apsel.characterise`, one ngspice process a table on each core. The library is specified from 25 C to 125 C, the temperatures of these corners, and not below: at ss, 1.08 V and -40 C the flip-flop's setup could not be measured (Characterisation, section 1).
 
 ## 2. Tools
 

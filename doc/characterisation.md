@@ -11,6 +11,8 @@ The corners are read from the locked specification, so the Liberty and signoff u
 | tt | mos_tt | 1.20 V | 25 C | lib/apsel_tt.lib |
 | ss | mos_ss | 1.08 V | 125 C | lib/apsel_ss.lib |
 
+The library is specified from 25 C to 125 C, the temperatures of these corners, at supplies from 1.08 V to 1.2 V (section 12). Below 25 C it is not: at ss, 1.08 V and -40 C a setup trial of a rising D 1588 ps ahead of the clock left aplv_dffpg's `m1` at 0.53 V 30 ns after the clock edge, so the crossing bench (`apsel.studies.crossing` at that point, run outside signoff on 2026-12-21) stopped with an error and gave no setup there.
+
 ## 2. Delay and slew tables
 
 Delays are taken at 50 % of the supply and slews from 20 % to 80 %, with `slew_derate_from_library` 1, as in the kit's Liberty. The input is a straight ramp from rail to rail whose full length is the slew index over 0.6. Each input edge starts from the DC operating point, so the inner node of a stacked network starts where leakage leaves it. The load is a capacitor to ground.
@@ -185,7 +187,7 @@ The push-out pad of section 7.4 came out as follows in the same run.
 | ss | rise | 1505.9 | 52.9 |
 | ss | fall | 1121.8 | 0.0 |
 
-At the middle point the setup of one D edge and the hold of the same edge nearly cancel, since both sit at a boundary of section 7.2. A block that times aplv_dffpg on its Liberty alone may therefore let D arrive just ahead of the boundary, where CLK to Q is pushed out, so it adds the pad as margin. For a falling D the recovery latch either takes the new value or restores the old one, and CLK to Q is within 10 % of its table value at the boundary itself.
+At the middle point the setup of one D edge and the hold of the same edge nearly cancel, since both sit at a boundary of section 7.2. A block that times aplv_dffpg on its Liberty alone may therefore let D arrive just ahead of the boundary, where CLK to Q is pushed out, so it adds the pad as margin. The pad holds at that slew and load only; at the fastest slews and the smallest load a rising D needs a larger one. For a falling D the recovery latch either takes the new value or restores the old one, and CLK to Q is within 10 % of its table value at the boundary itself.
 
 Setup at tt grew from 207.5 and 95.1 ps in the first drawing to 451.1 and 467.9 ps with the feedback-recovery latch, to 622.2 and 519.1 ps with the sized pass pair, and to 837.4 and 626.7 ps with the long sensing nMOS devices, because a write must pass the filter before the clock edge. The least low pulse grew for the same reason. CLK to Q and the least high pulse hardly moved. Leakage rose from 323 to 604 pW at tt and 1129 to 1947 pW at ss over the states of the 40-site drawing. The three 1 um nMOS devices (MN9, MN20 and MN21, 0.40 um² of gate each) add the most gate area, and in every state at least one of them is on. That gate current is the likely cause of the rise at tt, read from the device sizes and not simulated apart.
 

@@ -21,7 +21,7 @@ The model's delays at other cross-sections are listed below.
 |---|---|---|---|---|
 | Delay (ps) | 75.5 | 113.2 | 146.5 | 179.4 |
 
-The study scaled its rounded 137 ps, so its 165 ps sits 1.2 ps above the model's own product. These figures belong to 65 nm FD-SOI and are compared only, never used as pass marks. In SG13G2 bulk the widest SET at Q_SET is 2.2 times the study's delay at tt and 3.0 times at ss.
+The study scaled its rounded 137 ps, so its 165 ps sits 1.2 ps above the model's own product. These figures belong to 65 nm FD-SOI and are compared only, never used as pass marks. In SG13G2 bulk the widest SET at Q_SET over the target cases of section 2.2 is 2.3 times the study's delay at tt and 3.3 times at ss.
 
 ## 2. SET widths
 
@@ -35,7 +35,7 @@ A node is struck only with the sense that opposes its level, and only where a dr
 
 ### 2.2 Widths at Q_SET
 
-The target nodes are the outputs of the logic cells in their driven states and `m1` and `m2` of aplv_dffpg with CLK low (Apsel Architecture, section 5.2). aplv_celem's Y with unequal inputs is a storage node and is judged by critical charge, as are `gd` and the holding latches. The table gives each target case at Q_SET = 50 fC from `python -m apsel.studies.setwidth --corner tt ss` of 2026-12-21, the target line of `make studies` (`build/studies/target.txt`, on the extracted netlists of that day, aplv_dffpg at 47 sites). No target case upset. The widths are in ps.
+The target nodes are the outputs of the logic cells in their driven states and `m1` and `m2` of aplv_dffpg with CLK low (Apsel Architecture, section 5.2). aplv_celem's Y with unequal inputs is a storage node and is judged by critical charge, as are `gd` and the holding latches. With CLK high the transfer stage drives `s1`, and a strike there at Q_SET leaves a wider pulse at Q than the target at both corners. It is not a target case, so guard.margin_ps is larger than the margin against every SET at Q_SET. The table gives each target case at Q_SET = 50 fC from `python -m apsel.studies.setwidth --corner tt ss` of 2026-12-21, the target line of `make studies` (`build/studies/target.txt`, on the extracted netlists of that day, aplv_dffpg at 47 sites). No target case upset. The widths are in ps.
 
 | Cell | Node | State | Strike | tt | ss |
 |---|---|---|---|---|---|
@@ -140,7 +140,7 @@ Each device raises the charge of the stored value of `m1` whose rejection width 
 
 ### 3.4 The guard_margin row
 
-`apsel.studies.guard` is the signoff bench of the guard_margin row. It runs the target cases of section 2.2 at Q_SET, with the flip-flop's netlist from signoff and the logic cells' netlists from `make extracted`, and the rejection search of section 3.1 for both stored values, and prints `guard.margin_ps`, the lesser rejection width less the target at the same corner. A run at one corner took 71 CPU seconds at tt and 78 at ss (`signoff sim` of 2026-12-20 on an intermediate drawing of 39 sites with the same lengths, signoff's own extraction included).
+`apsel.studies.guard` is the signoff bench of the guard_margin row. It runs the target cases of section 2.2 at Q_SET, with the flip-flop's netlist from signoff and the logic cells' netlists from `make extracted`, and the rejection search of section 3.1 for both stored values, and prints `guard.margin_ps`, the lesser rejection width less the widest SET at Q_SET over those target cases, at the same corner. A run at one corner took 71 CPU seconds at tt and 78 at ss (`signoff sim` of 2026-12-20 on an intermediate drawing of 39 sites with the same lengths, signoff's own extraction included).
 
 The signoff run of 2026-12-21 on the drawn cell (47 sites) gave the figures below, in ps.
 
