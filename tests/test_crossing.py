@@ -2,16 +2,15 @@
 # test_crossing.py    Constraints against the slow-corner Liberty
 # ----------------------------------------------------------------------------
 
-import subprocess
-
 import pytest
 
 from apsel import library
-from apsel.characterise import combinational, corners as cornerlib, sequential, spice
+from apsel.characterise import corners as cornerlib, sequential
 from apsel.studies import crossing
 from apsel.studies.crossing import CrossingError, Figure
 
 from conftest import CASES, ROOT
+from test_second_simulation import FLOP_SETUP_DECK, SUPPLY, run_deck
 
 LIB = CASES / "crossing" / "slow.lib"
 NETLIST = ROOT / "build" / "extracted" / "aplv_dffpg.spice"
@@ -132,28 +131,13 @@ def test_bench_refuses_missing_inputs(tmp_path, capsys):
 # Second simulation
 # ----------------------------------------------------------------------------
 
-def captured(netlist, gap, vdd, folder):
-    """Q after a rising D gap ahead of the rising clock, in a plain deck with a 1 ps step."""
-    library_path, osdi = cornerlib.models()
-    ramp = combinational.ramp(sequential.CONSTRAINT_SLEWS[1])
-    clock_at, end = 6e-9, 12e-9
-    data_at = clock_at - gap
-    deck = "\n".join([
-        "* aplv_dffpg setup, second simulation",
-        f'.lib "{library_path}" mos_tt', ".temp 25", f'.include "{netlist}"',
-        f"vvdd vdd 0 {vdd}", "vvss vss 0 0",
-        f"vclk clk 0 pwl(0 0 0.1n 0 0.13n {vdd} 1.1n {vdd} 1.13n 0 {clock_at - ramp / 2} 0 {clock_at + ramp / 2} {vdd})",
-        f"vd d 0 pwl(0 0 {data_at - ramp / 2} 0 {data_at + ramp / 2} {vdd})",
-        f"cq q 0 {combinational.loads(library.cell(crossing.CELL))[0]}p",
-        "xdut clk d q vdd vss aplv_dffpg",
-        ".control", f"tran 1p {end} 0 1p", "let q_end = v(q)[length(v(q)) - 1]", 'echo "Q_END $&q_end"', ".endc", ".end", ""])
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spice.spiceinit(osdi))
-    (folder / "deck.sp").write_text(deck)
-    out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True).stdout
-    level = next(float(line.split()[1]) for line in out.splitlines() if line.startswith("Q_END"))
-    assert min(level, vdd - level) < 0.1 * vdd, f"Q ends at {level} V"
-    return level > vdd / 2
+def captured(gap, folder):
+    """Q after a rising D gap ahead of the rising clock, from the project's plain setup deck at tt."""
+    figures = run_deck(FLOP_SETUP_DECK, folder, ("q_before", "q_end"), netlist=NETLIST,
+                       SLEW=sequential.CONSTRAINT_SLEWS[1], GAP=f"{gap * 1e9:.6f}")
+    assert figures["q_before"] < 0.1 * SUPPLY, f"Q is at {figures['q_before']} V before the clock, not 0"
+    assert min(figures["q_end"], SUPPLY - figures["q_end"]) < 0.1 * SUPPLY, f"Q ends at {figures['q_end']} V"
+    return figures["q_end"] > SUPPLY / 2
 
 
 def test_setup_against_a_plain_deck(tmp_path):
@@ -164,8 +148,8 @@ def test_setup_against_a_plain_deck(tmp_path):
     found, _ = crossing.measure_point(cell, corner, NETLIST, tmp_path / "sweep", reach=sequential.REACH,
                                       keys={("setup", "rise")}, workers=1)
     setup = found[("setup", "rise")]
-    assert captured(NETLIST, 1.05 * setup + 2e-12, corner.vdd, tmp_path / "above")
-    assert not captured(NETLIST, 0.9 * setup, corner.vdd, tmp_path / "short")
+    assert captured(1.05 * setup + 2e-12, tmp_path / "above")
+    assert not captured(0.9 * setup, tmp_path / "short")
 
 
 def test_hold_is_judged_apart():

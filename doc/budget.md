@@ -34,6 +34,6 @@ The block stage runs OpenROAD-flow-scripts from the netlist to the merged GDS, t
 
 The characterisation ran 38 ngspice processes at the two corners and used about 53 core-minutes, over the 30 of its share. aplv_dffpg's constraint tables take most of it. Its writes through the filter take up to 1.8 ns to `c1`'s midpoint at ss, its sequences give a write 3 ns to finish, its brackets span 2.5 ns to either side of zero, its bisection trials run 3 ns (6 ns for pulse width) past their last edge, and each trial carries the time-step guides of the characterisation document, section 5.2. The overrun stands on the pending list as `todo:budget:characterise`.
 
-The environment and the tests used about 10.6 to 11.2 core-minutes, over the 5 of their share. The real width searches of the rejection and sizing tests take most of it: the search at tt for both stored values, the clamped current pulse and the check at ss, and the pairing test of finding DR-14, which searches six widths. The scan of D pulses that cut a write short, the crossing bench's setup against a plain deck (about 50 CPU seconds) and the other second simulations add the rest. The overrun stands on the pending list as `todo:budget:tests`.
+The environment and the tests used about 10.6 to 11.2 core-minutes, over the 5 of their share. The real width searches of the rejection and sizing tests take most of it: the search at tt for both stored values, the clamped current pulse and the check at ss, and the pairing test of finding DR-14, which searches six widths. The scan of D pulses that cut a write short, the crossing bench's setup against the plain setup deck (about 36 CPU seconds) and the other second simulations add the rest. The overrun stands on the pending list as `todo:budget:tests`.
 
 The signoff stage includes the routed check of the block, the guard, qcrit and crossing benches at both corners, the keeper bench, and the three faults, of which the guard fault runs the guard bench again on the faulty layout at both corners. It used about 27.5 to 31.0 core-minutes of its 60. The crossing bench used 246 to 316 CPU seconds of ngspice at a corner and the qcrit bench 193 to 229. The whole run used about 95 to 96 core-minutes, inside the 120 of a 2-core hour.
