@@ -1,0 +1,203 @@
+# ----------------------------------------------------------------------------
+# energy.py    Flip-flop clock edge energy against the Liberty
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from apsel.characterise import liberty
+
+CELL = "aplv_dffpg"
+CLOCK, OUTPUT = "CLK", "Q"
+LIBERTY = "lib/apsel_{corner}.lib"
+LOG = "run.log"
+FIGURE = "error_pct"
+
+# A level within this share of the supply of a rail has settled
+SETTLED = 0.1
+
+# Copy of the deck: (energy figure, Q's Liberty table, Q ahead of the edge)
+COPIES = {0: ("store0_fj", "fall_power", 1), 1: ("store1_fj", "rise_power", 0)}
+AHEAD = ("m1", "m2", "dl", "gd", "gdb", "gdp", "c1", "c1b")    # the write's nets
+AFTER = ("m1", "c1", "s1", "s2")                              # the latches' nets
+POINT = ("slew_ns", "load_pf", "supply_v")
+
+
+class EnergyError(Exception):
+    """A log, a Liberty or a level that the energy bench can't use."""
+
+
+@dataclass(frozen=True)
+class Edge:
+    stored: int              # value that the clock edge stores
+    measured: float          # fJ, from the deck
+    entry: float             # fJ, CLK's rise_power and Q's entry at the point
+
+    @property
+    def error(self):
+        """Liberty entry against the measured energy, %."""
+        if self.measured == 0:
+            raise EnergyError(f"the clock edge that stores {self.stored} measured 0 fJ, so no share can be taken")
+        return 100 * abs(self.entry - self.measured) / abs(self.measured)
+
+    def __str__(self):
+        return (f"clock edge storing {self.stored}: {self.measured:.3f} fJ measured, {self.entry:.3f} fJ in the "
+                f"Liberty, {self.error:.2f} %")
+
+
+# ----------------------------------------------------------------------------
+# The deck's log
+# ----------------------------------------------------------------------------
+
+def names():
+    out = list(POINT)
+    for copy, (figure, _, _) in COPIES.items():
+        out += [figure, f"start{copy}_q", f"stop{copy}_q"]
+        out += [f"start{copy}_{net}" for net in AHEAD] + [f"stop{copy}_{net}" for net in AFTER]
+    return out
+
+
+def read_log(path):
+    """{name: value} of every figure that the deck measures; each once and finite."""
+    path = Path(path)
+    if not path.is_file():
+        raise EnergyError(f"no log of the deck: {path}")
+    wanted, found = set(names()), {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^(\w+)\s*=\s*(\S+)", line.strip())
+        if not match or match.group(1) not in wanted:
+            continue
+        name = match.group(1)
+        if name in found:
+            raise EnergyError(f"{path}: {name} is measured twice")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise EnergyError(f"{path}: {name} = {match.group(2)!r} is not a number") from None
+        if not math.isfinite(value):
+            raise EnergyError(f"{path}: {name} = {match.group(2)} is not finite")
+        found[name] = value
+    missing = [name for name in names() if name not in found]
+    if missing:
+        raise EnergyError(f"{path}: the deck measured no {', '.join(missing)}")
+    return found
+
+
+def check_levels(found, vdd):
+    """Error unless every net lies at a rail ahead of the edge and after it, Q at the right one."""
+    for copy, (_, _, before) in COPIES.items():
+        rails = {f"start{copy}_q": before, f"stop{copy}_q": copy}
+        for name, rail in rails.items():
+            if abs(found[name] - rail * vdd) > SETTLED * vdd:
+                raise EnergyError(f"{name} is {found[name]:.4g} V, not within {SETTLED:.0%} of {rail * vdd:.4g} V; "
+                                  "the sequence did not store the intended values")
+        nets = [f"start{copy}_{net}" for net in AHEAD] + [f"stop{copy}_{net}" for net in AFTER]
+        for name in nets:
+            value = found[name]
+            if min(abs(value), abs(value - vdd)) > SETTLED * vdd:
+                raise EnergyError(f"{name} is {value:.4g} V, more than {SETTLED:.0%} of the supply from either "
+                                  "rail; the write had not finished or the edge had not settled")
+
+
+# ----------------------------------------------------------------------------
+# The Liberty
+# ----------------------------------------------------------------------------
+
+def position(index, value, what):
+    at = [k for k, entry in enumerate(index) if math.isclose(entry, value, rel_tol=1e-6)]
+    if len(at) != 1:
+        raise EnergyError(f"the {what} index {index} does not hold {value:g} once")
+    return at[0]
+
+
+def entries(path, slew, load, cell_name=CELL):
+    """{stored value: fJ}, CLK's rise_power and Q's power from CLK at one slew and load."""
+    try:
+        cell = liberty.read(path).one("cell", cell_name)
+        clock = [group for group in cell.one("pin", CLOCK).find("internal_power") if "when" not in group.attributes]
+        if len(clock) != 1:
+            raise EnergyError(f"{path}: {cell_name} has {len(clock)} internal_power groups on {CLOCK} with no "
+                              "condition, not one")
+        slews, values = liberty.vector(clock[0].one("rise_power"))
+        clock_rise = values[position(slews, slew, f"{CLOCK} rise_power slew")]
+        output = [group for group in cell.one("pin", OUTPUT).find("internal_power")
+                  if group.attributes.get("related_pin") == CLOCK]
+        if len(output) != 1:
+            raise EnergyError(f"{path}: {cell_name} has {len(output)} internal_power groups on {OUTPUT} from "
+                              f"{CLOCK}, not one")
+        out = {}
+        for copy, (_, table, _) in COPIES.items():
+            index_1, index_2, rows = liberty.table(output[0].one(table))
+            row = position(index_1, slew, f"{OUTPUT} {table} slew")
+            column = position(index_2, load, f"{OUTPUT} {table} load")
+            out[copy] = (clock_rise + rows[row][column]) * 1e3
+    except liberty.LibertyError as problem:
+        raise EnergyError(f"{path}: {problem}") from None
+    return out
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def edges(found, path, cell_name=CELL):
+    bounds = entries(path, found["slew_ns"], found["load_pf"], cell_name)
+    return [Edge(copy, found[COPIES[copy][0]], bounds[copy]) for copy in COPIES]
+
+
+def worst(found_edges):
+    found_edges = list(found_edges)
+    if not found_edges:
+        raise EnergyError("no clock edge to judge")
+    return max(found_edges, key=lambda edge: edge.error)
+
+
+def number_from(text, what):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise EnergyError(f"no {what}: {text!r}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise EnergyError(f"the {what} {text!r} is not a positive number")
+    return value
+
+
+def post(args):
+    if not args.corner:
+        raise EnergyError("no corner label (SIGNOFF_CORNER or --corner)")
+    vdd = number_from(args.vdd, "supply voltage (SIGNOFF_VDD or --vdd)")
+    found = read_log(Path(args.work) / LOG)
+    if not math.isclose(found["supply_v"], vdd, rel_tol=1e-6):
+        raise EnergyError(f"the deck ran at {found['supply_v']:g} V, the corner is at {vdd:g} V")
+    check_levels(found, vdd)
+    path = Path(args.liberty or LIBERTY.format(corner=args.corner))
+    judged = edges(found, path)
+    for edge in judged:
+        print(f"* {edge}")
+    print(f"* {CELL} at a CLK slew of {found['slew_ns']:g} ns and {found['load_pf']:g} pF against {path}")
+    print(f"{FIGURE} = {worst(judged).error:.2f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m apsel.studies.energy",
+                                     description=f"{CELL} clock edge energy from benches/clock_energy.sp against the Liberty")
+    parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder of the deck ($SIGNOFF_DIR)")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="corner label ($SIGNOFF_CORNER)")
+    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"), help="supply, V ($SIGNOFF_VDD)")
+    parser.add_argument("--liberty", help="Liberty file; default lib/apsel_CORNER.lib")
+    args = parser.parse_args(argv)
+    try:
+        post(args)
+    except (EnergyError, OSError) as problem:
+        print(f"apsel.studies.energy: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
