@@ -172,6 +172,7 @@ studies: $(EXTRACTED) $(KIT_FLOP)
 		--corner $(CORNERS) --workers $(WORKERS) --work $(STUDIES)/qcrit_lengths | tee $(STUDIES)/qcrit_lengths.txt
 	$(PYTHON) -m apsel.studies.spacing | tee $(STUDIES)/spacing.txt
 	$(PYTHON) -m apsel.studies.crossing --study --workers $(WORKERS) --work $(STUDIES)/crossing | tee $(STUDIES)/crossing.txt
+	$(PYTHON) -m apsel.studies.energy --study --workers $(WORKERS) --work $(STUDIES)/energy | tee $(STUDIES)/energy.txt
 
 # ----------------------------------------------------------------------------
 # Checks

@@ -11,11 +11,12 @@ aplv_dffpg internal energy of a clock edge after a finished write
 .param ramp = {slew / 0.6}
 .param quick = 31p
 
-* D moves 8 ns ahead of the measured clock edge, so the write through the
-* filter has finished before the edge
+* The measured clock ramp starts 8 ns and 40 ns per pF of load after D
+* moves, so that the write through the filter and Q's first edge have
+* finished
 .param data = 1.5n
-.param edge = {data + 8n}
-.param start = {edge - ramp / 2}
+.param start = {data + 8n + 4e4 * load}
+.param edge = {start + ramp / 2}
 .param stop = {edge + ramp / 2 + 3n + 4e4 * load}
 
 * Clock: a first pulse stores the old value, then the measured edge
@@ -38,11 +39,14 @@ C1 q1 0 {load}
 * Energy from each supply over the window, less its current ahead of the
 * edge; a rising Q also less the load's C V^2. The supply current rings
 * from step to step by some 30 nA about its mean, so the current ahead is
-* the mean over the last nanosecond before the edge.
+* the mean over the last nanosecond before the edge, and the nanosecond
+* before that shows whether it still moves.
 .meas tran charge0 integ i(V0) from={start} to={stop}
 .meas tran ahead0 avg i(V0) from={start - 1n} to={start - 10p}
+.meas tran early0 avg i(V0) from={start - 2n} to={start - 1n}
 .meas tran charge1 integ i(V1) from={start} to={stop}
 .meas tran ahead1 avg i(V1) from={start - 1n} to={start - 10p}
+.meas tran early1 avg i(V1) from={start - 2n} to={start - 1n}
 .meas tran store0_fj param='-vdd * (charge0 - ahead0 * (stop - start)) * 1e15'
 .meas tran store1_fj param='(-vdd * (charge1 - ahead1 * (stop - start)) - load * vdd * vdd) * 1e15'
 .meas tran slew_ns param='slew * 1e9'

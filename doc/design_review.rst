@@ -284,7 +284,7 @@ The primary latch of aplv_dffpg was redrawn as a feedback-recovery latch after p
 7. Cases found while characterising the recovery latch
 ======================================================
 
-Five cases came up when the redrawn aplv_dffpg was characterised on its extracted netlist and checked across supply and temperature. The third is left open for the lead.
+Six cases came up when the redrawn aplv_dffpg was characterised on its extracted netlist and checked across supply and temperature. The third is left open for the lead.
 
 .. list-table::
    :header-rows: 1
@@ -320,6 +320,11 @@ Five cases came up when the redrawn aplv_dffpg was characterised on its extracte
      - low
      - Each now states its cases, its point and 25 C to 125 C.
      - Reading.
+   * - 6
+     - At ss a write still drew 0.8 uA 3 ns after D, counted as leakage, so clock edges storing 0 were 8 to 17 % low in energy.
+     - low
+     - Each window leaves out its states' DC leakage (characterisation document, section 7.1).
+     - The clock_energy row.
 
 8. Review of the change to the filter's sensing
 ================================================

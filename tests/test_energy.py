@@ -6,8 +6,11 @@ import os
 import shutil
 import subprocess
 
+import numpy as np
 import pytest
 
+from apsel import library
+from apsel.characterise import sequential
 from apsel.studies import energy
 from apsel.studies.energy import Edge, EnergyError
 
@@ -86,6 +89,17 @@ def test_write_net_just_past_the_rail_share(volts, settled):
         energy.check_levels(found, VDD)
     else:
         with pytest.raises(EnergyError, match="start0_gd"):
+            energy.check_levels(found, VDD)
+
+
+@pytest.mark.parametrize("drift, settled", [(4.99e-9, True), (5.01e-9, False), (-4.99e-9, True), (-5.01e-9, False)])
+def test_supply_current_just_past_its_drift(drift, settled):
+    found = energy.read_log(LOG)
+    found["ahead1"], found["early1"] = -4e-9, -4e-9 + drift
+    if settled:
+        energy.check_levels(found, VDD)
+    else:
+        with pytest.raises(EnergyError, match="not settled"):
             energy.check_levels(found, VDD)
 
 
@@ -171,3 +185,70 @@ def test_deck_on_a_standin(tmp_path):
     # 28.8 fJ; a missing leakage term adds 7.7 fJ, a missing or misplaced C V^2 65 fJ
     assert found["store0_fj"] == pytest.approx(expected, rel=0.01)
     assert found["store1_fj"] == pytest.approx(expected, rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Study of every entry
+# ----------------------------------------------------------------------------
+
+FLOP = library.cell("aplv_dffpg")
+WINDOWS = ("data_rise_open", "data_fall_open", "clock_rise_0", "data_rise_shut", "data_fall_shut", "clock_fall_0",
+           "clock_fall_1", "clock_rise_1")
+
+
+def hand_edges():
+    """Figures whose entries equal the case Liberty's, in J and pJ."""
+    energies = {"data_rise_open": 30.0, "data_fall_open": 40.0, "data_rise_shut": -0.5, "data_fall_shut": 1.0}
+    passive = {k: {label: ((energies.get(label, 0.0) + (0.1 * k if "open" in label else 0.0)) * 1e-15, 1e-15)
+                   for label in WINDOWS} for k in range(5)}
+    clock_rise = np.array([1.0, 1.1, 2.0, 3.0, 4.0]) * 1e-15
+    clock_fall = np.array([9.0, 9.1, 9.2, 9.3, 9.4]) * 1e-15
+    rise = np.array([[0.0101 + 0.001 * i + 0.0001 * j for j in range(5)] for i in range(5)])
+    fall = np.array([[0.0201 + 0.001 * i + 0.0001 * j for j in range(5)] for i in range(5)])
+    rise[2, 2], fall[2, 2] = 0.0150, 0.0160
+    return sequential.Edges(passive, {"rise_energy": rise, "fall_energy": fall}, [], clock_rise, clock_fall)
+
+
+def test_tabled_reads_every_entry():
+    found = energy.tabled(LIB, FLOP)
+    assert len(found) == 2 * 5 + 2 * 2 * 5 + 2 * 25
+    assert found[("CLK", "", "rise_power", (2,))] == pytest.approx(2.0)
+    assert found[("D", "!CLK", "fall_power", (1,))] == pytest.approx(40.1)
+    assert found[("D", "CLK", "rise_power", (0,))] == pytest.approx(-0.5)
+    assert found[("Q", "CLK", "fall_power", (2, 2))] == pytest.approx(16.0)
+
+
+def test_computed_against_the_case_by_hand():
+    rows = energy.compared(energy.computed(FLOP, hand_edges()), energy.tabled(LIB, FLOP))
+    assert len(rows) == 80
+    assert rows[0][0] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_compared_puts_the_worst_first_in_both_orders():
+    bounds = {("CLK", "", "rise_power", (0,)): 10.0, ("CLK", "", "rise_power", (1,)): 10.0}
+    one = {("CLK", "", "rise_power", (0,)): 9.0, ("CLK", "", "rise_power", (1,)): 10.5}
+    other = dict(reversed(list(one.items())))
+    for found in (one, other):
+        rows = energy.compared(found, bounds)
+        assert rows[0][1] == ("CLK", "", "rise_power", (0,)) and rows[0][0] == pytest.approx(100 / 9)
+
+
+@pytest.mark.parametrize("found", [
+    {("CLK", "", "rise_power", (0,)): 9.0},                                         # an entry missing
+    {("CLK", "", "rise_power", (0,)): 9.0, ("CLK", "", "rise_power", (1,)): 0.0},   # zero
+    {},
+])
+def test_compared_refuses(found):
+    bounds = {("CLK", "", "rise_power", (0,)): 10.0, ("CLK", "", "rise_power", (1,)): 10.0}
+    with pytest.raises(EnergyError):
+        energy.compared(found, bounds)
+
+
+@pytest.mark.parametrize("error, over", [(4.99, 0), (5.0, 0), (5.01, 1)])
+def test_share_just_past_five_percent(error, over):
+    assert energy.beyond([(error, None, 0, 0), (1.0, None, 0, 0)]) == over
+
+
+def test_study_refuses_a_missing_netlist(tmp_path, capsys):
+    assert energy.main(["--study", "--netlist", str(tmp_path / "none.spice"), "--work", str(tmp_path)]) == 1
+    assert "no netlist" in capsys.readouterr().err

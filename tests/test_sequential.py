@@ -2,6 +2,8 @@
 # test_sequential.py    Sequences, bisection trails and flip-flop figures
 # ----------------------------------------------------------------------------
 
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -527,7 +529,7 @@ def test_passive_windows_follow_one_another():
     sequence.ordered(trial)
     windows = sorted(trial.windows.values())
     assert all(a[1] <= b[0] + 1e-18 for a, b in zip(windows, windows[1:]))
-    assert windows[-1][1] == pytest.approx(trial.stop)
+    assert windows[-1][1] < trial.stop <= windows[-1][1] + sequence.STEP * 1.001
 
 
 # ----------------------------------------------------------------------------
@@ -543,17 +545,25 @@ def clock_edge(trial, level, delay=300 * PS, out_ramp=50 * PS, supply=0.0, clock
                             "i(vclk)": np.full_like(time, -clock), "v(clk)": 0 * time, "v(d)": 0 * time})
 
 
+def flat_supply(current):
+    return {(c, d, q): current for c in (0, 1) for d in (0, 1) for q in (0, 1)}
+
+
 def test_arc_figures_by_hand():
     case = comb.cases(FLOP)[0]
     for level in (1, 0):
         trial = seq.arc_trial(FLOP, case, level)
         wave = clock_edge(trial, level, supply=1e-6, clock=2e-6)
-        wave["i(vvdd)"][0] = wave["i(vvdd)"][-1] = 0.0
-        delay, slew, energy, charge = seq.arc_figures(wave, FLOP, TT, trial, level)
+        # Unequal leakage ahead of the edge's midpoint and after it
+        supply = flat_supply(0.0)
+        supply[(0, level, 1 - level)], supply[(1, level, level)] = 0.2e-6, 0.6e-6
+        delay, slew, energy, charge = seq.arc_figures(wave, FLOP, TT, trial, level, supply)
         start, stop = trial.windows["edge"]
+        middle = start + case.ramp / 2
         assert delay == pytest.approx(300 * PS, abs=0.2 * PS)
         assert slew == pytest.approx(0.6 * 50 * PS, abs=0.2 * PS)
-        expected = 1e-6 * (stop - start) * VDD - level * case.capacitance * VDD ** 2
+        leaked = 0.2e-6 * (middle - start) + 0.6e-6 * (stop - middle)
+        expected = (1e-6 * (stop - start) - leaked) * VDD - level * case.capacitance * VDD ** 2
         assert energy == pytest.approx(expected, rel=1e-3)
         assert charge == pytest.approx(2e-6 * (stop - start) / VDD, rel=1e-3)
 
@@ -564,7 +574,7 @@ def test_arc_whose_q_does_not_move_fails():
     wave = clock_edge(trial, 1)
     wave["v(q)"] = np.zeros_like(wave["time"])
     with pytest.raises(MeasureError):
-        seq.arc_figures(wave, FLOP, TT, trial, 1)
+        seq.arc_figures(wave, FLOP, TT, trial, 1, flat_supply(0.0))
 
 
 def test_passive_window_whose_q_moved_fails():
@@ -572,11 +582,88 @@ def test_passive_window_whose_q_moved_fails():
     time = np.linspace(0, trial.stop, 20001)
     q = np.where(time > trial.windows["clock_fall_1"][0] - seq.FLOP_QUIET / 2, VDD, 0.0)
     wave = Vectors("hand", {"time": time, "v(q)": q, "i(vvdd)": 0 * time, "i(vclk)": 0 * time, "i(vd)": 0 * time})
-    figures = seq.passive_figures(wave, FLOP, TT, trial)
+    figures = seq.passive_figures(wave, FLOP, TT, trial, flat_supply(0.0))
     assert set(figures) == set(trial.windows)
     wave["v(q)"] = np.zeros_like(time)
     with pytest.raises(MeasureError, match="not within"):
-        seq.passive_figures(wave, FLOP, TT, trial)
+        seq.passive_figures(wave, FLOP, TT, trial, flat_supply(0.0))
+
+
+# ----------------------------------------------------------------------------
+# Leakage left out of each window
+# ----------------------------------------------------------------------------
+
+def coded_supply():
+    """A current that names its state: CLK in uA, D in tenths, Q in hundredths, plus 1 pA."""
+    return {(c, d, q): (c + 0.1 * d + 0.01 * q) * 1e-6 + 1e-12 for c in (0, 1) for d in (0, 1) for q in (0, 1)}
+
+
+@pytest.mark.parametrize("label, before, after", [
+    ("data_rise_open", (0, 0, 0), (0, 1, 0)), ("data_fall_open", (0, 1, 0), (0, 0, 0)),
+    ("clock_rise_0", (0, 0, 0), (1, 0, 0)), ("data_rise_shut", (1, 0, 0), (1, 1, 0)),
+    ("data_fall_shut", (1, 1, 0), (1, 0, 0)), ("clock_fall_0", (1, 0, 0), (0, 0, 0)),
+    ("clock_fall_1", (1, 1, 1), (0, 1, 1)), ("clock_rise_1", (0, 1, 1), (1, 1, 1)),
+])
+def test_passive_window_leakage_follows_the_state(label, before, after):
+    trial = seq.passive_trial(FLOP, 2)
+    supply = coded_supply()
+    start, stop = trial.windows[label]
+    middle = start + comb.ramp(comb.SLEWS[2]) / 2
+    expected = (supply[before] * (middle - start) + supply[after] * (stop - middle)) / (stop - start)
+    assert seq.window_leakage(FLOP, trial, label, supply) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("level", [1, 0])
+def test_arc_window_leakage_stores_d(level):
+    case = comb.cases(FLOP)[12]
+    trial = seq.arc_trial(FLOP, case, level)
+    supply = coded_supply()
+    start, stop = trial.windows["edge"]
+    middle = start + case.ramp / 2
+    # Ahead: CLK low, D at the new value, Q at the old one; after: Q at the new one
+    expected = (supply[(0, level, 1 - level)] * (middle - start) + supply[(1, level, level)] * (stop - middle)) / (stop - start)
+    assert seq.window_leakage(FLOP, trial, "edge", supply) == pytest.approx(expected, rel=1e-9)
+
+
+def flop_state_data(supplies, levels=None):
+    """Operating point of each copy of the flip-flop: {k: VDD current}, {(k, net): V}."""
+    levels, items = levels or {}, {}
+    for k, state in enumerate(seq.states(FLOP)):
+        items[f"supply_{k}"] = np.array([-supplies.get(k, 1e-9)])
+        for net, level in state.shown.items():
+            items[f"net_{net.lower()}_{k}"] = np.array([levels.get((k, net), level * VDD)])
+        for pin in state.inputs:
+            items[f"in_{pin.lower()}_{k}"] = np.array([0.0])
+    return Vectors("states", items)
+
+
+def test_state_currents_by_state():
+    states = seq.states(FLOP)
+    found = seq.state_currents(FLOP, TT, flop_state_data({k: (k + 1) * 1e-9 for k in range(len(states))}))
+    for k, state in enumerate(states):
+        assert found[(state.inputs["CLK"], state.inputs["D"], state.shown["Q"])] == pytest.approx((k + 1) * 1e-9)
+
+
+def test_state_currents_refuse():
+    with pytest.raises(MeasureError, match="takes current in"):
+        seq.state_currents(FLOP, TT, flop_state_data({3: -1e-12}))
+    with pytest.raises(MeasureError, match="lost the state"):
+        seq.state_currents(FLOP, TT, flop_state_data({}, {(2, "m1"): 0.5 * VDD}))
+
+
+def test_window_leakage_refuses():
+    trial = seq.passive_trial(FLOP, 2)
+    supply = coded_supply()
+    with pytest.raises(MeasureError, match="no edge"):
+        seq.window_leakage(FLOP, replace(trial, windows={"stray": (0.05e-9, 0.5e-9)}), "stray", supply)
+    del supply[(1, 1, 1)]
+    with pytest.raises(MeasureError, match="no leakage"):
+        seq.window_leakage(FLOP, trial, "clock_rise_1", supply)
+    # Before the first rising clock Q holds nothing known
+    first = trial.edges["CLK"][0]
+    early = replace(trial, windows={"first": (first.at - first.ramp / 2, first.at + 1e-9)})
+    with pytest.raises(MeasureError, match="no stored value"):
+        seq.window_leakage(FLOP, early, "first", coded_supply())
 
 
 def test_clock_energy_takes_the_greater_state_in_both_orders():

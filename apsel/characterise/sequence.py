@@ -236,11 +236,16 @@ def trials_job(name, folder, bench, trials, weight=1.0):
     return Job(name, Path(folder), "\n".join(lines), [f"{t.name}.txt" for t in trials], [], weight)
 
 
-def window_figures(wave, trial, label, pin, vdd):
-    """Supply energy beyond leakage, and the charge that pin's source gives, over one window."""
+def window_figures(wave, trial, label, pin, vdd, leaking=None):
+    """Supply energy beyond leakage, and the charge that pin's source gives, over one window.
+
+    leaking is the mean leakage current over the window, A; without it, the
+    mean of the supply current at the window's two ends.
+    """
     start, stop = trial.windows[label]
     time, supply = wave["time"], -wave["i(vvdd)"]
-    leaking = (measure.value_at(time, supply, start) + measure.value_at(time, supply, stop)) / 2
+    if leaking is None:
+        leaking = (measure.value_at(time, supply, start) + measure.value_at(time, supply, stop)) / 2
     energy = measure.internal_energy(measure.charge(time, supply, start, stop), vdd, leaking, stop - start, 0.0, False)
     given = measure.charge(time, -wave[f"i(v{pin.lower()})"], start, stop)
     return energy, given
@@ -565,15 +570,35 @@ def states_job(cell, corner, netlist, library_path, folder, states):
     return Job(f"{corner.name}/{cell.name}/leakage", Path(folder) / "leakage", "\n".join(lines), ["states.txt"])
 
 
-def state_leakage(cell, corner, data, states):
-    """[(state, power in pW)], each state checked against what it must show."""
-    vdd, out = corner.vdd, []
+def shown(cell, corner, data, states):
+    """Error unless every state's operating point shows the levels that the state must show."""
+    vdd = corner.vdd
     for k, state in enumerate(states):
         for net, level in state.shown.items():
             found = float(data[f"net_{net.lower()}_{k}"][0])
             if abs(found - level * vdd) > measure.SETTLE * vdd:
                 raise measure.MeasureError(f"{cell.name} in state {state.inputs}: {net} is at {found:.4g} V, "
                                            f"not {level * vdd:.4g} V; the operating point lost the state")
+
+
+def state_supply(cell, corner, data, states):
+    """[(state, current drawn from VDD in A)], each state checked against what it must show."""
+    shown(cell, corner, data, states)
+    out = []
+    for k, state in enumerate(states):
+        current = -float(data[f"supply_{k}"][0])
+        if current < 0:
+            raise measure.MeasureError(f"{cell.name} in state {state.inputs}: VDD takes current in "
+                                       f"({current * 1e12:.4g} pA)")
+        out.append((state, current))
+    return out
+
+
+def state_leakage(cell, corner, data, states):
+    """[(state, power in pW)], each state checked against what it must show."""
+    shown(cell, corner, data, states)
+    vdd, out = corner.vdd, []
+    for k, state in enumerate(states):
         power = -float(data[f"supply_{k}"][0]) * vdd
         power -= sum(level * vdd * float(data[f"in_{pin.lower()}_{k}"][0]) for pin, level in state.inputs.items())
         power *= 1e12

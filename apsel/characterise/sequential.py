@@ -23,9 +23,8 @@ QUICK = comb.ramp(comb.SLEWS[0])    # s, ramp of the edges that set a state up
 LOAD_AT = 0.1e-9             # s, clock edge that stores the old value
 HIGH = 1e-9                  # s, its high time
 DATA_AT = LOAD_AT + HIGH + 0.3e-9   # s, data edge ahead of a measured clock edge
-# A write through the filter settles c1 over 2 ns after D at ss, and a clock
-# edge inside it moved the Liberty's Q energy by half (section 7.1 of the
-# characterisation document)
+# A write through the filter takes c1 past 50 % about 2 ns after D at ss;
+# the push-out run checks the delay against twice this lead
 DATA_LEAD = 3e-9             # s, data ahead of the clock in the delay tables
 QUIET = 1e-9                 # s, between the edges of a passive sequence
 # A write of a flip-flop takes over 1.5 ns at ss, and one cut short stalls
@@ -112,11 +111,11 @@ def bench(cell, corner, netlist, library_path, title, models=None):
 # Sequences
 # ----------------------------------------------------------------------------
 
-def arc_trial(cell, case, level):
-    """Q is stored at the other value, D moves to level, and the measured clock edge stores it."""
+def arc_trial(cell, case, level, lead=DATA_LEAD):
+    """Q is stored at the other value, D moves to level, and the measured clock edge stores it lead later."""
     clock, data, _ = pins(cell)
     wait = settle(cell, case.capacitance)
-    at = max(DATA_AT + DATA_LEAD, LOAD_AT + wait) + case.ramp / 2
+    at = max(DATA_AT + lead, LOAD_AT + wait) + case.ramp / 2
     stop = at + case.ramp / 2 + wait
     return Trial(f"arc_{case.slew}_{case.load}_{edge_name(level)}", {clock: 0, data: 1 - level},
                  {clock: [Edge(LOAD_AT, QUICK), Edge(LOAD_AT + HIGH, QUICK), Edge(at, case.ramp)],
@@ -141,12 +140,14 @@ def quiet_edges(order, roles, ramp, quiet=QUIET):
     return edges, windows, start
 
 
-def passive_trial(cell, index):
+def passive_trial(cell, index, quiet=FLOP_QUIET):
     """Edges of D and CLK that leave Q alone, each in a window of its own."""
     clock, data, _ = pins(cell)
     edges, windows, end = quiet_edges(PASSIVE, {"clock": clock, "data": data}, comb.ramp(comb.SLEWS[index]),
-                                      FLOP_QUIET)
-    return Trial(f"passive_{index}", {clock: 0, data: 0}, edges, light(cell), end, sequence.STEP, windows)
+                                      quiet)
+    # The run goes a step past the last window, which ngspice can end a hair short of
+    return Trial(f"passive_{index}", {clock: 0, data: 0}, edges, light(cell), end + sequence.STEP, sequence.STEP,
+                 windows)
 
 
 def setup_sweep(cell, i, j, level, load=None, label=None, widest=None, reach=REACH):
@@ -232,18 +233,26 @@ def states(cell):
 # Jobs
 # ----------------------------------------------------------------------------
 
-def jobs(cell, corner, netlist, library_path, folder):
+def edge_jobs(cell, corner, netlist, library_path, folder, lead=DATA_LEAD, quiet=FLOP_QUIET):
+    """State leakage, CLK to Q cases and passive windows: all that edge_figures reads."""
     folder = Path(folder)
     name = f"{corner.name}/{cell.name}"
     out = [sequence.states_job(cell, corner, netlist, library_path, folder, states(cell))]
     for level in (1, 0):
-        trials = [arc_trial(cell, case, level) for case in comb.cases(cell)]
+        trials = [arc_trial(cell, case, level, lead) for case in comb.cases(cell)]
         title = f"{cell.name} CLK to Q {edge_name(level)} at {corner.name}"
         out.append(sequence.trials_job(f"{name}/clock_q_{edge_name(level)}", folder / f"clock_q_{edge_name(level)}",
                                        bench(cell, corner, netlist, library_path, title), trials, weight=4))
     title = f"{cell.name} passive edges at {corner.name}"
     out.append(sequence.trials_job(f"{name}/passive", folder / "passive", bench(cell, corner, netlist, library_path, title),
-                                   [passive_trial(cell, k) for k in range(len(comb.SLEWS))], weight=2))
+                                   [passive_trial(cell, k, quiet) for k in range(len(comb.SLEWS))], weight=2))
+    return out
+
+
+def jobs(cell, corner, netlist, library_path, folder):
+    folder = Path(folder)
+    name = f"{corner.name}/{cell.name}"
+    out = edge_jobs(cell, corner, netlist, library_path, folder)
     size = range(len(CONSTRAINT_SLEWS))
     for rising in (True, False):
         tables = {"setup": [setup_sweep(cell, i, j, int(rising)) for i, j in snake()],
@@ -338,7 +347,42 @@ class Figures:
     constraints: dict         # name: Result of every sweep
 
 
-def arc_figures(wave, cell, corner, trial, level):
+def window_leakage(cell, trial, label, supply):
+    """Mean leakage current over a window, A: the state's ahead of its edge's midpoint, the next one's after.
+
+    supply holds the current drawn from VDD by each (CLK, D, Q) state.
+    The state is followed through the trial's edges, Q taking D at each
+    rising CLK.
+    """
+    clock, data, _ = pins(cell)
+    start, stop = trial.windows[label]
+    levels, stored = {clock: trial.start[clock], data: trial.start[data]}, None
+    events = sorted((edge.at, edge.ramp, pin) for pin, edges in trial.edges.items() for edge in edges)
+    for at, ramp, pin in events:
+        before = (levels[clock], levels[data], stored)
+        levels[pin] = 1 - levels[pin]
+        if pin == clock and levels[clock]:
+            stored = levels[data]
+        if abs(at - ramp / 2 - start) <= 1e-15:
+            after = (levels[clock], levels[data], stored)
+            if None in before or not start < at < stop:
+                raise measure.MeasureError(f"{trial.name}, window {label}: no stored value ahead of its edge")
+            for state in (before, after):
+                if state not in supply:
+                    raise measure.MeasureError(f"{trial.name}, window {label}: no leakage of the state "
+                                               f"(CLK, D, Q) = {state}")
+            return (supply[before] * (at - start) + supply[after] * (stop - at)) / (stop - start)
+    raise measure.MeasureError(f"{trial.name}, window {label}: no edge starts the window")
+
+
+def state_currents(cell, corner, data):
+    """{(CLK, D, Q): current drawn from VDD in A} at the DC operating point of each state."""
+    clock, data_pin, output = pins(cell)
+    return {(state.inputs[clock], state.inputs[data_pin], state.shown[output]): current
+            for state, current in sequence.state_supply(cell, corner, data, states(cell))}
+
+
+def arc_figures(wave, cell, corner, trial, level, supply):
     """Delay, slew and energy of the Q edge, and the charge into CLK, for one measured clock edge."""
     clock, _, output = pins(cell)
     vdd = corner.vdd
@@ -348,20 +392,22 @@ def arc_figures(wave, cell, corner, trial, level):
     measure.settled(time, q, start, (1 - level) * vdd, vdd)
     measure.settled(time, q, stop, level * vdd, vdd)
     at, slew = measure.edge(time, q, bool(level), vdd, start, stop)
-    energy, given = sequence.window_figures(wave, trial, "edge", clock, vdd)
+    energy, given = sequence.window_figures(wave, trial, "edge", clock, vdd,
+                                            window_leakage(cell, trial, "edge", supply))
     if level:
         energy -= trial.load * vdd * vdd
     return at - middle, slew, energy, given / vdd
 
 
-def passive_figures(wave, cell, corner, trial):
+def passive_figures(wave, cell, corner, trial, supply):
     """{window: (energy in J, charge over swing in F)}, with Q checked at the end of every window."""
     clock, data, output = pins(cell)
     vdd, out = corner.vdd, {}
     for label, (start, stop) in trial.windows.items():
         measure.settled(wave["time"], wave[f"v({output.lower()})"], stop, STORED.get(label, 0) * vdd, vdd)
         pin = clock if label.startswith("clock") else data
-        energy, given = sequence.window_figures(wave, trial, label, pin, vdd)
+        energy, given = sequence.window_figures(wave, trial, label, pin, vdd,
+                                                window_leakage(cell, trial, label, supply))
         rising = "_rise_" in label
         out[label] = (energy, (given if rising else -given) / vdd)
     return out
@@ -471,19 +517,28 @@ def prompt_value(sweep, rows, vdd, boundary):
     return hi
 
 
-def reduce(cell, corner, results):
-    """The Liberty cell view parts, the push-out pad and every constraint Result of one corner."""
-    clock, data, output = pins(cell)
-    vdd = corner.vdd
+@dataclass
+class Edges:
+    """Figures of the passive windows and the CLK to Q cases of one corner."""
+    passive: dict             # slew index: {window: (energy in J, charge over swing in F)}
+    tables: dict              # Arc table name: 5 by 5 array, ns and pJ
+    clock_charges: list       # F, CLK's charge over swing in the middle cases
+    clock_rise: np.ndarray    # J by slew index, CLK's internal energy
+    clock_fall: np.ndarray
+
+
+def edge_figures(cell, corner, results, lead=DATA_LEAD, quiet=FLOP_QUIET):
+    """Passive windows and CLK to Q cases, each window's energy less the leakage of its states."""
     name = f"{corner.name}/{cell.name}"
     size = (len(comb.SLEWS), len(comb.KIT_LOADS))
+    supply = state_currents(cell, corner, results[f"{name}/leakage"]["states.txt"])
 
     # Passive edges
     passive = {}
     for k in range(len(comb.SLEWS)):
-        trial = passive_trial(cell, k)
+        trial = passive_trial(cell, k, quiet)
         try:
-            passive[k] = passive_figures(results[f"{name}/passive"][f"{trial.name}.txt"], cell, corner, trial)
+            passive[k] = passive_figures(results[f"{name}/passive"][f"{trial.name}.txt"], cell, corner, trial, supply)
         except measure.MeasureError as problem:
             raise measure.MeasureError(f"{name}/passive, {trial.name}: {problem}") from None
     clock_rise = greatest(passive, "clock_rise_0", "clock_rise_1")
@@ -496,10 +551,10 @@ def reduce(cell, corner, results):
     for level in (1, 0):
         sense = edge_name(level)
         for case in comb.cases(cell):
-            trial = arc_trial(cell, case, level)
+            trial = arc_trial(cell, case, level, lead)
             try:
                 delay, slew, energy, charge = arc_figures(
-                    results[f"{name}/clock_q_{sense}"][f"{trial.name}.txt"], cell, corner, trial, level)
+                    results[f"{name}/clock_q_{sense}"][f"{trial.name}.txt"], cell, corner, trial, level, supply)
             except measure.MeasureError as problem:
                 raise measure.MeasureError(f"{name}/clock_q_{sense}, {trial.name}: {problem}") from None
             at = (case.slew, case.load)
@@ -509,6 +564,27 @@ def reduce(cell, corner, results):
             tables[f"{sense}_energy"][at] = (energy - clock_rise[case.slew]) * 1e12
             if at == comb.MIDDLE:
                 clock_charges.append(charge)
+    return Edges(passive, tables, clock_charges, clock_rise, clock_fall)
+
+
+def pin_power(cell, edges):
+    """Internal power of CLK and of D with CLK low and high, pJ."""
+    clock, data, _ = pins(cell)
+    passive = edges.passive
+    by_window = {label: np.array([passive[k][label][0] for k in sorted(passive)]) * 1e12
+                 for label in ("data_rise_open", "data_fall_open", "data_rise_shut", "data_fall_shut")}
+    return [PinPower(clock, "", edges.clock_rise * 1e12, edges.clock_fall * 1e12),
+            PinPower(data, f"!{clock}", by_window["data_rise_open"], by_window["data_fall_open"]),
+            PinPower(data, clock, by_window["data_rise_shut"], by_window["data_fall_shut"])]
+
+
+def reduce(cell, corner, results):
+    """The Liberty cell view parts, the push-out pad and every constraint Result of one corner."""
+    clock, data, output = pins(cell)
+    vdd = corner.vdd
+    name = f"{corner.name}/{cell.name}"
+    edges = edge_figures(cell, corner, results)
+    passive, tables, clock_charges = edges.passive, edges.tables, edges.clock_charges
     arc = Arc(clock, output, "non_unate", **tables, kind="rising_edge")
 
     # Capacitance at the middle slew in pF, the greatest over the states
@@ -542,13 +618,7 @@ def reduce(cell, corner, results):
     pushout = pushout_figures(cell, vdd, found["pushout"], table_delay)
 
     # Internal energy of input edges
-    open_rise = np.array([passive[k]["data_rise_open"][0] for k in passive])
-    open_fall = np.array([passive[k]["data_fall_open"][0] for k in passive])
-    shut_rise = np.array([passive[k]["data_rise_shut"][0] for k in passive])
-    shut_fall = np.array([passive[k]["data_fall_shut"][0] for k in passive])
-    power = [PinPower(clock, "", clock_rise * 1e12, clock_fall * 1e12),
-             PinPower(data, f"!{clock}", open_rise * 1e12, open_fall * 1e12),
-             PinPower(data, clock, shut_rise * 1e12, shut_fall * 1e12)]
+    power = pin_power(cell, edges)
 
     # Leakage
     leaking = sequence.state_leakage(cell, corner, results[f"{name}/leakage"]["states.txt"], states(cell))

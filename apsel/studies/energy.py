@@ -10,7 +10,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from apsel.characterise import liberty
+import numpy as np
+
+from apsel import library
+from apsel.characterise import corners as cornerlib, liberty, measure, sequential, spice
 
 CELL = "aplv_dffpg"
 CLOCK, OUTPUT = "CLK", "Q"
@@ -21,11 +24,21 @@ FIGURE = "error_pct"
 # A level within this share of the supply of a rail has settled
 SETTLED = 0.1
 
+# The supply current ahead of the edge has settled when its means over the
+# two nanoseconds before the edge differ by no more than this. 5 nA over a
+# 16 ns window at 1.2 V is 0.1 fJ, 0.5 % of the edge's energy.
+DRIFT = 5e-9                 # A
+
 # Copy of the deck: (energy figure, Q's Liberty table, Q ahead of the edge)
 COPIES = {0: ("store0_fj", "fall_power", 1), 1: ("store1_fj", "rise_power", 0)}
 AHEAD = ("m1", "m2", "dl", "gd", "gdb", "gdp", "c1", "c1b")    # the write's nets
 AFTER = ("m1", "c1", "s1", "s2")                              # the latches' nets
 POINT = ("slew_ns", "load_pf", "supply_v")
+
+# Study: D ahead of the measured clock edge, and the quiet after each
+# passive edge, long enough for every write through the filter to finish
+STUDY_LEAD = 8e-9            # s
+STUDY_SHARE = 5.0            # %, the Liberty's agreement with a second simulation
 
 
 class EnergyError(Exception):
@@ -57,7 +70,7 @@ class Edge:
 def names():
     out = list(POINT)
     for copy, (figure, _, _) in COPIES.items():
-        out += [figure, f"start{copy}_q", f"stop{copy}_q"]
+        out += [figure, f"ahead{copy}", f"early{copy}", f"start{copy}_q", f"stop{copy}_q"]
         out += [f"start{copy}_{net}" for net in AHEAD] + [f"stop{copy}_{net}" for net in AFTER]
     return out
 
@@ -89,8 +102,13 @@ def read_log(path):
 
 
 def check_levels(found, vdd):
-    """Error unless every net lies at a rail ahead of the edge and after it, Q at the right one."""
+    """Error unless every net lies at a rail ahead of the edge and after it, Q at the right one,
+    and the supply current ahead of the edge has settled."""
     for copy, (_, _, before) in COPIES.items():
+        drift = abs(found[f"ahead{copy}"] - found[f"early{copy}"])
+        if drift > DRIFT:
+            raise EnergyError(f"the supply current of copy {copy} moved by {drift * 1e9:.3g} nA over the nanosecond "
+                              f"before the edge's last one, more than {DRIFT * 1e9:g} nA; it had not settled")
         rails = {f"start{copy}_q": before, f"stop{copy}_q": copy}
         for name, rail in rails.items():
             if abs(found[name] - rail * vdd) > SETTLED * vdd:
@@ -183,17 +201,125 @@ def post(args):
     print(f"{FIGURE} = {worst(judged).error:.2f}")
 
 
+# ----------------------------------------------------------------------------
+# Study: every internal power entry against runs whose writes have finished
+# ----------------------------------------------------------------------------
+
+def computed(cell, edges):
+    """{(pin, condition, table, index): fJ} of every internal power entry of one corner's figures."""
+    out = {}
+    for power in sequential.pin_power(cell, edges):
+        for table, values in (("rise_power", power.rise), ("fall_power", power.fall)):
+            for k, value in enumerate(values):
+                out[(power.pin, power.when, table, (k,))] = value * 1e3
+    for table, key in (("rise_power", "rise_energy"), ("fall_power", "fall_energy")):
+        for at, value in np.ndenumerate(edges.tables[key]):
+            out[(OUTPUT, CLOCK, table, at)] = value * 1e3
+    return out
+
+
+def tabled(path, cell):
+    """The same entries read from a Liberty, fJ; Q's are those related to CLK."""
+    out = {}
+    try:
+        group = liberty.read(path).one("cell", cell.name)
+        for pin in (CLOCK, cell.storage.data):
+            for power in group.one("pin", pin).find("internal_power"):
+                for table in ("rise_power", "fall_power"):
+                    _, values = liberty.vector(power.one(table))
+                    for k, value in enumerate(values):
+                        out[(pin, power.attributes.get("when", ""), table, (k,))] = value * 1e3
+        for power in group.one("pin", OUTPUT).find("internal_power"):
+            if power.attributes.get("related_pin") != CLOCK:
+                continue
+            for table in ("rise_power", "fall_power"):
+                _, _, rows = liberty.table(power.one(table))
+                for i, row in enumerate(rows):
+                    for j, value in enumerate(row):
+                        out[(OUTPUT, CLOCK, table, (i, j))] = value * 1e3
+    except liberty.LibertyError as problem:
+        raise EnergyError(f"{path}: {problem}") from None
+    return out
+
+
+def compared(found, bounds):
+    """[(error in %, key, Liberty fJ, re-simulated fJ)], worst first; both must hold the same entries."""
+    if set(found) != set(bounds) or not found:
+        raise EnergyError(f"the Liberty holds {len(bounds)} internal power entries and the runs {len(found)}, "
+                          "not the same ones")
+    rows = []
+    for key, value in found.items():
+        if value == 0:
+            raise EnergyError(f"the entry {key} re-simulated to 0 fJ, so no share can be taken")
+        rows.append((100 * abs(bounds[key] - value) / abs(value), key, bounds[key], value))
+    return sorted(rows, key=lambda row: -row[0])
+
+
+def beyond(rows, share=STUDY_SHARE):
+    """Count of compared entries whose error is over share, %."""
+    return sum(row[0] > share for row in rows)
+
+
+def label(key):
+    pin, condition, table, at = key
+    where = f" when {condition}" if condition and pin != OUTPUT else ""
+    return f"{pin} {table}{where} [{', '.join(str(k + 1) for k in at)}]"
+
+
+def study(args):
+    cell = library.cell(CELL)
+    known = cornerlib.load()
+    model_library, _ = cornerlib.models()
+    netlist = Path(args.netlist)
+    if not netlist.is_file():
+        raise EnergyError(f"no netlist of {CELL}: {netlist}")
+    jobs = []
+    for name in args.corners:
+        if name not in known:
+            raise EnergyError(f"the specification has no corner {name}")
+        jobs += sequential.edge_jobs(cell, known[name], netlist, model_library, Path(args.work) / name,
+                                     STUDY_LEAD, STUDY_LEAD)
+    cpu = {}
+    results = spice.run_all(jobs, args.workers or None, cpu)
+    print(f"{CELL} internal power in {args.liberty_dir}/apsel_CORNER.lib against runs with D and every passive "
+          f"edge {STUDY_LEAD * 1e9:g} ns ahead, each window less the leakage of its states")
+    print("| Corner | Entries | Worst entry | Liberty (fJ) | Re-simulated (fJ) | Error (%) | Within 5 % |")
+    print("|---|---|---|---|---|---|---|")
+    misses = 0
+    for name in args.corners:
+        edges = sequential.edge_figures(cell, known[name], results, STUDY_LEAD, STUDY_LEAD)
+        rows = compared(computed(cell, edges), tabled(Path(args.liberty_dir) / f"apsel_{name}.lib", cell))
+        error, key, bound, value = rows[0]
+        over = beyond(rows)
+        misses += over
+        print(f"| {name} | {len(rows)} | {label(key)} | {bound:.3f} | {value:.3f} | {error:.2f} | "
+              f"{len(rows) - over} of {len(rows)} |")
+    seconds = sum(cpu.values())
+    print(f"* {seconds:.1f} s of CPU in ngspice", file=sys.stderr)
+    return 1 if misses else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m apsel.studies.energy",
                                      description=f"{CELL} clock edge energy from benches/clock_energy.sp against the Liberty")
-    parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder of the deck ($SIGNOFF_DIR)")
+    parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "build/energy"),
+                        help="run folder of the deck ($SIGNOFF_DIR), or of the study's runs")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="corner label ($SIGNOFF_CORNER)")
     parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"), help="supply, V ($SIGNOFF_VDD)")
     parser.add_argument("--liberty", help="Liberty file; default lib/apsel_CORNER.lib")
+    parser.add_argument("--study", action="store_true",
+                        help="every internal power entry of each corner against runs whose writes have finished")
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss"], help="study: corners")
+    parser.add_argument("--liberty-dir", default="lib", help="study: folder of apsel_CORNER.lib")
+    parser.add_argument("--netlist", default=f"build/extracted/{CELL}.spice", help=f"study: extracted {CELL}")
+    parser.add_argument("--workers", type=int, default=0, help="study: processes; default one a core")
     args = parser.parse_args(argv)
     try:
+        if args.study:
+            return study(args)
         post(args)
-    except (EnergyError, OSError) as problem:
+    except (EnergyError, OSError, spice.SpiceError, measure.MeasureError, cornerlib.CornerError,
+            library.LibraryError) as problem:
         print(f"apsel.studies.energy: {problem}", file=sys.stderr)
         return 1
     return 0

@@ -24,7 +24,22 @@ library (energy_case) {
         when : "!CLK";
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.0300, 0.0300, 0.0300, 0.0300, 0.0300");
+          values ("0.0300, 0.0301, 0.0302, 0.0303, 0.0304");
+        }
+        fall_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0400, 0.0401, 0.0402, 0.0403, 0.0404");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("-0.0005, -0.0005, -0.0005, -0.0005, -0.0005");
+        }
+        fall_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0010, 0.0010, 0.0010, 0.0010, 0.0010");
         }
       }
     }

@@ -10,7 +10,7 @@ The two commands below start from a fresh clone. They create a Python environmen
 |---|---|
 | `make` | builds the environment, the cell layouts (`build/gds`), their LEF abstracts (`build/lef`), the extracted netlists (`build/extracted`), the Liberty of each corner (`build/lib`), the Verilog models (`build/verilog`) and the routed demonstration block (`build/block`) with its timing report |
 | `make check` | runs the unit tests, then `signoff run signoff/apsel.toml` |
-| `make studies` | runs the full SET sweep, the rejection searches, the pass-transistor sizing, the critical-charge tables of aplv_dffpg and the kit's sg13g2_dfrbp_1, the node spacing and aplv_dffpg's constraints at every crossing of supply, temperature and process outside CI, with reports in `build/studies` (about 15 minutes on two cores before the critical-charge tables, which add about 18 CPU minutes, and the crossings, which add about 60) |
+| `make studies` | runs the full SET sweep, the rejection searches, the pass-transistor sizing, the critical-charge tables of aplv_dffpg and the kit's sg13g2_dfrbp_1, the node spacing, aplv_dffpg's constraints at every crossing of supply, temperature and process, and its internal power entries against runs whose writes have finished, outside CI, with reports in `build/studies` (about 15 minutes on two cores before the critical-charge tables, which add about 18 CPU minutes, and the crossings, which add about 60) |
 
 The block is placed and routed by OpenROAD-flow-scripts from `$FLOW_HOME` (default `/opt/orfs/flow`) with a platform that `flow/platform.py` writes into `build/platform` from the library's views (`make platform`). `make block` runs the flow from the netlist to the merged GDS, `make timing` reports its setup and hold slack at tt and ss with OpenSTA, and `make rows` reads its row ends, tap gaps and latch-up tie distances. The platform names its own files relative to its folder, so a copy of it can be used elsewhere. doc/block.md describes the block.
 
@@ -38,7 +38,8 @@ The repository is laid out as follows.
 |---|---|
 | apsel/ | template, size table, cell functions, PCells, diffusion chains, LEF writer with antenna areas, Verilog writer, CDL reader, row and tie readings of a placed block |
 | apsel/characterise/ | ngspice runs, measurements and the Liberty writer |
-| apsel/studies/ | cross-section model, SET widths, rejection width, pass-transistor sizing, critical charge, node spacing, constraints against the slow-corner Liberty, and the benches that signoff runs for the specification rows |
+| apsel/studies/ | cross-section model, SET widths, rejection width, pass-transistor sizing, critical charge, node spacing, constraints against the slow-corner Liberty, clock edge energy against the Liberty, and the benches that signoff runs for the specification rows |
+| benches/ | plain ngspice decks that signoff runs |
 | cells/CELL/ | schematic (CDL), layout generator, LEF and Verilog of one leaf cell |
 | lib/ | Liberty, one file per corner |
 | signoff/ | sign-off configuration, locked limits, pending list |

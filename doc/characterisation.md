@@ -91,13 +91,15 @@ Leakage is given for six states. These are both equal input states and each uneq
 
 The flip-flop's Liberty has an `ff (IQ, IQN)` group with `clocked_on : "CLK"` and `next_state : "D"`, `function : "IQ"` on Q, and a `rising_edge` arc from CLK to Q. The output inverter (0.54 um nMOS, 0.80 um pMOS) has about 0.7 of the widths of the kit's sg13g2_inv_1, so the loads are the kit's scaled by 0.7.
 
-Each table case is one sequence. A first clock pulse (rising at 0.1 ns, 1 ns high) stores the old value with D at the old value. D then moves to the new value at 1.4 ns, and the measured clock edge comes at least 3 ns after it, and late enough for Q to have settled with the case's load. Delay, slew and the settling check follow section 2 from the start of the measured clock ramp. The push-out run of section 7.4 checks that a 3 ns data lead is long enough, since CLK to Q with twice that lead must agree within 0.2 % or 0.5 ps. The lead was 2 ns until the pass pair was sized. A write through the sized pair then settled `c1` about 2.2 ns after a rising D at ss, so the measured clock edge came inside the write, and signoff's arcs check found the Liberty's CLK to Q energy at ss (rise and fall power summed, at a slew of 18.6 ps and 0.7 fF) at 14.78 fJ against 35.79 fJ from its own run with a longer lead. With the 3 ns lead the same entries sum to 19.93 fJ and the check passes.
+Each table case is one sequence. A first clock pulse (rising at 0.1 ns, 1 ns high) stores the old value with D at the old value. D then moves to the new value at 1.4 ns, and the measured clock edge comes 3 ns after it, or later where Q needs longer to settle with the case's load. Delay, slew and the settling check follow section 2 from the start of the measured clock ramp. The push-out run of section 7.4 checks that the 3 ns lead is long enough for the delay, since CLK to Q with twice that lead must agree within 0.2 % or 0.5 ps.
+
+The energy of a case, and of each window of section 7.5, is the charge from VDD over the window times the supply, less the leakage of the cell's own states. That is the DC supply current of the (CLK, D, Q) state ahead of the edge up to the edge's midpoint, and that of the state after it from there to the window's end, both from the operating points of section 7.6. The supply current at the window's ends is not used, because at ss a write of a 0 through the filter still draws about 0.8 uA 3 ns after D, although `c1` crosses 50 % about 1.7 ns after D. What remains of that write falls inside the clock edge's window and adds about 0.2 fJ to it at ss.
 
 ### 7.2 Setup and hold
 
 Setup and hold of D are tabled against the rising CLK for D rising and falling, in 3 by 3 tables over three of the kit's four constraint slews (0.0186, 0.51636 and 1.263 ns), the constrained D slew as `index_1` and the related CLK slew as `index_2`. Every trial loads Q with the smallest load of the delay tables.
 
-For setup, a clock pulse stores the old value, and D then moves to the new value a swept gap ahead of the measured clock edge (50 % to 50 %). The trial passes when Q stores the new value. For hold, D holds the new value over the clock edge and moves back a swept gap after it, and the trial passes when Q keeps the new value. A hold of rising D therefore keeps a low value. Every sequence starts with Q opposite to the value that it must store, so that Q switches, as in the case that signoff's arcs check simulates. Each bracket covers 2.5 ns plus half of both ramps to either side of zero, because the setup of a rising D at ss reaches 1.5 ns at the middle entry and more at the fastest slews.5 ns plus half of both ramps to either side of zero.
+For setup, a clock pulse stores the old value, and D then moves to the new value a swept gap ahead of the measured clock edge (50 % to 50 %). The trial passes when Q stores the new value. For hold, D holds the new value over the clock edge and moves back a swept gap after it, and the trial passes when Q keeps the new value. A hold of rising D therefore keeps a low value. Every sequence starts with Q opposite to the value that it must store, so that Q switches, as in the case that signoff's arcs check simulates. Each bracket covers 2.5 ns plus half of both ramps to either side of zero, because the setup of a rising D at ss reaches 1.5 ns at the middle entry and more at the fastest slews.
 
 Because both limits sit at a pass or fail boundary, the setup of one D edge and the hold of the same edge add up to little. Over the tables of the run of section 10 the sums lie between 9.1 ps and 23.3 ps at tt and between 20.9 ps and 58.7 ps at ss, and at the middle point they are 15.8 ps for a rising D and 17.1 ps for a falling D at tt. The setup and hold sequences start from opposite stored values, and a negative sum, which an earlier run found, shows how far their two boundaries for the same D edge can lie apart. Near a boundary CLK to Q grows far beyond its table value, which section 7.4 puts a figure on.
 
@@ -113,9 +115,27 @@ The push-out pad is the gap beyond the setup boundary at which CLK to Q is back 
 
 ### 7.5 Capacitance and energy
 
-One sequence for each slew index runs the edges that leave Q alone, each in a window of 3 ns after its ramp (1 ns for aplv_celem, section 6). The windows are longer than a write through the filter takes, and longer than the stall of section 7.7, which a 1 ns window met at ss. These are D rising and falling with CLK low and with CLK high, CLK rising and falling with D and Q low, and CLK falling and rising with D and Q high. Q is checked at the end of every window. Pin capacitance at the middle slew is the greatest over these edges, and for CLK also over the two switching edges of the middle delay case.
+One sequence for each slew index runs the edges that leave Q alone, each in a window of 3 ns after its ramp (1 ns for aplv_celem, section 6). A write through the filter has moved `c1` past 50 % well within a window, though at ss its last 0.8 uA runs on into the next one, and the windows are longer than the stall of section 7.7, which a 1 ns window met at ss. Each window's energy leaves out the leakage of its states, as in section 7.1. These are D rising and falling with CLK low and with CLK high, CLK rising and falling with D and Q low, and CLK falling and rising with D and Q high. Q is checked at the end of every window. Pin capacitance at the middle slew is the greatest over these edges, and for CLK also over the two switching edges of the middle delay case.
 
 CLK's internal power is the greater energy of its quiet edges over the two stored values. D has one internal power group `when` CLK is low and one `when` it is high. Q's internal power from CLK is the internal energy of the switching clock edge less the load's C V² on a rising Q and less CLK's own rise energy at the same slew, because a power tool adds CLK's entry on every clock edge.
+
+The clock_energy row of signoff holds the clock edge's energy against a second simulation. `benches/clock_energy.sp` stores 0 and 1 in two copies of the cell at a CLK slew of 0.3294 ns and 0.04536 pF, with the measured clock ramp starting 8 ns plus 40 ns per pF of load after D, so that the write has finished. It takes the energy from each copy's supply from the start of the clock ramp to 3 ns plus 40 ns per pF after its end, less the mean supply current over the last nanosecond ahead of the ramp, and on a rising Q less the load's C V². `apsel.studies.energy` sets each against CLK's `rise_power` plus Q's entry, which is what a power tool adds for that edge, and prints the greater error, which must be at most 5 %. It refuses a run in which a write or latch net lies more than 10 % of the supply from both rails ahead of the edge or at the window's end, or in which the supply current ahead of the edge moved by more than 5 nA from one nanosecond to the next. `signoff sim` on 2026-12-21 gave the following figures.
+
+| Corner | Edge stores | Re-simulated (fJ) | Liberty (fJ) | Error (%) |
+|---|---|---|---|---|
+| tt | 0 | 22.343 | 22.367 | 0.11 |
+| tt | 1 | 21.937 | 21.965 | 0.13 |
+| ss | 0 | 18.100 | 18.329 | 1.26 |
+| ss | 1 | 17.705 | 17.749 | 0.25 |
+
+`python -m apsel.studies.energy --study` (also in `make studies`) runs the sequences of this section and of section 7.1 again with D and every passive edge 8 ns ahead of the measured edge, and compares every internal power entry of the committed Liberty with them. Its run of 2026-12-21 (180 CPU seconds) found all 80 entries of each corner within 5 %.
+
+| Corner | Entries within 5 % | Worst entry | Liberty (fJ) | Re-simulated (fJ) | Error (%) |
+|---|---|---|---|---|---|
+| tt | 80 of 80 | D `rise_power` when CLK, slew 3 | -0.781 | -0.765 | 2.12 |
+| ss | 80 of 80 | Q `fall_power`, slew 5, load 1 | 10.463 | 10.237 | 2.21 |
+
+The D entries with CLK high lie near zero (-0.8 to 1.4 fJ), so their share moves most with the leakage that is subtracted. 8 ns after a clock edge the cell still draws 8 to 10 nA at ss against 1.8 nA of leakage, and a probe that took the supply current just ahead of each window as leakage put these entries up to about 11 % (0.07 fJ) from the Liberty.
 
 ### 7.6 Leakage
 
