@@ -21,6 +21,7 @@ LIB = CASES / "energy" / "cell.lib"
 LOG = CASES / "energy" / "run.txt"
 STANDIN = CASES / "energy" / "standin.sp"
 VDD = 1.08
+FLOP = library.cell("aplv_dffpg")
 
 
 def log_copy(tmp_path, old=None, new=None):
@@ -146,6 +147,24 @@ def test_liberty_refused(tmp_path, old, new):
         energy.entries(lib_copy(tmp_path, old, new), 0.3294, 0.04536)
 
 
+def test_tabled_refuses_a_doubled_group(tmp_path):
+    text = LIB.read_text()
+    group = text[text.index("      internal_power () {\n        when : \"CLK\";"):text.index("    pin (Q) {")]
+    group = group[:group.rindex("    }")]
+    path = tmp_path / "cell.lib"
+    path.write_text(text.replace(group, group + group, 1))
+    with pytest.raises(EnergyError, match="twice"):
+        energy.tabled(path, FLOP)
+
+
+def test_tabled_refuses_another_index(tmp_path):
+    # a D table whose slew index is not the characteriser's
+    path = lib_copy(tmp_path, 'index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");\n          values ("0.0300',
+                    'index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.6");\n          values ("0.0300')
+    with pytest.raises(EnergyError, match="D rise_power slew"):
+        energy.tabled(path, FLOP)
+
+
 def test_missing_liberty(tmp_path):
     with pytest.raises(EnergyError):
         energy.entries(tmp_path / "none.lib", 0.3294, 0.04536)
@@ -191,7 +210,6 @@ def test_deck_on_a_standin(tmp_path):
 # Study of every entry
 # ----------------------------------------------------------------------------
 
-FLOP = library.cell("aplv_dffpg")
 WINDOWS = ("data_rise_open", "data_fall_open", "clock_rise_0", "data_rise_shut", "data_fall_shut", "clock_fall_0",
            "clock_fall_1", "clock_rise_1")
 

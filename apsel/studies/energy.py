@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from apsel import library
-from apsel.characterise import corners as cornerlib, liberty, measure, sequential, spice
+from apsel.characterise import combinational as comb, corners as cornerlib, liberty, measure, sequential, spice
 
 CELL = "aplv_dffpg"
 CLOCK, OUTPUT = "CLK", "Q"
@@ -133,29 +133,60 @@ def position(index, value, what):
     return at[0]
 
 
-def entries(path, slew, load, cell_name=CELL):
-    """{stored value: fJ}, CLK's rise_power and Q's power from CLK at one slew and load."""
+def same_index(found, wanted, what):
+    if len(found) != len(wanted) or not all(math.isclose(a, b, rel_tol=1e-6) for a, b in zip(found, wanted)):
+        raise EnergyError(f"the {what} index is {found}, not the characteriser's {list(wanted)}")
+
+
+def tabled(path, cell):
+    """{(pin, condition, table, index): fJ} of every internal power entry of a cell; Q's are those from CLK.
+
+    Each table must have the characteriser's index, and no entry may stand twice.
+    """
+    out = {}
+
+    def put(key, value):
+        if key in out:
+            raise EnergyError(f"{path}: {cell.name} gives {label(key)} twice")
+        out[key] = value * 1e3
+
     try:
-        cell = liberty.read(path).one("cell", cell_name)
-        clock = [group for group in cell.one("pin", CLOCK).find("internal_power") if "when" not in group.attributes]
-        if len(clock) != 1:
-            raise EnergyError(f"{path}: {cell_name} has {len(clock)} internal_power groups on {CLOCK} with no "
-                              "condition, not one")
-        slews, values = liberty.vector(clock[0].one("rise_power"))
-        clock_rise = values[position(slews, slew, f"{CLOCK} rise_power slew")]
-        output = [group for group in cell.one("pin", OUTPUT).find("internal_power")
-                  if group.attributes.get("related_pin") == CLOCK]
-        if len(output) != 1:
-            raise EnergyError(f"{path}: {cell_name} has {len(output)} internal_power groups on {OUTPUT} from "
-                              f"{CLOCK}, not one")
-        out = {}
-        for copy, (_, table, _) in COPIES.items():
-            index_1, index_2, rows = liberty.table(output[0].one(table))
-            row = position(index_1, slew, f"{OUTPUT} {table} slew")
-            column = position(index_2, load, f"{OUTPUT} {table} load")
-            out[copy] = (clock_rise + rows[row][column]) * 1e3
+        group = liberty.read(path).one("cell", cell.name)
+        for pin in (CLOCK, cell.storage.data):
+            for power in group.one("pin", pin).find("internal_power"):
+                for table in ("rise_power", "fall_power"):
+                    slews, values = liberty.vector(power.one(table))
+                    same_index(slews, comb.SLEWS, f"{pin} {table} slew")
+                    for k, value in enumerate(values):
+                        put((pin, power.attributes.get("when", ""), table, (k,)), value)
+        for power in group.one("pin", OUTPUT).find("internal_power"):
+            if power.attributes.get("related_pin") != CLOCK:
+                continue
+            for table in ("rise_power", "fall_power"):
+                slews, loads, rows = liberty.table(power.one(table))
+                same_index(slews, comb.SLEWS, f"{OUTPUT} {table} slew")
+                same_index(loads, comb.loads(cell), f"{OUTPUT} {table} load")
+                for i, row in enumerate(rows):
+                    for j, value in enumerate(row):
+                        put((OUTPUT, CLOCK, table, (i, j)), value)
     except liberty.LibertyError as problem:
         raise EnergyError(f"{path}: {problem}") from None
+    return out
+
+
+def entries(path, slew, load, cell_name=CELL):
+    """{stored value: fJ}, CLK's rise_power and Q's power from CLK at one slew and load."""
+    cell = library.cell(cell_name)
+    bounds = tabled(path, cell)
+    row = position(comb.SLEWS, slew, "slew")
+    column = position(comb.loads(cell), load, "load")
+    out = {}
+    for copy, (_, table, _) in COPIES.items():
+        keys = ((CLOCK, "", "rise_power", (row,)), (OUTPUT, CLOCK, table, (row, column)))
+        missing = [label(key) for key in keys if key not in bounds]
+        if missing:
+            raise EnergyError(f"{path}: {cell_name} has no {', '.join(missing)}")
+        out[copy] = sum(bounds[key] for key in keys)
     return out
 
 
@@ -215,30 +246,6 @@ def computed(cell, edges):
     for table, key in (("rise_power", "rise_energy"), ("fall_power", "fall_energy")):
         for at, value in np.ndenumerate(edges.tables[key]):
             out[(OUTPUT, CLOCK, table, at)] = value * 1e3
-    return out
-
-
-def tabled(path, cell):
-    """The same entries read from a Liberty, fJ; Q's are those related to CLK."""
-    out = {}
-    try:
-        group = liberty.read(path).one("cell", cell.name)
-        for pin in (CLOCK, cell.storage.data):
-            for power in group.one("pin", pin).find("internal_power"):
-                for table in ("rise_power", "fall_power"):
-                    _, values = liberty.vector(power.one(table))
-                    for k, value in enumerate(values):
-                        out[(pin, power.attributes.get("when", ""), table, (k,))] = value * 1e3
-        for power in group.one("pin", OUTPUT).find("internal_power"):
-            if power.attributes.get("related_pin") != CLOCK:
-                continue
-            for table in ("rise_power", "fall_power"):
-                _, _, rows = liberty.table(power.one(table))
-                for i, row in enumerate(rows):
-                    for j, value in enumerate(row):
-                        out[(OUTPUT, CLOCK, table, (i, j))] = value * 1e3
-    except liberty.LibertyError as problem:
-        raise EnergyError(f"{path}: {problem}") from None
     return out
 
 
